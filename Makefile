@@ -1,0 +1,48 @@
+# ---------------------------------------------------------------------------
+# Makefile  netlists, co-simulation library, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON ?= python3
+CONFIG := signoff/dhatu_drive.toml
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+XSCHEM_HOME := build/xschem/home
+
+.PHONY: all netlists test signoff typical clean
+
+all: netlists cosim
+
+include rtl/rtl.mk
+
+# xschem netlists
+netlists: $(NETLISTS)
+
+# xschem finds the leaves' own symbols only from their folder, and comments
+# out the top cell's .subckt and .ends, so sed restores them. Runs started
+# together need the undo buffer in memory.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
+	cd xschem && PDK=ihp-sg13g2 HOME=$(abspath $(XSCHEM_HOME)) xschem --rcfile xschemrc -n -s -q -x \
+	    --tcl 'set undo_type memory' -o $(abspath build/xschem) $(notdir $<) > $(abspath $@).log 2>&1 \
+	    || { cat $(abspath $@).log; exit 1; }
+	@test -s $@ || { cat $@.log; echo "xschem wrote no $@"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { grep 'IS MISSING' $@; exit 1; }
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+
+build/xschem/output_core.spice: xschem/output_quad.sch xschem/adaptive_bias.sch xschem/replica.sch
+build/xschem/current_dac.spice: xschem/current_dac_shifter.sch
+
+# checks
+test: all
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# the whole circuit at the typical corner: calibration, then a 60 GHz tone
+typical: all
+	signoff sim $(CONFIG) system --corner typical
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,83 @@
+dhatu-drive small-signal S-parameters, 1 to 150 GHz
+* ---------------------------------------------------------------------------
+* sp.sp  S21, mu and bandwidth after an operating-point trim
+* ---------------------------------------------------------------------------
+
+.include ../build/xschem/coil_t1.spice
+.include ../build/xschem/coil_t2.spice
+.include ../build/xschem/coil_t3.spice
+.include ../build/xschem/driver_stage.spice
+.include ../build/xschem/adaptive_bias.spice
+.include ../build/xschem/output_core.spice
+.include ../build/xschem/current_dac.spice
+.include ../build/xschem/comparator.spice
+.include ../spice/dhatu_analog.spice
+
+.param vdd=2.5 vddl=1.2
+
+* supplies, each with its own probe
+vcc     vcc     0 {vdd}
+vdrv    vcc_drv 0 {vdd}
+vout    vcc_out 0 {vdd}
+vddl    vddl    0 {vddl}
+ireff   vcc     iref_f 100u
+irefg   vcc     iref_g 100u
+ven     en      0 {vddl}
+vclk    cmp_clk 0 0
+
+* trim code, set by the search below
+vc4 code4 0 0
+vc3 code3 0 0
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+
+* floating terminations: 100 ohm differential ports 1 and 2
+xfloat fin_p fin_n fout_p fout_n iref_f en code4 code3 code2 code1 code0 cmp_clk cmpf
++ vcc_drv vcc_out vcc vddl 0 dhatu_analog
+rfi1 fin_p  0 1g
+rfi2 fin_n  0 1g
+rfo1 fout_p 0 1g
+rfo2 fout_n 0 1g
+vp1 fin_p  fin_n  dc 0 ac 1 portnum 1 z0 100
+vp2 fout_p fout_n dc 0 ac 1 portnum 2 z0 100
+
+* ground-referenced terminations: 2 x 50 ohm, ports 3 to 6
+xground gin_p gin_n gout_p gout_n iref_g en code4 code3 code2 code1 code0 cmp_clk cmpg
++ vcc_drv vcc_out vcc vddl 0 dhatu_analog
+vp3 gin_p  0 dc 0 ac 1 portnum 3 z0 50
+vp4 gin_n  0 dc 0 ac 1 portnum 4 z0 50
+vp5 gout_p 0 dc 0 ac 1 portnum 5 z0 50
+vp6 gout_n 0 dc 0 ac 1 portnum 6 z0 50
+
+.control
+set num_threads=1
+
+* trim search on operating points, bit 4 first, as the logic does it
+op
+let level = v(vddl)
+set high = "$&level"
+set code = 0
+foreach bit 4 3 2 1 0
+  alter vc$bit dc = $high
+  op
+  if v(xfloat.vsense) < v(xfloat.vref)
+    alter vc$bit dc = 0
+  else
+    let sum = $code + 2^$bit
+    set code = "$&sum"
+  end
+end
+op
+let trim_code = $code
+print trim_code
+let iq_ma = -1000*i(vout)/2
+print iq_ma
+
+* both terminations in one sweep, 1 GHz steps
+sp lin 150 1e9 150e9
+write sp_float.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
+write sp_ground.raw frequency s_3_3 s_3_4 s_3_5 s_3_6 s_4_3 s_4_4 s_4_5 s_4_6 s_5_3 s_5_4 s_5_5 s_5_6 s_6_3 s_6_4 s_6_5 s_6_6
+.endc
+
+.end

@@ -1,0 +1,32 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -100 100 100 {}
+T {@symname} -60 -130 0 0 0.3 0.3 {}
+T {@name} -60 105 0 0 0.2 0.2 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=vsense dir=out}
+L 4 120 -60 100 -60 {}
+T {vsense} 95 -66 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=vref dir=out}
+L 4 120 -20 100 -20 {}
+T {vref} 95 -26 0 1 0.2 0.2 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=vbp dir=in}
+L 4 -120 -60 -100 -60 {}
+T {vbp} -95 -66 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=vbn dir=in}
+L 4 -120 -20 -100 -20 {}
+T {vbn} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vcasc dir=in}
+L 4 -120 20 -100 20 {}
+T {vcasc} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vcc dir=inout}
+L 4 120 20 100 20 {}
+T {vcc} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=gnd dir=inout}
+L 4 120 60 100 60 {}
+T {gnd} 95 54 0 1 0.2 0.2 {}
