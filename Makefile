@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff typical clean
+.PHONY: all netlists test signoff check typical npn-spread clean
 
 all: netlists cosim
 
@@ -40,9 +40,19 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
+check: test signoff
+
 # the whole circuit at the typical corner: calibration, then a 60 GHz tone
 typical: all
 	signoff sim $(CONFIG) system --corner typical
+
+# current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch
+npn-spread:
+	@mkdir -p build/records
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/records/
+	cp benches/records/npn_spread.sp build/records/
+	cd build/records && PDK=ihp-sg13g2 ngspice -b npn_spread.sp > npn_spread.log 2>&1
+	grep -E '_pct = ' build/records/npn_spread.log
 
 clean:
 	rm -rf build spec

@@ -125,6 +125,7 @@ else
   echo compliance_v = $&compliance_v
   echo i_off_ua = $&i_off_ua
 end
+rusage time
 .endc
 
 .end

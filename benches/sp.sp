@@ -78,6 +78,7 @@ print iq_ma
 sp lin 150 1e9 150e9
 write sp_float.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 write sp_ground.raw frequency s_3_3 s_3_4 s_3_5 s_3_6 s_4_3 s_4_4 s_4_5 s_4_6 s_5_3 s_5_4 s_5_5 s_5_6 s_6_3 s_6_4 s_6_5 s_6_6
+rusage time
 .endc
 
 .end

@@ -302,3 +302,34 @@ def test_post_failure_prints_no_figure(tmp_path, damage):
     assert run.returncode != 0
     assert run.stdout == ""
     assert len(run.stderr.strip().splitlines()) == 1
+
+
+# ---------------------------------------------------------------------------
+# Ports picked from a larger sweep
+# ---------------------------------------------------------------------------
+
+def test_post_picks_named_ports(tmp_path):
+    # ports 1 and 2 hold one amplifier, 3 and 4 another of 6 dB less gain
+    shape = bandpass(FREQUENCY)
+    reflection = 0.1 * np.ones_like(shape)
+    vectors = {"frequency": FREQUENCY}
+    for first in range(1, 5):
+        for second in range(1, 5):
+            value = np.zeros_like(shape)
+            if first == second:
+                value = reflection
+            elif (first, second) == (2, 1):
+                value = 10 * shape
+            elif (first, second) == (4, 3):
+                value = 5 * shape
+            elif (first, second) in ((1, 2), (3, 4)):
+                value = 0.01 * shape
+            vectors[f"s_{first}_{second}"] = value
+    path = tmp_path / "both.raw"
+    raw.write(path, vectors, plotname="SP Analysis")
+
+    figures = dict(printed(post(f"{path}:3,4")))
+    assert figures["s21_db"] == pytest.approx(20 * np.log10(5), abs=1e-4)
+    figures = dict(printed(post(f"{path}:1,2")))
+    assert figures["s21_db"] == pytest.approx(20, abs=1e-4)
+    assert post(f"{path}:1,5").returncode != 0

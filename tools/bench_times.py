@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# bench_times.py  prints each bench run's ngspice time
+# ---------------------------------------------------------------------------
+"""Print the elapsed time that every bench run of a sign-off folder logged.
+
+usage: bench_times.py build/signoff/NAME
+"""
+
+import re
+import sys
+from pathlib import Path
+
+PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([\d.eE+-]+)")
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    folder = Path(sys.argv[1], "spec")
+    logs = sorted(folder.glob("*/*/run.log"))
+    if not logs:
+        sys.exit(f"no bench run logs under {folder}")
+    missing = 0
+    total = 0.0
+    for log in logs:
+        times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
+        bench, point = log.parent.parent.name, log.parent.name
+        if times:
+            total += times[-1]
+            print(f"  {bench:8s} {point:32s} {times[-1]:8.1f} s")
+        else:
+            missing += 1
+            print(f"  {bench:8s} {point:32s}   no time logged")
+    print(f"  {len(logs)} runs, {total / 60:.1f} CPU-minutes in ngspice")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
