@@ -1,0 +1,108 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst  design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=========================
+dhatu-drive design notes
+=========================
+
+Each entry below is a failure met while the first cut was built, with its
+cause, its fix and the run that showed it. Runs marked *scratch* were hand
+runs of ngspice on the leaves' netlists at the stated corner and are not kept
+in the repository; the others are benches or make targets of the project.
+
+1. Adaptive bias
+================
+
+1.1 One follower on a common node fed no climb
+----------------------------------------------
+
+A single emitter follower feeding both RF bases through their ballasts left
+the bias node 4 mV *lower* at a 2.8 V peak-to-peak output swing than at rest
+(scratch transient of the output stage, typical corner, ideal 60 GHz drive of
+0.001 to 0.4 V into the bases). The two bases swing in antiphase, so the
+fundamental cancels at the shared emitter, and the rising rectified base
+current only adds a drop across the ballasts. The vb_climb row would have
+failed and the adaptive bias would have done nothing.
+
+The fix is one follower a side (4 units each) on the common follower base,
+which stays held by rsil and cap_cmim. Each follower junction then sees its
+own side's swing through its ballast, and its average emitter voltage rises
+with drive. The same scratch run gave +56 mV at the largest drive, and the
+system bench gives +30.6 mV under a -5 dBm tone at the typical corner.
+
+1.2 First bias ratio left the quad starved
+------------------------------------------
+
+With the reference stack at 2.4 mA and one follower unit a side, the quad ran
+at 0.96 mA a unit (scratch operating point, typical), 20 % short of its
+1.2 mA target, and the replica drop was 60 mV short of the reference drop.
+The followers were raised to 4 units a side with 4 kohm pull-downs, and the
+nominal DAC current was set to 3.0 mA for both bias cells. An
+operating-point trim search then lands on codes 10 to 23 across the four
+corners (sp bench), inside the 0 to 31 range with room for mismatch.
+
+2. Coupling coils
+=================
+
+The first coil set was fitted to the stages' Y-parameters at the typical
+corner alone. After trim it gave S21 of 18.0 dB at typical but 11.3 dB at the
+slow corner, 1.3 dB from the limit (scratch sp runs with a trim search). The
+slow corner loses gain to lower fT at 105 C and to the 10 % larger cap_cmim,
+which tunes the coils down. The coils were refitted to the stages measured at
+all four corners, maximising the least S21 at 60 GHz under a 26 dB ceiling at
+any frequency and a return-loss floor of 10 dB. The result is T1 214/374 pH,
+T2 344/675 pH and T3 458/585 pH with the smallest cap_cmim on each node. The
+sp bench now gives 21.2, 14.3, 19.0 and 27.2 dB at typical, slow, slow_cold
+and fast.
+
+3. Current DAC
+==============
+
+Once the output devices were widened for the 3.0 mA nominal current, the DAC
+bench read a DNL of 1.56 LSB at the step from code 15 to code 16. The
+reference diode, carrying 300 uA, slewed the enlarged gate lines of bit 4 too
+slowly to settle within the 200 ns step. The reference current was raised to
+1.5 mA (MN3 15 units, MPR 125 units) at the same current density, and the DNL
+fell to 0.0004 LSB at typical and 0.002 LSB at slow_cold (DAC bench, hand
+runs of ``benches/dac.sp``).
+
+4. Benches and tools
+====================
+
+4.1 xschem lost the leaves' own symbols
+---------------------------------------
+
+With ``PDK=sky130A`` in the environment the kit's xschemrc stops early, and a
+hierarchical leaf (output_core, current_dac) was netlisted with its children
+replaced by ``IS MISSING`` comments, while xschem still exited 0 for some
+leaves and 10 for others. The Makefile now runs xschem from the schematic
+folder with ``PDK=ihp-sg13g2`` and fails on any ``IS MISSING`` line.
+
+4.2 Stepped drive in one B-source
+---------------------------------
+
+A B-source of the form ``pwl(time, ...) * sin(...)`` was refused with
+"internal check of parse tree failed" whenever a ``.spiceinit`` was loaded,
+as it is under signoff. The drive envelope is now a PWL voltage source, and
+the B-source multiplies ``v(envelope)`` by the carrier.
+
+4.3 Drive steps polluted by the next edge
+-----------------------------------------
+
+The first pout deck ramped to the next amplitude in the last 100 ps of each
+step, so the settled tail of a step held the next step's edge and the
+analysis found no settled window at the slow corner. Each step now opens with
+its ramp.
+
+5. Replica matching under the kit's mismatch model
+===================================================
+
+``make npn-spread`` runs one npn13G2 at Nx 1 and one at Nx 8 at the same
+VBE over the same 30 seeds of the kit's mismatch model. It printed a
+collector-current sigma of 9.96 % at Nx 1 and 10.21 % at Nx 8, with worst
+deviations of 19.6 % and 23.8 %. The kit draws one area factor for each
+instance whatever its size, so a larger device is no better matched. The
+replica is 4 unit instances against the quad's 16, so its ratio to the quad
+spreads by about 5.6 % (1 sigma) under this model, about 12 % at the worst of
+30 samples.
