@@ -102,8 +102,9 @@ foreach termination 1e-3 1e9
   let rf_to = 2.31u
   let code_moves = 0
   foreach bit code4 code3 code2 code1 code0 done
-    meas tran bit_pp pp v($bit) from=$&rf_from to=$&rf_to
-    if bit_pp gt 0.6
+    meas tran bit_max max v($bit) from=$&rf_from to=$&rf_to
+    meas tran bit_min min v($bit) from=$&rf_from to=$&rf_to
+    if bit_max - bit_min gt 0.6
       let code_moves = code_moves + 1
     end
   end

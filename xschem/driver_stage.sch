@@ -97,36 +97,36 @@ C {lab_pin.sym} 1200 170 0 1 {name=l61 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1160 200 0 0 {name=l62 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1200 230 0 1 {name=l63 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1200 200 0 1 {name=l64 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 1540 200 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 200 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 170 0 1 {name=l65 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1540 230 0 1 {name=l66 sig_type=std_logic lab=balp1}
 T {ballast p: 2 x 250 ohm, 6 mV at the base current} 1600 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 200 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 200 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 170 0 1 {name=l67 sig_type=std_logic lab=balp1}
 C {lab_pin.sym} 1900 230 0 1 {name=l68 sig_type=std_logic lab=inp}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 1 {name=l69 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 100 430 0 1 {name=l70 sig_type=std_logic lab=baln1}
 T {ballast n: 2 x 250 ohm, 6 mV at the base current} 160 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=R4 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=R4 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 370 0 1 {name=l71 sig_type=std_logic lab=baln1}
 C {lab_pin.sym} 460 430 0 1 {name=l72 sig_type=std_logic lab=inn}
-C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R5 model=rppd body=gnd w=1e-6 l=3.6e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=2.045e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l73 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 820 430 0 1 {name=l74 sig_type=std_logic lab=vcasc}
-T {divider top 1 kohm: cascode base at 0.82 vcc, CB Vce 1.5 V at fast} 880 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 400 0 0 {name=R6 model=rppd body=gnd w=1e-6 l=17.14e-6 b=0 m=1 spiceprefix=X}
+T {divider top 300 ohm: cascode base at 0.87 vcc keeps the CE device out of saturation at slow} 880 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 400 0 0 {name=R6 model=rppd body=gnd w=1e-6 l=7.47e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 370 0 1 {name=l75 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1180 430 0 1 {name=l76 sig_type=std_logic lab=gnd}
-T {divider bottom 4.5 kohm: 0.45 mA, stiff against base current} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 400 0 0 {name=R7 model=rppd body=gnd w=1e-6 l=3.6e-6 b=0 m=1 spiceprefix=X}
+T {divider bottom 2 kohm: 1.1 mA, 0.26 kohm source against the base current} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1540 400 0 0 {name=R7 model=rppd body=gnd w=1e-6 l=1.28e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 370 0 1 {name=l77 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1540 430 0 1 {name=l78 sig_type=std_logic lab=cbp}
-T {feed p: isolates the two cascode bases} 1600 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=R8 model=rppd body=gnd w=1e-6 l=3.6e-6 b=0 m=1 spiceprefix=X}
+T {feed p 400 ohm: isolates the two cascode bases} 1600 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=R8 model=rppd body=gnd w=1e-6 l=1.28e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 370 0 1 {name=l79 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1900 430 0 1 {name=l80 sig_type=std_logic lab=cbn}
-T {feed n} 1960 440 0 0 0.2 0.2 {}
+T {feed n 400 ohm} 1960 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=l81 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 100 630 0 1 {name=l82 sig_type=std_logic lab=gnd}

@@ -178,30 +178,30 @@ C {lab_pin.sym} 480 770 0 1 {name=l125 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 440 800 0 0 {name=l126 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 480 830 0 1 {name=l127 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 480 800 0 1 {name=l128 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l129 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 830 0 1 {name=l130 sig_type=std_logic lab=inp}
 T {ballast p: 1 x 250 ohm, 6 mV at the base current} 880 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 800 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 800 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 770 0 1 {name=l131 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1180 830 0 1 {name=l132 sig_type=std_logic lab=inn}
 T {ballast n: 1 x 250 ohm, 6 mV at the base current} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 800 0 0 {name=R3 model=rppd body=gnd w=1e-6 l=3.6e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 800 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=2.045e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 770 0 1 {name=l133 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1540 830 0 1 {name=l134 sig_type=std_logic lab=vcasc}
-T {divider top 1 kohm: cascode base at 0.82 vcc, CB Vce 1.5 V at fast} 1600 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=R4 model=rppd body=gnd w=1e-6 l=17.14e-6 b=0 m=1 spiceprefix=X}
+T {divider top 300 ohm: cascode base at 0.87 vcc keeps the CE device out of saturation at slow} 1600 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=R4 model=rppd body=gnd w=1e-6 l=7.47e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l135 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1900 830 0 1 {name=l136 sig_type=std_logic lab=gnd}
-T {divider bottom 4.5 kohm: 0.45 mA, stiff against base current} 1960 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=R5 model=rppd body=gnd w=1e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+T {divider bottom 2 kohm: 1.1 mA, 0.26 kohm source against the base current} 1960 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.27e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 1 {name=l137 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 100 1030 0 1 {name=l138 sig_type=std_logic lab=cbp}
-T {feed p: isolates the two cascode bases} 160 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 1000 0 0 {name=R6 model=rppd body=gnd w=1e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+T {feed p 200 ohm: isolates the two cascode bases} 160 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 1000 0 0 {name=R6 model=rppd body=gnd w=2e-6 l=1.27e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 970 0 1 {name=l139 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 460 1030 0 1 {name=l140 sig_type=std_logic lab=cbn}
-T {feed n} 520 1040 0 0 0.2 0.2 {}
+T {feed n 200 ohm} 520 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 820 1000 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l141 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 820 1030 0 1 {name=l142 sig_type=std_logic lab=gnd}

@@ -55,83 +55,83 @@ C {lab_pin.sym} 480 -30 0 1 {name=l29 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 440 0 0 0 {name=l30 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 480 30 0 1 {name=l31 sig_type=std_logic lab=m}
 C {lab_pin.sym} 480 0 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=balp1}
 T {ballast p: 4 x 250 ohm for 2 units, scaled to the quad's} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 0 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 0 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l35 sig_type=std_logic lab=balp1}
 C {lab_pin.sym} 1180 30 0 1 {name=l36 sig_type=std_logic lab=balp2}
-C {sg13g2_pr/rppd.sym} 1540 0 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 0 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 1 {name=l37 sig_type=std_logic lab=balp2}
 C {lab_pin.sym} 1540 30 0 1 {name=l38 sig_type=std_logic lab=balp3}
-C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=R4 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=R4 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=l39 sig_type=std_logic lab=balp3}
 C {lab_pin.sym} 1900 30 0 1 {name=l40 sig_type=std_logic lab=bp}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l41 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 100 230 0 1 {name=l42 sig_type=std_logic lab=baln1}
 T {ballast n: 4 x 250 ohm for 2 units, scaled to the quad's} 160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=R6 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=R6 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 170 0 1 {name=l43 sig_type=std_logic lab=baln1}
 C {lab_pin.sym} 460 230 0 1 {name=l44 sig_type=std_logic lab=baln2}
-C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=R7 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=R7 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l45 sig_type=std_logic lab=baln2}
 C {lab_pin.sym} 820 230 0 1 {name=l46 sig_type=std_logic lab=baln3}
-C {sg13g2_pr/rppd.sym} 1180 200 0 0 {name=R8 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 200 0 0 {name=R8 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 170 0 1 {name=l47 sig_type=std_logic lab=baln3}
 C {lab_pin.sym} 1180 230 0 1 {name=l48 sig_type=std_logic lab=bn}
-C {sg13g2_pr/rppd.sym} 1540 200 0 0 {name=R9 model=rppd body=gnd w=1e-6 l=3.6e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 200 0 0 {name=R9 model=rppd body=gnd w=1e-6 l=1.28e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 170 0 1 {name=l49 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1540 230 0 1 {name=l50 sig_type=std_logic lab=cr}
-T {cascode base feed 1 kohm} 1600 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 200 0 0 {name=R10 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+T {cascode base feed 400 ohm, same drop as the quad feed} 1600 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 200 0 0 {name=R10 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 170 0 1 {name=l51 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1900 230 0 1 {name=l52 sig_type=std_logic lab=vsense}
 T {Rs: 4 units of 250 ohm in parallel, 0.3 V at 4.8 mA} 1960 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 1 {name=l53 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 100 430 0 1 {name=l54 sig_type=std_logic lab=vsense}
-C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 370 0 1 {name=l55 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 460 430 0 1 {name=l56 sig_type=std_logic lab=vsense}
-C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R13 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 400 0 0 {name=R13 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l57 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 820 430 0 1 {name=l58 sig_type=std_logic lab=vsense}
-C {sg13g2_pr/rppd.sym} 1180 400 0 0 {name=R14 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 400 0 0 {name=R14 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 370 0 1 {name=l59 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1180 430 0 1 {name=l60 sig_type=std_logic lab=rr1}
 T {Rr: 12 units in series, 0.3 V at the 100 uA iref copy} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 400 0 0 {name=R15 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 400 0 0 {name=R15 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 370 0 1 {name=l61 sig_type=std_logic lab=rr1}
 C {lab_pin.sym} 1540 430 0 1 {name=l62 sig_type=std_logic lab=rr2}
-C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=R16 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 400 0 0 {name=R16 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 370 0 1 {name=l63 sig_type=std_logic lab=rr2}
 C {lab_pin.sym} 1900 430 0 1 {name=l64 sig_type=std_logic lab=rr3}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R17 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R17 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=l65 sig_type=std_logic lab=rr3}
 C {lab_pin.sym} 100 630 0 1 {name=l66 sig_type=std_logic lab=rr4}
-C {sg13g2_pr/rppd.sym} 460 600 0 0 {name=R18 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 600 0 0 {name=R18 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 570 0 1 {name=l67 sig_type=std_logic lab=rr4}
 C {lab_pin.sym} 460 630 0 1 {name=l68 sig_type=std_logic lab=rr5}
-C {sg13g2_pr/rppd.sym} 820 600 0 0 {name=R19 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 600 0 0 {name=R19 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l69 sig_type=std_logic lab=rr5}
 C {lab_pin.sym} 820 630 0 1 {name=l70 sig_type=std_logic lab=rr6}
-C {sg13g2_pr/rppd.sym} 1180 600 0 0 {name=R20 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 600 0 0 {name=R20 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 570 0 1 {name=l71 sig_type=std_logic lab=rr6}
 C {lab_pin.sym} 1180 630 0 1 {name=l72 sig_type=std_logic lab=rr7}
-C {sg13g2_pr/rppd.sym} 1540 600 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 600 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 570 0 1 {name=l73 sig_type=std_logic lab=rr7}
 C {lab_pin.sym} 1540 630 0 1 {name=l74 sig_type=std_logic lab=rr8}
-C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 570 0 1 {name=l75 sig_type=std_logic lab=rr8}
 C {lab_pin.sym} 1900 630 0 1 {name=l76 sig_type=std_logic lab=rr9}
-C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R23 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 800 0 0 {name=R23 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 770 0 1 {name=l77 sig_type=std_logic lab=rr9}
 C {lab_pin.sym} 100 830 0 1 {name=l78 sig_type=std_logic lab=rr10}
-C {sg13g2_pr/rppd.sym} 460 800 0 0 {name=R24 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 800 0 0 {name=R24 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 770 0 1 {name=l79 sig_type=std_logic lab=rr10}
 C {lab_pin.sym} 460 830 0 1 {name=l80 sig_type=std_logic lab=rr11}
-C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R25 model=rppd body=gnd w=2e-6 l=1.66e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R25 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l81 sig_type=std_logic lab=rr11}
 C {lab_pin.sym} 820 830 0 1 {name=l82 sig_type=std_logic lab=vref}
