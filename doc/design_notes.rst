@@ -56,6 +56,30 @@ T2 344/675 pH and T3 458/585 pH with the smallest cap_cmim on each node. The
 sp bench now gives 21.2, 14.3, 19.0 and 27.2 dB at typical, slow, slow_cold
 and fast.
 
+2.1 Gain match starved the output stage of load
+-----------------------------------------------
+
+The coils of section 2 were fitted for gain and return loss only. In the
+first sign-off run the pout bench at the slow corner gave a gain drop of
+3.29 dB at 5 dBm output and an OP1dB of 1.5 dBm. The coils presented
+58 - j59 ohm (differential) to the output collectors, so a 5 dBm output needed
+more signal current than the 9.6 mA a side of bias. A scratch transient of
+the whole chain also showed the common-emitter devices saturating at the
+current peaks, with their collectors pulled to 0.64 V while the cascode bases
+sagged by 0.2 V under the common-base base current (105 C, low beta, 1.3 kohm
+of divider and feed).
+
+Two changes followed. The coils were refitted with a load-line term that
+holds the impedance seen by the output collectors near 200 ohm differential
+and the driver's near 300 ohm, at the typical and slow corners. The cascode
+divider became 300 ohm over 2 kohm (0.87 vcc, 0.26 kohm source) with 200 ohm
+feeds (400 ohm in the driver and the replica), which lifts the cascode bases
+at the slow corner and lowers CB Vce at the fast corner. The pout bench at the
+slow corner then gave a gain drop of 1.18 dB and an OP1dB of 4.6 dBm (hand run
+of ``benches/pout.sp``). A scratch transient at 4 to 8 dBm output showed the
+driver compressing as much as the output stage, because its load stayed near
+200 ohm, where its 4.8 mA a side cannot swing the voltage that stage 2 needs.
+
 3. Current DAC
 ==============
 
