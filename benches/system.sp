@@ -36,10 +36,10 @@ rrst  rst_s rst_n 100
 ren   en_s  en    100
 
 * 60 GHz drive from 2 x 50 ohm: a small tone (-30 dBm available) for 4 ns, then a
-* large one (-5 dBm) for 6 ns. small and large are differential open-circuit peaks.
+* large one (-12 dBm) for 6 ns. small and large are differential open-circuit peaks.
 * The source and load midpoints go to ground through mid_r, 1 mohm for
 * ground-referenced ports and 1 Gohm for floating ones.
-.param freq=60e9 small=28m large=0.5
+.param freq=60e9 small=28m large=0.2245
 venv envelope 0 pwl(0 0 {rf_start} 0 {rf_start+0.1n} {small} {rf_start+4n} {small} {rf_start+4.1n} {large} 1 {large})
 bsrc_p src_p src_m v = 0.5 * v(envelope) * sin(2*pi*freq*time)
 bsrc_n src_m src_n v = 0.5 * v(envelope) * sin(2*pi*freq*time)

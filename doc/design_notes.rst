@@ -80,6 +80,24 @@ of ``benches/pout.sp``). A scratch transient at 4 to 8 dBm output showed the
 driver compressing as much as the output stage, because its load stayed near
 200 ohm, where its 4.8 mA a side cannot swing the voltage that stage 2 needs.
 
+2.2 Driver widened for its swing
+--------------------------------
+
+Refits that weighted a 300 to 400 ohm driver load harder did not lift it above
+about 210 ohm without pushing the gain at the fast corner past 29 dB, so the
+driver was widened from 4 to 6 unit devices a side instead. At the same bias
+voltage it carries 7.2 mA a side, 1.5 times the current swing, with its
+ballasts and cascode feeds scaled to keep the same drops. The coils were
+refitted once more to the new stage (T1 294/276 pH, T2 327/900 pH, T3 886/424
+pH). The pout bench at the slow corner then gave a gain drop of 0.96 dB at
+5 dBm output and an OP1dB of 5.1 dBm (hand run of ``benches/pout.sp``),
+which meets the compression row with little margin. The sp bench gave S21 of
+22.8, 15.9, 20.4 and 28.5 dB at typical, slow, slow_cold and fast.
+
+The compression row took three recorded attempts: the gain-matched coils
+(3.29 dB), the 200 ohm output load line with the stiffer cascode bias
+(1.18 dB), and the wider driver (0.96 dB).
+
 3. Current DAC
 ==============
 

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# plots.py  datasheet curves from a sign-off run's raw files
+# ---------------------------------------------------------------------------
+"""Draw S21 and mu against frequency and gain against output power.
+
+usage: plots.py SIGNOFF_FOLDER OUTPUT_FOLDER RUN_LABEL
+
+SIGNOFF_FOLDER is build/signoff/NAME of a finished run, and RUN_LABEL the
+words that name that run on each plot.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from dhatu import drive, raw, sparam
+
+
+def s_parameters(folder, output, label):
+    figure, (gain_axis, mu_axis) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in ("typical", "slow", "slow_cold", "fast"):
+        path = folder / "spec" / "sp" / corner / "sp_float.raw"
+        frequency, s = sparam.two_port(raw.read(path)[0])
+        gain_axis.plot(frequency / 1e9, sparam.magnitude_db(s[:, 1, 0]), label=corner)
+        mu_axis.plot(frequency / 1e9, sparam.mu(s), label=corner)
+    gain_axis.set_ylabel("S21 (dB)")
+    gain_axis.set_ylim(-20, 35)
+    gain_axis.axhline(10, color="grey", linestyle=":")
+    gain_axis.legend(fontsize=8)
+    mu_axis.set_ylabel("mu")
+    mu_axis.set_yscale("log")
+    mu_axis.axhline(1, color="grey", linestyle=":")
+    mu_axis.set_xlabel("frequency (GHz)")
+    figure.suptitle(f"sp bench, floating 100 ohm ports, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "sp_corners.png", dpi=80)
+
+
+def compression(folder, output, label):
+    path = folder / "spec" / "pout" / "slow" / "pout.raw"
+    plot = raw.read(path)[0]
+    time = np.real(plot["time"])
+    vin = np.real(plot["v(in_p)"] - plot["v(in_n)"])
+    vout = np.real(plot["v(out_p)"] - plot["v(out_n)"])
+    steps = drive.analyse(time, vin, vout, np.real(plot["v(vb)"]), 60e9, 12, 5e-9, 2e-9)
+    pout = [step.pout_dbm for step in steps]
+    gain = [step.gain_db for step in steps]
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(pout, gain, "o-")
+    axis.axvline(5, color="grey", linestyle=":")
+    axis.set_xlabel("output power (dBm)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title(f"pout bench, slow corner, 60 GHz, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "gain_slow.png", dpi=80)
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    folder, output, label = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    output.mkdir(parents=True, exist_ok=True)
+    s_parameters(folder, output, label)
+    compression(folder, output, label)
+
+
+if __name__ == "__main__":
+    main()
