@@ -28,8 +28,9 @@ failed and the adaptive bias would have done nothing.
 The fix is one follower a side (4 units each) on the common follower base,
 which stays held by rsil and cap_cmim. Each follower junction then sees its
 own side's swing through its ballast, and its average emitter voltage rises
-with drive. The same scratch run gave +56 mV at the largest drive, and the
-system bench gives +30.6 mV under a -5 dBm tone at the typical corner.
+with drive. The same scratch run gave +56 mV at the largest drive. In the
+final design the system bench gives +4.9 mV at typical and +0.88 mV at the
+slow corner under a -12 dBm tone (clean-clone CI run of 2026-12-20).
 
 1.2 First bias ratio left the quad starved
 ------------------------------------------
@@ -39,8 +40,10 @@ at 0.96 mA a unit (scratch operating point, typical), 20 % short of its
 1.2 mA target, and the replica drop was 60 mV short of the reference drop.
 The followers were raised to 4 units a side with 4 kohm pull-downs, and the
 nominal DAC current was set to 3.0 mA for both bias cells. An
-operating-point trim search then lands on codes 10 to 23 across the four
-corners (sp bench), inside the 0 to 31 range with room for mismatch.
+operating-point trim search then lands on codes 9 to 22 across the four
+corners (sp bench), inside the 0 to 31 range. Under the kit's mismatch model
+the codes of the cal bench span 8 to 30 over its 120 samples (clean-clone CI
+run of 2026-12-20), so the top of the range is close at slow_cold.
 
 2. Coupling coils
 =================
@@ -137,6 +140,16 @@ step, so the settled tail of a step held the next step's edge and the
 analysis found no settled window at the slow corner. Each step now opens with
 its ramp.
 
+4.4 Overdrive at the fast corner
+--------------------------------
+
+With a -5 dBm tone (available power) the system bench stopped at the fast
+corner with "timestep too small" in a common-base device of the quad, 0.6 ns
+into the tone, where the stage is driven far into saturation at 28 dB of
+gain (first sign-off runs). The large tone of the system bench is -12 dBm,
+which drives every corner into compression and completes. Survival of a
+heavier overdrive is not shown by any bench yet.
+
 5. Replica matching under the kit's mismatch model
 ===================================================
 
@@ -148,3 +161,13 @@ instance whatever its size, so a larger device is no better matched. The
 replica is 4 unit instances against the quad's 16, so its ratio to the quad
 spreads by about 5.6 % (1 sigma) under this model, about 12 % at the worst of
 30 samples.
+
+The iq_trim row was measured with the kit's model as it is. The clean-clone
+CI run of 2026-12-20 gave a worst error of 10.94 % (fast corner, 2.3 V,
+sample 7) with 12 of the 120 samples above the 8 % limit. A given seed gives
+nearly the same error at every corner (sample 7 is the worst at all four),
+which marks the replica-to-quad area draw as the cause rather than the
+corner. Without mismatch the same bench trims to within 1.98 % at every
+corner at 2.3 V (row iq_trim_nominal). The row stays in ``signoff/pending``
+with a reason starting 'tool:'. Sensing the quad's own current is kept as a
+later calibration mode.

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-PATTERN = re.compile(r"Total elapsed time \(seconds\) = ([\d.eE+-]+)")
+PATTERN = re.compile(r"Total (?:elapsed|analysis) time \(seconds\) = ([\d.eE+-]+)")
 
 
 def main():

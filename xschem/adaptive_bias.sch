@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {adaptive_bias.sch} -200 -360 0 0 0.5 0.5 {}
+T {-------------------------------------------------------------------
+adaptive_bias.sch  emitter-follower adaptive bias with open-loop reference
+-------------------------------------------------------------------} -200 -420 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=idac}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=vbp}
 C {opin.sym} -200 -120 0 0 {name=p3 lab=vbn}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {coil_t2.sch} -200 -360 0 0 0.5 0.5 {}
+T {-------------------------------------------------------------------
+coil_t2.sch  interstage transformer T2, lumped
+-------------------------------------------------------------------} -200 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=pp}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=pn}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=ct}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {output_core.sch} -200 -360 0 0 0.5 0.5 {}
+T {-------------------------------------------------------------------
+output_core.sch  output quad, its adaptive bias and the replica
+-------------------------------------------------------------------} -200 -420 0 0 0.4 0.4 {}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 -160 0 0 {name=p2 lab=inn}
 C {opin.sym} -200 -120 0 0 {name=p3 lab=outp}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {replica.sch} -200 -360 0 0 0.5 0.5 {}
+T {-------------------------------------------------------------------
+replica.sch  scaled replica cascode with sense and reference resistors
+-------------------------------------------------------------------} -200 -420 0 0 0.4 0.4 {}
 C {opin.sym} -200 -200 0 0 {name=p1 lab=vsense}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=vref}
 C {ipin.sym} -200 -120 0 0 {name=p3 lab=vbp}

@@ -28,11 +28,34 @@ that is not met or not built is listed in `signoff/pending`.
 
 ## 1. Results
 
-The table below gives the figures of the specification's rows from the
-sign-off run named under it, on schematics with the kit's models. Each figure
-is the worst over the corners that the row names.
+The figures below come from one run of `.ci/run` in a clean clone of commit
+affe315 on 2026-12-20 (sign-off verdict SIGNOFF OPEN, 14 minutes on 8 cores).
+Every figure is from the schematics with the kit's models, and each is the
+worst over the corners that its row names. The core is not drawn yet, so no
+figure is from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corner of the worst | Status |
+|---|---|---|---|---|
+| S21 at 60 GHz | at least 10 dB | 15.9 dB | slow | met |
+| Gain drop at 5 dBm output, 60 GHz | at most 1 dB | 0.96 dB | slow | met |
+| Least mu, 1 to 150 GHz | at least 1 | 1.020 | slow_cold | met |
+| Iq error after trim, 30 mismatch samples at 2.3 V | at most 8 % | 10.9 % | fast, sample 7 | missed, pending (kit's HBT mismatch model) |
+| Iq error after trim, no mismatch, 2.3 V | at most 8 % | 2.0 % | typical | met (stand-in row) |
+| Calibration cycles from reset release | at most 64 | 41 | every corner | met |
+| Quiescent power after calibration | at most 150 mW | 121 mW | typical | met |
+| Gain of the whole circuit after its calibration | at least 10 dB | 15.8 dB | slow | met |
+| Code changes while RF runs | 0 | 0 | every corner | met |
+| Output-stage bias climb under a -12 dBm tone | at least 0 mV | 0.88 mV | slow | met |
+| OP1dB (model), model against transistors | | | | model not built yet |
+| Logic testbench, reset test and flow | | | | not built yet |
+| Iq error before trim (reported) | no limit | up to 20.9 % | | reported |
+| 3-dB bandwidth (stretch) | at least 10 GHz | 23.8 GHz | typical | met |
+
+The main curves of the same run are below: S21 and mu at the four corners,
+and the gain against output power at the slow corner.
+
+![S21 and mu](doc/plots/sp_corners.png)
+![Gain against output power](doc/plots/gain_slow.png)
 
 ## 2. Commands
 
