@@ -9,11 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import made
 from dhatu import MeasurementError, raw
 
 CASES = Path(__file__).parent / "cases"
-BINARY = CASES / "lowpass_sp_binary.rawfile"
-ASCII = CASES / "lowpass_sp_ascii.rawfile"
+BINARY = made("lowpass_sp_binary.raw")
+ASCII = made("lowpass_sp_ascii.raw")
 S_NAMES = ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]
 
 
@@ -50,36 +51,18 @@ def test_names_ignore_case():
         plot["s_3_1"]
 
 
-def test_committed_files_come_from_their_decks(tmp_path):
-    # Fails when ngspice is missing, because the files then lose their source
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    for deck in ("lowpass_sp.sp", "diff_pad.sp"):
-        shutil.copy(CASES / deck, tmp_path)
-        run = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path,
-                             capture_output=True, text=True, timeout=120)
-        assert run.returncode == 0, run.stdout + run.stderr
-
-    for name in ("lowpass_sp_binary.rawfile", "lowpass_sp_ascii.rawfile",
-                 "diff_pad.rawfile"):
-        fresh = raw.read(tmp_path / name)[0]
-        kept = raw.read(CASES / name)[0]
-        assert fresh.names == kept.names
-        np.testing.assert_allclose(fresh.data, kept.data, rtol=1e-12,
-                                   atol=1e-15)
-
-
 def test_two_plots_from_ngspice_keep_their_order(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = (CASES / "lowpass_sp.sp").read_text().replace(
         "set filetype=ascii",
-        "ac lin 3 1e9 2e9\nwrite both.rawfile sp1.s_2_1 ac1.v(b)\n"
+        "ac lin 3 1e9 2e9\nwrite both.raw sp1.s_2_1 ac1.v(b)\n"
         "set filetype=ascii")
     (tmp_path / "both.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "both.sp"], cwd=tmp_path,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    plots = raw.read(tmp_path / "both.rawfile")
+    plots = raw.read(tmp_path / "both.raw")
     assert [plot.name for plot in plots] == ["SP Analysis", "AC Analysis"]
     assert [len(plot) for plot in plots] == [11, 3]
 

@@ -13,6 +13,7 @@ import pytest
 import skrf
 from scipy.optimize import brentq
 
+from conftest import made
 from dhatu import MeasurementError, raw, sparam
 
 ROOT = Path(__file__).parent.parent
@@ -217,7 +218,7 @@ def test_ngspice_pad_gives_analytic_sdd():
                          [2 / denominator,
                           (-a + b / z0 - c * z0 + d) / denominator]])
 
-    frequency, sdd = sparam.two_port(raw.read(CASES / "diff_pad.rawfile")[0])
+    frequency, sdd = sparam.two_port(raw.read(made("diff_pad.raw"))[0])
     assert len(frequency) == 4
     for point in sdd:
         np.testing.assert_allclose(point, expected, atol=1e-9)

@@ -17,7 +17,7 @@ rdiff  outp  outn  100
 .control
 set num_threads=1
 sp lin 4 1e9 150e9
-write diff_pad.rawfile frequency
+write diff_pad.raw frequency
 + s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4
 + s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
 .endc

@@ -13,9 +13,9 @@ r2  b2x b2 1
 .control
 set num_threads=1
 sp lin 11 1e9 150e9
-write lowpass_sp_binary.rawfile frequency s_1_1 s_1_2 s_2_1 s_2_2
+write lowpass_sp_binary.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 set filetype=ascii
-write lowpass_sp_ascii.rawfile frequency s_1_1 s_1_2 s_2_1 s_2_2
+write lowpass_sp_ascii.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 
 .end
