@@ -28,8 +28,9 @@ that is not met or not built is listed in `signoff/pending`.
 
 ## 1. Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit
+The figures below come from a run of `.ci/run` in a clean clone of commit
 affe315 on 2026-12-20 (sign-off verdict SIGNOFF OPEN, 14 minutes on 8 cores).
+A second clean-clone run at commit 858b68e gave the same table.
 Every figure is from the schematics with the kit's models, and each is the
 worst over the corners that its row names. The core is not drawn yet, so no
 figure is from an extracted layout.
