@@ -5,7 +5,8 @@
 """Draw an xschem schematic from a draft subcircuit.
 
 The draft is SPICE with one device a line and its reason after a semicolon.
-A line '* pins: in a b; out y; inout vcc gnd' gives the pin directions.
+A line '* pins: in a b; out y; inout vcc gnd' gives the pin directions, and
+a line '* title: ...' the description in the drawing's banner.
 Devices are placed on a grid in their draft order, each with a net label on
 every pin and its reason beside it. The schematic is the source afterwards,
 and is edited in xschem.
@@ -39,7 +40,11 @@ COLUMN, ROW, PER_ROW = 360, 200, 6
 
 def parse(path):
     name, ports, directions, devices = None, [], {}, []
+    global TITLE
     for raw in open(path):
+        if raw.lstrip().startswith("*") and "title:" in raw:
+            TITLE = raw.split("title:", 1)[1].strip()
+            continue
         line, _, reason = raw.partition(";")
         line, reason = line.strip(), reason.strip()
         if "pins:" in raw and raw.lstrip().startswith("*"):
@@ -64,6 +69,7 @@ def parse(path):
 
 
 FOLDER = "."
+TITLE = ""
 
 
 def leaf_symbol(name):
@@ -141,7 +147,8 @@ def main():
     FOLDER = os.path.dirname(os.path.abspath(sys.argv[2]))
     name, ports, directions, devices = parse(sys.argv[1])
     out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    out.append(f"T {{{name}.sch}} -200 -360 0 0 0.5 0.5 {{}}")
+    rule = "-" * 67
+    out.append(f"T {{{rule}\n{name}.sch  {TITLE}\n{rule}}} -200 -420 0 0 0.4 0.4 {{}}")
 
     # pins, in port order
     for index, port in enumerate(ports):

@@ -53,7 +53,8 @@ figure is from an extracted layout.
 | 3-dB bandwidth (stretch) | at least 10 GHz | 23.8 GHz | typical | met |
 
 The main curves of the same run are below: S21 and mu at the four corners,
-and the gain against output power at the slow corner.
+and the gain against output power at the slow corner. Both were drawn from
+that run's raw files by `tools/plots.py`.
 
 ![S21 and mu](doc/plots/sp_corners.png)
 ![Gain against output power](doc/plots/gain_slow.png)
