@@ -29,8 +29,7 @@ def measure(paths, notes):
                 figures = sparam.figures(plot, numbers)
             except MeasurementError as error:
                 raise MeasurementError(f"{path}: {error}") from None
-            ports = len(numbers) if numbers else sum(
-                1 for name in plot.names if sparam.S_VECTOR.match(name)) ** 0.5
+            ports = len(sparam.port_numbers(plot, numbers))
             kind = "4-port single-ended" if ports == 4 else "2-port differential"
             values = ", ".join(f"{name} {value:.4f}"
                                for name, value in figures.items())

@@ -41,27 +41,39 @@ def has_sparameters(plot):
     return any(S_VECTOR.match(name) for name in plot.names)
 
 
-def scattering_matrix(plot, numbers=None):
-    """Return frequency (Hz) and S shaped (points, ports, ports) by name.
-
-    numbers picks ports of a larger sweep (1-based, 2 or 4 of them), in the
-    order input, output or rf_inp, rf_inn, rf_outp, rf_outn.
-    """
+def _vectors(plot):
+    """{(row, column): name} of the plot's S vectors."""
     found = {}
     for name in plot.names:
         match = S_VECTOR.match(name)
         if match:
             found[int(match[1]), int(match[2])] = name
+    return found
 
+
+def port_numbers(plot, numbers=None):
+    """The ports to read, 1-based: those given, or every port of the plot.
+
+    Given numbers pick ports of a larger sweep (2 or 4 of them), in the
+    order input, output or rf_inp, rf_inn, rf_outp, rf_outn.
+    """
     if numbers is None:
-        count = {4: 2, 16: 4}.get(len(found))
+        found = len(_vectors(plot))
+        count = {4: 2, 16: 4}.get(found)
         if count is None:
             raise MeasurementError(
-                f"plot '{plot.name}' holds {len(found)} S vectors, "
+                f"plot '{plot.name}' holds {found} S vectors, "
                 "not 4 (2-port) or 16 (4-port)")
         numbers = list(range(1, count + 1))
     if len(numbers) not in (2, 4) or len(set(numbers)) != len(numbers):
         raise MeasurementError(f"ports {numbers} are not 2 or 4 different ports")
+    return numbers
+
+
+def scattering_matrix(plot, numbers=None):
+    """Return frequency (Hz) and S shaped (points, ports, ports) by name."""
+    found = _vectors(plot)
+    numbers = port_numbers(plot, numbers)
 
     ports = len(numbers)
     s = np.empty((len(plot), ports, ports), complex)

@@ -2,7 +2,9 @@
 # ---------------------------------------------------------------------------
 # bench_times.py  prints each bench run's ngspice time
 # ---------------------------------------------------------------------------
-"""Print the elapsed time that every bench run of a sign-off folder logged.
+"""Print the time that ngspice logged for every bench run of a sign-off folder.
+
+A deck logs it with rusage, as analysis or elapsed seconds.
 
 usage: bench_times.py build/signoff/NAME
 """
