@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical npn-spread clean
+.PHONY: all netlists test signoff check typical npn-spread layout clean
 
 all: netlists cosim
 
@@ -56,3 +56,15 @@ npn-spread:
 
 clean:
 	rm -rf build spec
+
+# drawn output core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/output_core.gds
+
+build/layout/output_core.gds: layout/output_core.tcl layout/pcells.py
+	@mkdir -p build/layout
+	OPENBLAS_NUM_THREADS=1 magic -dnull -noconsole -rcfile $(MAGICRC) layout/output_core.tcl \
+	    > build/layout/output_core.log 2>&1 || { tail -20 build/layout/output_core.log; exit 1; }
+	@grep -q '^output_core: ' build/layout/output_core.log || { tail -20 build/layout/output_core.log; exit 1; }
+	@test -s $@
