@@ -68,3 +68,6 @@ build/layout/output_core.gds: layout/output_core.tcl layout/pcells.py
 	    > build/layout/output_core.log 2>&1 || { tail -20 build/layout/output_core.log; exit 1; }
 	@grep -q '^output_core: ' build/layout/output_core.log || { tail -20 build/layout/output_core.log; exit 1; }
 	@test -s $@
+
+doc/plots/output_core.png: build/layout/output_core.gds layout/plot.py
+	OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) layout/plot.py $< $@

@@ -135,7 +135,8 @@ proc npn {x y draw collector base emitter} {
         [list $base $cx [expr {$cy - 2.54}] down]]]
 }
 
-# A resistor with its top pin up and its bottom pin down.
+# A resistor with its top pin up and its bottom pin down. A dummy has both
+# ends on one net and is shorted by Metal1, so the match drops it.
 proc rppd {x y draw size top bottom} {
     lassign $size width length
     set ox [expr {$x + 0.2}]
@@ -143,17 +144,17 @@ proc rppd {x y draw size top bottom} {
     set mid [expr {$ox + $width / 2.0}]
     if {$draw} {
         place [size_name rppd $size] $ox $oy
-        if {$top eq "" && $bottom eq ""} {
+        rect metal2 [expr {$mid - 0.2}] [expr {$oy + $length + 0.18}] [expr {$mid + 0.2}] [expr {$oy + $length + 0.6}]
+        via 1 $mid [expr {$oy + $length + 0.28}]
+        if {$top eq $bottom} {
             rect metal1 [expr {$ox + 0.02}] [expr {$oy - 0.43}] [expr {$ox + $width - 0.02}] [expr {$oy + $length + 0.43}]
         } else {
-            rect metal2 [expr {$mid - 0.2}] [expr {$oy + $length + 0.18}] [expr {$mid + 0.2}] [expr {$oy + $length + 0.6}]
-            via 1 $mid [expr {$oy + $length + 0.28}]
             stack_down $mid [expr {$oy - 0.18}]
         }
     }
-    set pins {}
-    if {$top ne ""} {
-        lappend pins [list $top $mid [expr {$oy + $length + 0.4}] up] [list $bottom $mid [expr {$oy - 1.68}] down]
+    set pins [list [list $top $mid [expr {$oy + $length + 0.4}] up]]
+    if {$top ne $bottom} {
+        lappend pins [list $bottom $mid [expr {$oy - 1.68}] down]
     }
     return [list [expr {$width + 0.4}] [expr {$length + 1.275}] $pins]
 }
@@ -236,7 +237,7 @@ lappend rows [list [list rsil $bias_filter idac fb]]
 
 # Rs and Rr interleaved in one row of rppd units between dummies; the Rr
 # chain turns at alternate ends, so its nodes alternate between the channels.
-set resistors [repeat $resistor_dummies [list rppd $rppd_unit "" ""]]
+set resistors [repeat $resistor_dummies [list rppd $rppd_unit gnd gnd]]
 set chain {}
 for {set i 0} {$i <= $rr_units} {incr i} {
     lappend chain [expr {$i == 0 ? "vcc" : $i == $rr_units ? "vref" : "rr$i"}]
@@ -255,7 +256,7 @@ for {set i 0} {$i < $rr_units} {incr i} {
 for {} {$placed_rs < $rs_units} {incr placed_rs} {
     lappend resistors [list rppd $rppd_unit vcc vsense]
 }
-lappend resistors {*}[repeat $resistor_dummies [list rppd $rppd_unit "" ""]]
+lappend resistors {*}[repeat $resistor_dummies [list rppd $rppd_unit gnd gnd]]
 
 # replica ballast chains
 foreach side {p n} {
