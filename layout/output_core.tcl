@@ -52,7 +52,7 @@ proc size_name {prefix size} {
     return [string map {. p} "${prefix}_w[lindex $size 0]_l[lindex $size 1]"]
 }
 
-set requests [list npn_unit=npn13G2 ptap_unit=ptap1:w=1,l=1]
+set requests [list npn_unit=npn13G2 npn_flipped=npn13G2:flip=1 ptap_unit=ptap1:w=1,l=1]
 foreach size [list $rppd_unit $quad_ballast $divider_top $divider_bottom $cascode_feed \
                    $replica_feed $bias_pull_down] {
     lappend requests "[size_name rppd $size]=rppd:w=[lindex $size 0],l=[lindex $size 1],b=0"
@@ -118,21 +118,37 @@ proc stack_down {x y} {
     return [list $x [expr {$y - 1.5}]]
 }
 
-proc npn {x y draw collector base emitter} {
-    set cx [expr {$x + 3.35}]
-    set cy [expr {$y + 3.33}]
+# An npn13G2 unit, upright (collector on top) or flipped about x. Its upper
+# pin goes up, its lower pin down, and its emitter either way.
+proc npn {x y draw flip emitter_way collector base emitter} {
+    global npn_pitch
+    set s [expr {$flip ? -1 : 1}]
+    set cx [expr {$x + $npn_pitch / 2.0}]
+    set cy [expr {$y + ($flip ? 3.78 : 3.33)}]
+    lassign [expr {$flip ? [list $base $collector] : [list $collector $base]}] upper lower
     if {$draw} {
-        place npn_unit $cx $cy
-        rect metal1 [expr {$cx + 0.9}] [expr {$cy + 1.01}] [expr {$cx + 1.65}] [expr {$cy + 1.25}]
+        place [expr {$flip ? "npn_flipped" : "npn_unit"}] $cx $cy
+        rect metal1 [expr {$cx + 0.9}] [expr {$cy + 1.02}] [expr {$cx + 1.65}] [expr {$cy + 1.25}]
         rect metal2 [expr {$cx + 1.25}] [expr {$cy + 1.03}] [expr {$cx + 1.65}] [expr {$cy + 1.4}]
         via 1 [expr {$cx + 1.45}] [expr {$cy + 1.13}]
-        rect metal2 [expr {$cx - 0.2}] [expr {$cy + 0.5}] [expr {$cx + 0.2}] [expr {$cy + 1.4}]
         stack_down $cx [expr {$cy - 1.04}]
+        if {$emitter_way eq "up"} {
+            rect metal2 [expr {$cx - 0.2}] [expr {$cy + 0.5}] [expr {$cx + 0.2}] [expr {$cy + 1.4}]
+        } else {
+            rect metal3 [expr {$cx - 1.65}] [expr {$cy - 0.2}] [expr {$cx + 0.2}] [expr {$cy + 0.2}]
+            via 2 $cx $cy
+            rect metal4 [expr {$cx - 1.65}] [expr {$cy - 0.2}] [expr {$cx - 1.25}] [expr {$cy + 0.2}]
+            via 3 [expr {$cx - 1.45}] $cy
+        }
     }
-    return [list 6.7 7.11 [list \
-        [list $collector [expr {$cx + 1.45}] [expr {$cy + 1.2}] up] \
-        [list $emitter $cx [expr {$cy + 1.2}] up] \
-        [list $base $cx [expr {$cy - 2.54}] down]]]
+    set pins [list [list $upper [expr {$cx + 1.45}] [expr {$cy + 1.2}] up] \
+                   [list $lower $cx [expr {$cy - 2.54}] down]]
+    if {$emitter_way eq "up"} {
+        lappend pins [list $emitter $cx [expr {$cy + 1.2}] up]
+    } else {
+        lappend pins [list $emitter [expr {$cx - 1.45}] $cy down]
+    }
+    return [list $npn_pitch 7.11 $pins]
 }
 
 # A resistor with its top pin up and its bottom pin down. A dummy has both
@@ -282,24 +298,26 @@ lappend resistors \
     [list ptap gnd]
 lappend rows [linsert $resistors 0 [list ptap gnd]]
 
-# quad with the replica at its centroid, mirrored about the middle rows
+# quad with the replica at its centroid, mirrored about the middle rows;
+# alternate rows are flipped so that each cascode midpoint and the common
+# emitters of both halves meet in the channel between their own two rows
 set half [expr {$quad_units / 2}]
-foreach {quad replica} {
-    {outn cbn mn}  {vsense cr m}
-    {mn inn gnd}   {m bn gnd}
-    {mp inp gnd}   {m bp gnd}
-    {outp cbp mp}  {vsense cr m}
+foreach {way quad replica} {
+    {0 up}    {outn cbn mn}  {vsense cr m}
+    {1 up}    {mn inn gnd}   {m bn gnd}
+    {0 down}  {mp inp gnd}   {m bp gnd}
+    {1 down}  {outp cbp mp}  {vsense cr m}
 } {
-    lappend rows [list [list ptap gnd] {*}[repeat $half [list npn {*}$quad]] \
-                       {*}[repeat $replica_units [list npn {*}$replica]] \
-                       {*}[repeat [expr {$quad_units - $half}] [list npn {*}$quad]] [list ptap gnd]]
+    lappend rows [list [list ptap gnd] {*}[repeat $half [list npn {*}$way {*}$quad]] \
+                       {*}[repeat $replica_units [list npn {*}$way {*}$replica]] \
+                       {*}[repeat [expr {$quad_units - $half}] [list npn {*}$way {*}$quad]] [list ptap gnd]]
 }
 
 # adaptive bias: the two diode stacks, then the followers
-lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn mid mid gnd]] \
-                   {*}[repeat $bias_stack [list npn idac idac mid]] [list ptap gnd]]
-lappend rows [list [list ptap gnd] {*}[repeat $follower_units [list npn vcc fb vbp]] \
-                   {*}[repeat $follower_units [list npn vcc fb vbn]] [list ptap gnd]]
+lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] \
+                   {*}[repeat $bias_stack [list npn 0 up idac idac mid]] [list ptap gnd]]
+lappend rows [list [list ptap gnd] {*}[repeat $follower_units [list npn 0 up vcc fb vbp]] \
+                   {*}[repeat $follower_units [list npn 0 up vcc fb vbn]] [list ptap gnd]]
 
 set ports {inp inn outp outn idac vsense vref vcc gnd}
 

@@ -5,7 +5,8 @@
 
 Each NAME becomes a top cell of OUT.gds, drawn by the kit's own PCell.
 Values in um are given bare (w=2 l=1.665) and passed on with the unit.
-turn=90 turns the cell and puts its lower left corner at the origin.
+turn=90 turns the cell and puts its lower left corner at the origin, and
+flip=1 mirrors it about the x axis.
 """
 
 import os
@@ -18,7 +19,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 LENGTHS = {"w", "l", "ps", "we", "le"}
-OWN = {"turn"}
+OWN = {"turn", "flip"}
 
 
 def parameters(text):
@@ -47,8 +48,11 @@ def main(arguments):
         if variant is None:
             sys.exit(f"the kit has no PCell {device}")
         cell = layout.create_cell(name)
-        turn = int(parameters_own(text).get("turn", 0)) // 90
-        if turn:
+        own = parameters_own(text)
+        turn = int(own.get("turn", 0)) // 90
+        if own.get("flip") == "1":
+            cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans(0, True, 0, 0)))
+        elif turn:
             # A turned cell starts at its lower left corner.
             box = variant.bbox().transformed(pya.Trans(turn, False, 0, 0))
             cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans(turn, False, -box.left, -box.bottom)))
