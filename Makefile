@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical npn-spread layout clean
+.PHONY: all netlists test signoff check typical npn-spread layout signoff-core clean
 
 all: netlists cosim
 
@@ -71,3 +71,6 @@ build/layout/output_core.gds: layout/output_core.tcl layout/pcells.py
 
 doc/plots/output_core.png: build/layout/output_core.gds layout/plot.py
 	OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) layout/plot.py $< $@
+
+signoff-core: all layout
+	signoff run signoff/output_core.toml

@@ -7,7 +7,6 @@
 # ---------------------------------------------------------------------------
 # Sizes, as in the schematics
 # ---------------------------------------------------------------------------
-# name                  value
 set quad_units          8       ;# npn13G2 units per side, common emitter and common base each
 set replica_units       2       ;# replica common-emitter units per side, twice as many common base
 set bias_stack          8       ;# diode-connected units in each of the two stacks
