@@ -11,25 +11,25 @@ set quad_units          8       ;# npn13G2 units per side, common emitter and co
 set replica_units       2       ;# replica common-emitter units per side, twice as many common base
 set bias_stack          8       ;# diode-connected units in each of the two stacks
 set follower_units      4       ;# emitter followers per side
-set rs_units            4       ;# Rs, rppd units in parallel from vcc
-set rr_units            12      ;# Rr, rppd units in series from vcc
-set replica_ballast     4       ;# rppd units in series to each replica base
-set resistor_dummies    1       ;# dummy rppd units at each end of the resistor row
-set bypass_caps         1       ;# cascode-base bypass capacitors per side
+set resistor_dummies    1       ;# dummy rppd units at each end of the Rs and Rr row
 
-# resistors                w       l
-set rppd_unit           {  2       1.665  }
-set quad_ballast        {  2       1.665  }
-set divider_top         {  2       2.045  }
-set divider_bottom      {  1       7.47   }
-set cascode_feed        {  2       1.27   }
-set replica_feed        {  1       1.28   }
-set bias_pull_down      {  1       15.2   }
-set bias_filter         {  0.5     144    }   ;# rsil
+# Each resistor is a count of identical units: parallel branches of units
+# in series. LVS merges them back into the schematic's value.
+# resistors                w       l       series  parallel
+set quad_ballast        {  2       1.665   1       1  }   ;# per side
+set replica_ballast     {  2       1.665   4       1  }   ;# per replica side
+set divider_top         {  2       2.045   1       1  }
+set divider_bottom      {  1       7.47    1       1  }
+set cascode_feed        {  2       1.27    1       1  }   ;# per side
+set replica_feed        {  1       1.28    1       1  }
+set bias_pull_down      {  1       15.2    1       1  }   ;# per side
+set rs                  {  2       1.665   1       4  }
+set rr                  {  2       1.665   12      1  }
+set bias_filter         {  0.5     24      6       1  }   ;# rsil, folded
 
-# capacitors               side
-set bypass_side         26
-set filter_side         18.2
+# capacitors               count   side    device
+set bypass              {  2       18.385  cmim   }   ;# per side, in the footprint of rfcmim
+set filter              {  1       18.2    cmim   }
 
 # ---------------------------------------------------------------------------
 # Drawing rules
@@ -42,6 +42,14 @@ set track_width         0.4
 set track_pitch         0.8
 set spine_width         0.6
 set spine_pitch         1.4
+set centre_gap          6.0     ;# between the two halves of the quad
+set lane_offset         2.5     ;# RF port lanes either side of the centre line
+set lane_width          3.0     ;# TopMetal2
+set bus_width           2.5     ;# TopMetal2 collector bus
+set riser_width         2.0     ;# Metal5 bypass and return risers
+set ring                5.63    ;# rfcmim guard ring beyond the plate
+set quad_to_bias        4.0
+set rsil_pitch          1.6
 set library             build/layout/output_core_devices.gds
 
 # ---------------------------------------------------------------------------
@@ -51,14 +59,20 @@ proc size_name {prefix size} {
     return [string map {. p} "${prefix}_w[lindex $size 0]_l[lindex $size 1]"]
 }
 
+proc cap_name {device side} {
+    return [string map {. p} ${device}_$side]
+}
+
 set requests [list npn_unit=npn13G2 npn_flipped=npn13G2:flip=1 ptap_unit=ptap1:w=1,l=1]
-foreach size [list $rppd_unit $quad_ballast $divider_top $divider_bottom $cascode_feed \
-                   $replica_feed $bias_pull_down] {
+foreach size [list $quad_ballast $replica_ballast $divider_top $divider_bottom $cascode_feed \
+                   $replica_feed $bias_pull_down $rs $rr] {
     lappend requests "[size_name rppd $size]=rppd:w=[lindex $size 0],l=[lindex $size 1],b=0"
 }
-lappend requests "[size_name rsil $bias_filter]=rsil:w=[lindex $bias_filter 0],l=[lindex $bias_filter 1],b=0,turn=90"
-foreach side [list $bypass_side $filter_side] {
-    lappend requests "[string map {. p} cmim_$side]=cmim:w=$side,l=$side"
+lappend requests "[size_name rsil $bias_filter]=rsil:w=[lindex $bias_filter 0],l=[lindex $bias_filter 1],b=0"
+foreach cap [list $bypass $filter] {
+    lassign $cap count side device
+    set extra [expr {$device eq "rfcmim" ? ",wfeed=3" : ""}]
+    lappend requests "[cap_name $device $side]=$device:w=$side,l=$side$extra"
 }
 set requests [lsort -unique $requests]
 
@@ -93,13 +107,38 @@ proc via {level x y} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Metal1 to Metal5 at (x, y), 2 by 2 cuts on every level, with pads.
+proc stack_wide {x y top} {
+    rect metal1 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    for {set level 1} {$level < $top} {incr level} {
+        rect metal[expr {$level + 1}] [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+        rect via$level [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
+# Metal5 up to TopMetal2, centred at (x, y).
+proc stack_top {x y} {
+    rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect metal6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+}
+
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
 }
 
+proc repeat {count element} {
+    set list {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend list $element
+    }
+    return $list
+}
+
 # ---------------------------------------------------------------------------
-# Elements
+# Elements of the bias rows
 # ---------------------------------------------------------------------------
 # Each element proc draws its device and local vias at (x, y), the lower
 # left of its box, and returns its width, height and pins. A pin is
@@ -121,7 +160,6 @@ proc stack_down {x y} {
 # pin goes up, its lower pin down, and its emitter either way.
 proc npn {x y draw flip emitter_way collector base emitter} {
     global npn_pitch
-    set s [expr {$flip ? -1 : 1}]
     set cx [expr {$x + $npn_pitch / 2.0}]
     set cy [expr {$y + ($flip ? 3.78 : 3.33)}]
     lassign [expr {$flip ? [list $base $collector] : [list $collector $base]}] upper lower
@@ -150,8 +188,8 @@ proc npn {x y draw flip emitter_way collector base emitter} {
     return [list $npn_pitch 7.11 $pins]
 }
 
-# A resistor with its top pin up and its bottom pin down. A dummy has both
-# ends on one net and is shorted by Metal1, so the match drops it.
+# A resistor unit with its top pin up and its bottom pin down. A dummy has
+# both ends on one net and is shorted by Metal1, so the match drops it.
 proc rppd {x y draw size top bottom} {
     lassign $size width length
     set ox [expr {$x + 0.2}]
@@ -174,21 +212,43 @@ proc rppd {x y draw size top bottom} {
     return [list [expr {$width + 0.4}] [expr {$length + 1.275}] $pins]
 }
 
-# The rsil is turned on its side, both pins up.
+# Straight rsil segments side by side, joined at alternate ends in Metal1.
 proc rsil {x y draw size left right} {
-    lassign $size width length
-    set pin_y [expr {$y + $width / 2.0 + 0.18}]
-    set left_x [expr {$x + 0.33}]
-    set right_x [expr {$x + $length + 0.73}]
-    if {$draw} {
-        place [size_name rsil $size] $x $y
-        foreach px [list $left_x $right_x] {
-            rect metal2 [expr {$px - 0.2}] [expr {$pin_y - 0.1}] [expr {$px + 0.2}] [expr {$pin_y + 0.6}]
-            via 1 $px $pin_y
+    global rsil_pitch
+    lassign $size width length count
+    set oy [expr {$y + 0.6}]
+    set pins {}
+    for {set i 0} {$i < $count} {incr i} {
+        set ox [expr {$x + 0.18 + $i * $rsil_pitch}]
+        set mid [expr {$ox + $width / 2.0}]
+        if {$draw} {
+            place [size_name rsil $size] $ox $oy
+            if {$i < $count - 1} {
+                set band [expr {$i % 2 ? [list [expr {$oy - 0.33}] [expr {$oy - 0.07}]] \
+                                       : [list [expr {$oy + $length + 0.07}] [expr {$oy + $length + 0.33}]]}]
+                rect metal1 [expr {$ox + 0.02}] [lindex $band 0] [expr {$ox + $rsil_pitch + $width - 0.02}] [lindex $band 1]
+            }
+        }
+        if {$i == 0} {
+            if {$draw} {
+                stack_down $mid [expr {$oy - 0.1}]
+            }
+            lappend pins [list $left $mid [expr {$oy - 1.6}] down]
+        }
+        if {$i == $count - 1 && $count % 2 == 0} {
+            if {$draw} {
+                stack_down $mid [expr {$oy - 0.1}]
+            }
+            lappend pins [list $right $mid [expr {$oy - 1.6}] down]
+        } elseif {$i == $count - 1} {
+            if {$draw} {
+                rect metal2 [expr {$mid - 0.2}] [expr {$oy + $length + 0.1}] [expr {$mid + 0.2}] [expr {$oy + $length + 0.6}]
+                via 1 $mid [expr {$oy + $length + 0.2}]
+            }
+            lappend pins [list $right $mid [expr {$oy + $length + 0.4}] up]
         }
     }
-    return [list [expr {$length + 1.06}] [expr {$width + 0.36}] [list \
-        [list $left $left_x [expr {$pin_y + 0.5}] up] [list $right $right_x [expr {$pin_y + 0.5}] up]]]
+    return [list [expr {$count * $rsil_pitch}] [expr {$length + 1.2}] $pins]
 }
 
 # A MIM capacitor: top plate up through TopVia1, bottom plate down.
@@ -198,7 +258,7 @@ proc cmim {x y draw side top bottom} {
     set mid [expr {$ox + $side / 2.0}]
     set up [expr {$oy + $side}]
     if {$draw} {
-        place [string map {. p} cmim_$side] $ox $oy
+        place [cap_name cmim $side] $ox $oy
         rect metal6 [expr {$mid - 0.9}] [expr {$up - 1.0}] [expr {$mid + 0.9}] [expr {$up + 2.8}]
         rect metal5 [expr {$mid - 0.45}] [expr {$up + 1.3}] [expr {$mid + 0.45}] [expr {$up + 3.0}]
         rect via5 [expr {$mid - 0.31}] [expr {$up + 1.4}] [expr {$mid + 0.31}] [expr {$up + 2.02}]
@@ -226,114 +286,284 @@ proc ptap {x y draw net} {
     return [list 1.5 1.0 [list [list $net [expr {$x + 0.5}] [expr {$y + 1.0}] up]]]
 }
 
-# ---------------------------------------------------------------------------
-# Rows, bottom to top
-# ---------------------------------------------------------------------------
-proc repeat {count element} {
-    set list {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend list $element
+# A resistor value as rppd units: each parallel branch is its own series
+# chain, whose units turn at alternate ends so that its inner nodes
+# alternate between the channels above and below the row.
+proc network {spec from to name} {
+    lassign $spec width length series parallel
+    set elements {}
+    for {set branch 0} {$branch < $parallel} {incr branch} {
+        set chain [list $from]
+        for {set i 1} {$i < $series} {incr i} {
+            lappend chain ${name}_${branch}_$i
+        }
+        lappend chain $to
+        for {set i 0} {$i < $series} {incr i} {
+            set a [lindex $chain $i]
+            set b [lindex $chain [expr {$i + 1}]]
+            lappend elements [list rppd [list $width $length] {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]]
+        }
     }
-    return $list
+    return $elements
 }
 
+# Spread the shorter list evenly through the longer one.
+proc interleave {long short} {
+    set result {}
+    set placed 0
+    set spacing [expr {[llength $long] / ([llength $short] + 1.0)}]
+    for {set i 0} {$i < [llength $long]} {incr i} {
+        if {$placed < [llength $short] && $i >= round(($placed + 1) * $spacing)} {
+            lappend result [lindex $short $placed]
+            incr placed
+        }
+        lappend result [lindex $long $i]
+    }
+    return [concat $result [lrange $short $placed end]]
+}
+
+# ---------------------------------------------------------------------------
+# Quad
+# ---------------------------------------------------------------------------
+# The two halves mirror about the centre line. In each, the common-emitter
+# row (bases on the input, emitters on the shared ground strap) lies under
+# the common-base row, and the bypass capacitors lie above it. The ballast
+# and cascode feed resistors stand at the outer end; only their far ends
+# and the ground reach the channel under the quad.
+
+# Series units of a resistor stacked downward from the via of the top head.
+proc resistor_column {mid top_via spec} {
+    lassign $spec width length series
+    set x [expr {$mid - $width / 2.0}]
+    set via_y $top_via
+    for {set i 0} {$i < $series} {incr i} {
+        set oy [expr {$via_y - 0.28 - $length}]
+        place [size_name rppd [list $width $length]] $x $oy
+        if {$i > 0} {
+            rect metal1 [expr {$x + 0.02}] [expr {$oy + $length + 0.13}] [expr {$x + $width - 0.02}] [expr {$previous - 0.13}]
+        }
+        set previous $oy
+        set via_y [expr {$oy - 0.28 - 0.9}]
+    }
+    lassign [stack_down $mid [expr {$previous - 0.18}]] px py
+    return $py
+}
+
+proc quad_extent {} {
+    global quad_units npn_pitch centre_gap quad_ballast cascode_feed bypass ring
+    set u [expr {$centre_gap / 2.0 + $quad_units * $npn_pitch + 0.8}]
+    set columns {}
+    foreach {spec role} [list $quad_ballast ballast $cascode_feed feed] {
+        set width [lindex $spec 0]
+        for {set branch 0} {$branch < [lindex $spec 3]} {incr branch} {
+            lappend columns $role [expr {$u + 0.2 + $width / 2.0}]
+            set u [expr {$u + $width + 1.4}]
+        }
+    }
+    set tap [expr {$u + 0.5}]
+    lassign $bypass count side
+    set plates {}
+    set v [expr {5.5 + $ring}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend plates [list $v [expr {$v + $side}]]
+        set v [expr {$v + $side + 2 * $ring + 1.0}]
+    }
+    set half [expr {max($u + 1.5, $v - 1.0)}]
+    return [list $half $columns $tap $plates]
+}
+
+proc quad {x0 y0} {
+    global quad_units npn_pitch centre_gap lane_offset lane_width bus_width riser_width ring
+    global quad_ballast cascode_feed bypass
+    lassign [quad_extent] half columns tap plates
+    lassign $bypass count side device
+    set ballast_depth [expr {[lindex $quad_ballast 2] * ([lindex $quad_ballast 1] + 1.46) + 1.9}]
+    set y_ce [expr {$y0 + max(1.14 + $ballast_depth, 3.6)}]
+    set y_cb [expr {$y_ce + 7.11}]
+    set y_plate [expr {$y_cb + 3.78 + 1.0 + $ring}]
+    set top [expr {$y_plate + $side + $ring}]
+    set xc [expr {$x0 + $half}]
+    set first [expr {$centre_gap / 2.0 + $npn_pitch / 2.0}]
+    set last [expr {$first + ($quad_units - 1) * $npn_pitch}]
+    set pins {}
+
+    # emitter ground of both halves
+    rect metal2 [expr {$xc - $last - 0.6}] [expr {$y_ce - 0.55}] [expr {$xc + $last + 0.6}] [expr {$y_ce + 0.55}]
+    rect metal3 [expr {$xc - $tap - 0.5}] [expr {$y_ce - 0.8}] [expr {$xc + $tap + 0.5}] [expr {$y_ce + 0.8}]
+
+    foreach {s in mid out base bias} {-1 inp mp outp cbp vbp 1 inn mn outn cbn vbn} {
+        # units
+        for {set k 0} {$k < $quad_units} {incr k} {
+            set cx [expr {$xc + $s * ($first + $k * $npn_pitch)}]
+            place npn_unit $cx $y_ce
+            place npn_unit $cx $y_cb
+            rect via2 [expr {$cx - 0.31}] [expr {$y_ce - 0.31}] [expr {$cx + 0.31}] [expr {$y_ce + 0.31}]
+            rect via1 [expr {$cx - 0.31}] [expr {$y_ce + 1.03}] [expr {$cx + 0.31}] [expr {$y_ce + 1.23}]
+            rect metal2 [expr {$cx - 0.41}] [expr {$y_ce + 1.03}] [expr {$cx + 0.41}] [expr {$y_cb - 0.5}]
+            set yc [expr {$y_cb + 1.13}]
+            for {set level 1} {$level <= 4} {incr level} {
+                rect metal[expr {$level + 1}] [expr {$cx - 0.41}] [expr {$yc - 0.1}] [expr {$cx + 0.41}] [expr {$yc + 0.15}]
+                rect via$level [expr {$cx - 0.31}] [expr {$yc - 0.1}] [expr {$cx + 0.31}] [expr {$yc + 0.1}]
+            }
+            stack_top $cx $yc
+        }
+        set inner [expr {$xc + $s * ($first - 0.975)}]
+        set outer [expr {$xc + $s * ($last + 0.975)}]
+
+        # collector bus and output lane
+        set lane [expr {$xc + $s * $lane_offset}]
+        set yc [expr {$y_cb + 1.13}]
+        rect metal7 [expr {$xc + $s * ($last + 0.95)}] [expr {$yc - $bus_width / 2.0}] \
+                    [expr {$lane - $s * $lane_width / 2.0}] [expr {$yc + $bus_width / 2.0}]
+        rect metal7 [expr {$lane - $lane_width / 2.0}] [expr {$yc - $bus_width / 2.0}] \
+                    [expr {$lane + $lane_width / 2.0}] $top
+        box [grid [expr {$lane - $lane_width / 2.0}]]um [grid [expr {$top - 1.0}]]um \
+            [grid [expr {$lane + $lane_width / 2.0}]]um [grid $top]um
+        label $out c metal7
+
+        # midpoint strap over the common-emitter collectors
+        rect metal1 $inner [expr {$y_ce + 1.01}] $outer [expr {$y_ce + 1.25}]
+
+        # base strap, input stack and input lane
+        set far $outer
+        foreach {role column} $columns {
+            if {$role eq "ballast"} {
+                set far [expr {$xc + $s * ($column + [lindex $quad_ballast 0] / 2.0 - 0.02)}]
+            }
+        }
+        rect metal1 [expr {$lane - $s * 0.2}] [expr {$y_ce - 1.26}] $far [expr {$y_ce - 1.02}]
+        rect metal1 [expr {$lane - 0.2}] [expr {$y_ce - 2.71}] [expr {$lane + 0.2}] [expr {$y_ce - 1.02}]
+        stack_wide $lane [expr {$y_ce - 2.3}] 5
+        stack_top $lane [expr {$y_ce - 2.3}]
+        rect metal7 [expr {$lane - $lane_width / 2.0}] 0 [expr {$lane + $lane_width / 2.0}] [expr {$y_ce - 1.35}]
+        box [grid [expr {$lane - $lane_width / 2.0}]]um 0um [grid [expr {$lane + $lane_width / 2.0}]]um 1um
+        label $in c metal7
+
+        # cascode base strap
+        set far $outer
+        foreach {role column} $columns {
+            if {$role eq "feed"} {
+                set far [expr {$xc + $s * ($column + [lindex $cascode_feed 0] / 2.0 - 0.02)}]
+            }
+        }
+        rect metal1 $inner [expr {$y_cb - 1.26}] $far [expr {$y_cb - 1.02}]
+
+        # ballast and feed resistors
+        foreach {role column} $columns {
+            set x [expr {$xc + $s * $column}]
+            if {$role eq "ballast"} {
+                lappend pins [list $bias $x [resistor_column $x [expr {$y_ce - 1.14}] $quad_ballast] down]
+            } else {
+                lappend pins [list vcasc $x [resistor_column $x [expr {$y_cb - 1.14}] $cascode_feed] down]
+            }
+        }
+
+        # substrate tap and ground to the channel
+        set x [expr {$xc + $s * $tap}]
+        place ptap_unit [expr {$x - 0.5}] [expr {$y_ce - 0.5}]
+        rect metal2 [expr {$x - 0.3}] [expr {$y_ce - 0.3}] [expr {$x + 0.3}] [expr {$y_ce + 0.3}]
+        via 1 $x $y_ce
+        via 2 $x $y_ce
+        rect metal4 [expr {$x - 0.3}] [expr {$y_ce - 0.3}] [expr {$x + 0.3}] [expr {$y_ce + 0.3}]
+        via 3 $x $y_ce
+        lappend pins [list gnd $x $y_ce down]
+
+        # bypass capacitors, each fed from the cascode bases and returned to
+        # the emitter ground through risers between the unit columns
+        set via_y [expr {$y_plate - 2.1}]
+        foreach plate $plates {
+            lassign $plate near distant
+            set left [expr {$s > 0 ? $xc + $near : $xc - $distant}]
+            place [cap_name $device $side] $left $y_plate
+            set risers {}
+            for {set k 1} {$k <= $quad_units} {incr k} {
+                set u [expr {$centre_gap / 2.0 + $k * $npn_pitch}]
+                if {$u - $riser_width / 2.0 >= $near + 0.8 && $u + $riser_width / 2.0 <= $distant - 0.8} {
+                    lappend risers $u
+                }
+            }
+            if {[llength $risers] < 2} {
+                error "bypass capacitor of $side um spans fewer than two unit boundaries"
+            }
+            set feed 1
+            foreach u $risers {
+                set x [expr {$xc + $s * $u}]
+                set half_riser [expr {$riser_width / 2.0}]
+                if {$feed} {
+                    stack_wide $x [expr {$y_cb - 1.14}] 5
+                    rect metal5 [expr {$x - $half_riser}] [expr {$y_cb - 1.55}] [expr {$x + $half_riser}] [expr {$via_y + 0.73}]
+                    rect via5 [expr {$x - 0.73}] [expr {$via_y - 0.73}] [expr {$x + 0.73}] [expr {$via_y + 0.73}]
+                    rect metal6 [expr {$x - 1.15}] [expr {$via_y - 1.15}] [expr {$x + 1.15}] [expr {$y_plate + 1.5}]
+                } else {
+                    rect metal4 [expr {$x - 0.41}] [expr {$y_ce - 0.41}] [expr {$x + 0.41}] [expr {$y_ce + 0.41}]
+                    rect via3 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
+                    rect via4 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
+                    rect metal5 [expr {$x - $half_riser}] [expr {$y_ce - 0.41}] [expr {$x + $half_riser}] [expr {$y_plate + 1.0}]
+                }
+                set feed [expr {!$feed}]
+            }
+        }
+    }
+    return [list [expr {2 * $half}] [expr {$top - $y0}] $pins]
+}
+
+# ---------------------------------------------------------------------------
+# Bias rows beside the quad, bottom to top
+# ---------------------------------------------------------------------------
 set rows {}
 
-# bypass and filter capacitors
-set row [list [list ptap gnd]]
-for {set i 0} {$i < $bypass_caps} {incr i} {
-    lappend row [list cmim $bypass_side cbp gnd] [list cmim $bypass_side cbn gnd]
-}
-lappend row [list cmim $filter_side fb gnd] [list ptap gnd]
-lappend rows $row
+# replica: common emitter on each follower, common base above them
+lappend rows [list [list ptap gnd] {*}[repeat $replica_units [list npn 0 down m bp gnd]] \
+                   {*}[repeat $replica_units [list npn 0 down m bn gnd]] \
+                   {*}[repeat [expr {2 * $replica_units}] [list npn 0 up vsense cr m]] [list ptap gnd]]
 
-# bias filter
-lappend rows [list [list rsil $bias_filter idac fb]]
-
-# Rs and Rr interleaved in one row of rppd units between dummies; the Rr
-# chain turns at alternate ends, so its nodes alternate between the channels.
-set resistors [repeat $resistor_dummies [list rppd $rppd_unit gnd gnd]]
-set chain {}
-for {set i 0} {$i <= $rr_units} {incr i} {
-    lappend chain [expr {$i == 0 ? "vcc" : $i == $rr_units ? "vref" : "rr$i"}]
-}
-set spacing [expr {$rr_units / ($rs_units + 1.0)}]
-set placed_rs 0
-for {set i 0} {$i < $rr_units} {incr i} {
-    if {$placed_rs < $rs_units && $i >= round(($placed_rs + 1) * $spacing)} {
-        lappend resistors [list rppd $rppd_unit vcc vsense]
-        incr placed_rs
-    }
-    set from [lindex $chain $i]
-    set to [lindex $chain [expr {$i + 1}]]
-    lappend resistors [list rppd $rppd_unit {*}[expr {$i % 2 ? [list $to $from] : [list $from $to]}]]
-}
-for {} {$placed_rs < $rs_units} {incr placed_rs} {
-    lappend resistors [list rppd $rppd_unit vcc vsense]
-}
-lappend resistors {*}[repeat $resistor_dummies [list rppd $rppd_unit gnd gnd]]
-
-# replica ballast chains
-foreach side {p n} {
-    set chain [list vb$side]
-    for {set i 1} {$i < $replica_ballast} {incr i} {
-        lappend chain bal$side$i
-    }
-    lappend chain b$side
-    for {set i 0} {$i < $replica_ballast} {incr i} {
-        set from [lindex $chain $i]
-        set to [lindex $chain [expr {$i + 1}]]
-        lappend resistors [list rppd $rppd_unit {*}[expr {$i % 2 ? [list $to $from] : [list $from $to]}]]
-    }
-}
-
-# quad ballast, cascode-base divider, replica feed and bias pull-downs
-lappend resistors \
-    [list rppd $quad_ballast vbp inp] [list rppd $quad_ballast vbn inn] \
-    [list rppd $divider_top vcc vcasc] [list rppd $divider_bottom vcasc gnd] \
-    [list rppd $cascode_feed vcasc cbp] [list rppd $cascode_feed vcasc cbn] \
-    [list rppd $replica_feed vcasc cr] \
-    [list rppd $bias_pull_down vbp gnd] [list rppd $bias_pull_down vbn gnd] \
-    [list ptap gnd]
-lappend rows [linsert $resistors 0 [list ptap gnd]]
-
-# quad with the replica at its centroid, mirrored about the middle rows;
-# alternate rows are flipped so that each cascode midpoint and the common
-# emitters of both halves meet in the channel between their own two rows
-set half [expr {$quad_units / 2}]
-foreach {way quad replica} {
-    {0 up}    {outn cbn mn}  {vsense cr m}
-    {1 up}    {mn inn gnd}   {m bn gnd}
-    {0 down}  {mp inp gnd}   {m bp gnd}
-    {1 down}  {outp cbp mp}  {vsense cr m}
-} {
-    lappend rows [list [list ptap gnd] {*}[repeat $half [list npn {*}$way {*}$quad]] \
-                       {*}[repeat $replica_units [list npn {*}$way {*}$replica]] \
-                       {*}[repeat [expr {$quad_units - $half}] [list npn {*}$way {*}$quad]] [list ptap gnd]]
-}
-
-# adaptive bias: the two diode stacks, then the followers
-lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] \
-                   {*}[repeat $bias_stack [list npn 0 up idac idac mid]] [list ptap gnd]]
+# followers, then the two diode stacks
 lappend rows [list [list ptap gnd] {*}[repeat $follower_units [list npn 0 up vcc fb vbp]] \
                    {*}[repeat $follower_units [list npn 0 up vcc fb vbn]] [list ptap gnd]]
+lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] [list ptap gnd]]
+lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up idac idac mid]] [list ptap gnd]]
 
-set ports {inp inn outp outn idac vsense vref vcc gnd}
+# Rs and Rr interleaved between dummies
+set dummies [repeat $resistor_dummies [list rppd [lrange $rr 0 1] gnd gnd]]
+lappend rows [list [list ptap gnd] {*}$dummies \
+                   {*}[interleave [network $rr vcc vref rr] [network $rs vcc vsense rs]] \
+                   {*}$dummies [list ptap gnd]]
+
+# replica ballast, cascode-base divider, replica feed and bias pull-downs
+lappend rows [list [list ptap gnd] \
+    {*}[network $replica_ballast vbp bp balp] {*}[network $replica_ballast vbn bn baln] \
+    {*}[network $divider_top vcc vcasc top] {*}[network $divider_bottom vcasc gnd bottom] \
+    {*}[network $replica_feed vcasc cr feed] \
+    {*}[network $bias_pull_down vbp gnd pullp] {*}[network $bias_pull_down vbn gnd pulln] \
+    [list ptap gnd]]
+
+# bias filter
+set row [list [list ptap gnd] [list rsil $bias_filter idac fb]]
+for {set i 0} {$i < [lindex $filter 0]} {incr i} {
+    lappend row [list cmim [lindex $filter 1] fb gnd]
+}
+lappend rows [concat $row [list [list ptap gnd]]]
+
+set ports {idac vsense vref vcc gnd}
 
 # ---------------------------------------------------------------------------
 # Pins in x, and the tracks of each channel
 # ---------------------------------------------------------------------------
-# Channel r lies under row r; the last one lies over the top row.
+# Channel r lies under row r; the last one lies over the top row. The quad
+# stands left of the rows on the base of row 0 and reaches channel 0 only.
 proc element_call {element x y draw} {
     set kind [lindex $element 0]
     return [$kind $x $y $draw {*}[lrange $element 1 end]]
 }
 
+set quad_width [expr {2 * [lindex [quad_extent] 0]}]
+set rows_left [expr {$quad_width + $quad_to_bias}]
+
 set widest 0
 set row_height {}
 set row_pins {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    set x 0.0
+    set x $rows_left
     set height 0
     set pins {}
     foreach element [lindex $rows $r] {
@@ -346,6 +576,17 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     lappend row_height $height
     lappend row_pins $pins
 }
+
+# the quad's pins in x, for the tracks of channel 0
+lassign [quad_extent] half columns tap
+set quad_pins {}
+foreach {s suffix} {-1 p 1 n} {
+    foreach {role column} $columns {
+        lappend quad_pins [list [expr {$role eq "ballast" ? "vb$suffix" : "vcasc"}] [expr {$half + $s * $column}] 0 down]
+    }
+    lappend quad_pins [list gnd [expr {$half + $s * $tap}] 0 down]
+}
+lset row_pins 0 [concat [lindex $row_pins 0] $quad_pins]
 
 # nets in more than one channel, and ports, get a Metal4 spine
 array set channels_of {}
@@ -418,21 +659,30 @@ proc track_y {c net} {
     return [expr {[lindex $channel_base $c] + $track($c,$net) * $track_pitch + $track_pitch / 2.0}]
 }
 
+proc pin_stub {pin r} {
+    lassign $pin net px py direction
+    if {$direction eq "up"} {
+        set ty [track_y [expr {$r + 1}] $net]
+        rect metal2 [expr {$px - 0.2}] $py [expr {$px + 0.2}] [expr {$ty + 0.2}]
+        via 2 $px $ty
+    } else {
+        set ty [track_y $r $net]
+        rect metal4 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] $py
+        via 3 $px $ty
+    }
+}
+
+lassign [quad 0 [lindex $row_base 0]] width quad_height pins
+foreach pin $pins {
+    pin_stub $pin 0
+}
+
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    set x 0.0
+    set x $rows_left
     foreach element [lindex $rows $r] {
         lassign [element_call $element $x [lindex $row_base $r] 1] width tall pins
         foreach pin $pins {
-            lassign $pin net px py direction
-            if {$direction eq "up"} {
-                set ty [track_y [expr {$r + 1}] $net]
-                rect metal2 [expr {$px - 0.2}] $py [expr {$px + 0.2}] [expr {$ty + 0.2}]
-                via 2 $px $ty
-            } else {
-                set ty [track_y $r $net]
-                rect metal4 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] $py
-                via 3 $px $ty
-            }
+            pin_stub $pin $r
         }
         set x [expr {$x + $width + ([lindex $element 0] eq "npn" ? 0 : $element_gap)}]
     }
@@ -471,5 +721,6 @@ foreach net [array names spine] {
 # ---------------------------------------------------------------------------
 select top cell
 gds write build/layout/output_core.gds
-puts "output_core: [llength $rows] rows, [array size spine] spines, size [box size]"
+puts "output_core: quad [format %.1f $quad_width] by [format %.1f $quad_height] um,\
+ [llength $rows] bias rows, [array size spine] spines, size [box size]"
 quit -noprompt

@@ -18,7 +18,7 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-LENGTHS = {"w", "l", "ps", "we", "le"}
+LENGTHS = {"w", "l", "ps", "we", "le", "wfeed"}
 OWN = {"turn", "flip"}
 
 
