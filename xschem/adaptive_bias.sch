@@ -103,52 +103,107 @@ C {lab_pin.sym} 1900 170 0 1 {name=l67 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1900 230 0 1 {name=l68 sig_type=std_logic lab=gnd}
 T {0.5 pF: tau 1 ns with R1, holds the follower base} 1960 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 400 0 0 {name=Q17 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l69 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 120 370 0 1 {name=l69 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 80 400 0 0 {name=l70 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 120 430 0 1 {name=l71 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 400 0 1 {name=l72 sig_type=std_logic lab=gnd}
-T {follower p: 4 units at 1/4 of the reference density} 160 440 0 0 0.2 0.2 {}
+T {follower p: 8 units with Q25 to Q28, at 1/8 of the reference density} 160 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=Q18 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 480 370 0 1 {name=l73 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 480 370 0 1 {name=l73 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 440 400 0 0 {name=l74 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 480 430 0 1 {name=l75 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 400 0 1 {name=l76 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 820 400 0 0 {name=Q19 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 840 370 0 1 {name=l77 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 840 370 0 1 {name=l77 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 800 400 0 0 {name=l78 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 840 430 0 1 {name=l79 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 840 400 0 1 {name=l80 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1180 400 0 0 {name=Q20 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=l81 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1200 370 0 1 {name=l81 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 1160 400 0 0 {name=l82 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1200 430 0 1 {name=l83 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1200 400 0 1 {name=l84 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1540 400 0 0 {name=Q21 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1560 370 0 1 {name=l85 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1560 370 0 1 {name=l85 sig_type=std_logic lab=vcfn}
 C {lab_pin.sym} 1520 400 0 0 {name=l86 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1560 430 0 1 {name=l87 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1560 400 0 1 {name=l88 sig_type=std_logic lab=gnd}
 T {follower n: its own junction sees this side's swing} 1600 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 400 0 0 {name=Q22 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1920 370 0 1 {name=l89 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1920 370 0 1 {name=l89 sig_type=std_logic lab=vcfn}
 C {lab_pin.sym} 1880 400 0 0 {name=l90 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 1920 430 0 1 {name=l91 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1920 400 0 1 {name=l92 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 100 600 0 0 {name=Q23 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 120 570 0 1 {name=l93 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 120 570 0 1 {name=l93 sig_type=std_logic lab=vcfn}
 C {lab_pin.sym} 80 600 0 0 {name=l94 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 120 630 0 1 {name=l95 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 600 0 1 {name=l96 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 460 600 0 0 {name=Q24 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 480 570 0 1 {name=l97 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 480 570 0 1 {name=l97 sig_type=std_logic lab=vcfn}
 C {lab_pin.sym} 440 600 0 0 {name=l98 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 480 630 0 1 {name=l99 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 480 600 0 1 {name=l100 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 600 0 0 {name=R2 model=rppd body=gnd w=1e-6 l=15.2e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l101 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 630 0 1 {name=l102 sig_type=std_logic lab=gnd}
-T {pull-down 4 kohm: 0.2 mA keeps the follower stiff} 880 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 600 0 0 {name=R3 model=rppd body=gnd w=1e-6 l=15.2e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1180 570 0 1 {name=l103 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1180 630 0 1 {name=l104 sig_type=std_logic lab=gnd}
-T {pull-down n} 1240 640 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 100 830 0 0 {name=R4 model=rppd body=gnd w=1e-6 l=5e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 800 0 1 {name=l105 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 100 860 0 1 {name=l106 sig_type=std_logic lab=vcfp}
+T {follower collector 1.5 kohm: resting Vce under 1.6 V at 2.7 V} 160 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 830 0 0 {name=R5 model=rppd body=gnd w=1e-6 l=5e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 800 0 1 {name=l107 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 460 860 0 1 {name=l108 sig_type=std_logic lab=vcfn}
+T {follower collector n} 520 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 1060 0 0 {name=Q25 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 120 1030 0 1 {name=l109 sig_type=std_logic lab=vcfp}
+C {lab_pin.sym} 80 1060 0 0 {name=l110 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 120 1090 0 1 {name=l111 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 1060 0 1 {name=l112 sig_type=std_logic lab=gnd}
+T {followers p 5 to 8: with 8 units the quad unit runs at the DAC current over 8 times 8/8} 160 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 460 1060 0 0 {name=Q26 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 480 1030 0 1 {name=l113 sig_type=std_logic lab=vcfp}
+C {lab_pin.sym} 440 1060 0 0 {name=l114 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 480 1090 0 1 {name=l115 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 480 1060 0 1 {name=l116 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 820 1060 0 0 {name=Q27 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 840 1030 0 1 {name=l117 sig_type=std_logic lab=vcfp}
+C {lab_pin.sym} 800 1060 0 0 {name=l118 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 840 1090 0 1 {name=l119 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 840 1060 0 1 {name=l120 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1180 1060 0 0 {name=Q28 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1030 0 1 {name=l121 sig_type=std_logic lab=vcfp}
+C {lab_pin.sym} 1160 1060 0 0 {name=l122 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1200 1090 0 1 {name=l123 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1200 1060 0 1 {name=l124 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 100 1260 0 0 {name=Q29 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 120 1230 0 1 {name=l125 sig_type=std_logic lab=vcfn}
+C {lab_pin.sym} 80 1260 0 0 {name=l126 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 120 1290 0 1 {name=l127 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 1260 0 1 {name=l128 sig_type=std_logic lab=gnd}
+T {followers n 5 to 8} 160 1300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 460 1260 0 0 {name=Q30 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 480 1230 0 1 {name=l129 sig_type=std_logic lab=vcfn}
+C {lab_pin.sym} 440 1260 0 0 {name=l130 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 480 1290 0 1 {name=l131 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 480 1260 0 1 {name=l132 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 820 1260 0 0 {name=Q31 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 840 1230 0 1 {name=l133 sig_type=std_logic lab=vcfn}
+C {lab_pin.sym} 800 1260 0 0 {name=l134 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 840 1290 0 1 {name=l135 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 840 1260 0 1 {name=l136 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1180 1260 0 0 {name=Q32 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1230 0 1 {name=l137 sig_type=std_logic lab=vcfn}
+C {lab_pin.sym} 1160 1260 0 0 {name=l138 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1200 1290 0 1 {name=l139 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1200 1260 0 1 {name=l140 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 100 1460 0 0 {name=Q33 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 120 1430 0 1 {name=l141 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 80 1460 0 0 {name=l142 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 120 1490 0 1 {name=l143 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 120 1460 0 1 {name=l144 sig_type=std_logic lab=gnd}
+T {follower sink p: one unit on the lower reference diode, 1/8 of the DAC current, about five times the base current, so Iq hardly follows beta} 160 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1180 1460 0 0 {name=Q34 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1430 0 1 {name=l145 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1160 1460 0 0 {name=l146 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1200 1490 0 1 {name=l147 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1200 1460 0 1 {name=l148 sig_type=std_logic lab=gnd}
+T {follower sink n} 1240 1500 0 0 0.2 0.2 {}

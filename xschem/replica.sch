@@ -57,32 +57,14 @@ C {lab_pin.sym} 480 -30 0 1 {name=l29 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 440 0 0 0 {name=l30 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 480 30 0 1 {name=l31 sig_type=std_logic lab=m}
 C {lab_pin.sym} 480 0 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l33 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=balp1}
-T {ballast p: 4 x 250 ohm for 2 units, scaled to the quad's} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 0 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1180 -30 0 1 {name=l35 sig_type=std_logic lab=balp1}
-C {lab_pin.sym} 1180 30 0 1 {name=l36 sig_type=std_logic lab=balp2}
-C {sg13g2_pr/rppd.sym} 1540 0 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1540 -30 0 1 {name=l37 sig_type=std_logic lab=balp2}
-C {lab_pin.sym} 1540 30 0 1 {name=l38 sig_type=std_logic lab=balp3}
-C {sg13g2_pr/rppd.sym} 1900 0 0 0 {name=R4 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 1 {name=l39 sig_type=std_logic lab=balp3}
-C {lab_pin.sym} 1900 30 0 1 {name=l40 sig_type=std_logic lab=bp}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=bp}
+T {ballast p: one 280 ohm unit for 2 units, four of which make the quad ballast} 880 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l41 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 100 230 0 1 {name=l42 sig_type=std_logic lab=baln1}
-T {ballast n: 4 x 250 ohm for 2 units, scaled to the quad's} 160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 200 0 0 {name=R6 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 170 0 1 {name=l43 sig_type=std_logic lab=baln1}
-C {lab_pin.sym} 460 230 0 1 {name=l44 sig_type=std_logic lab=baln2}
-C {sg13g2_pr/rppd.sym} 820 200 0 0 {name=R7 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l45 sig_type=std_logic lab=baln2}
-C {lab_pin.sym} 820 230 0 1 {name=l46 sig_type=std_logic lab=baln3}
-C {sg13g2_pr/rppd.sym} 1180 200 0 0 {name=R8 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 1180 170 0 1 {name=l47 sig_type=std_logic lab=baln3}
-C {lab_pin.sym} 1180 230 0 1 {name=l48 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 100 230 0 1 {name=l42 sig_type=std_logic lab=bn}
+T {ballast n: same unit} 160 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1540 200 0 0 {name=R9 model=rppd body=gnd w=1e-6 l=1.28e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 170 0 1 {name=l49 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1540 230 0 1 {name=l50 sig_type=std_logic lab=cr}
