@@ -99,84 +99,84 @@ C {lab_pin.sym} 1160 200 0 0 {name=l62 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1200 230 0 1 {name=l63 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1200 200 0 1 {name=l64 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1540 200 0 0 {name=Q17 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1560 170 0 1 {name=l65 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 1560 170 0 1 {name=l65 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1520 200 0 0 {name=l66 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1560 230 0 1 {name=l67 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1560 200 0 1 {name=l68 sig_type=std_logic lab=gnd}
 T {common base p: same unit as the common emitter} 1600 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 200 0 0 {name=Q18 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1920 170 0 1 {name=l69 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 1920 170 0 1 {name=l69 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1880 200 0 0 {name=l70 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1920 230 0 1 {name=l71 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1920 200 0 1 {name=l72 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 100 400 0 0 {name=Q19 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 120 370 0 1 {name=l73 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 120 370 0 1 {name=l73 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 80 400 0 0 {name=l74 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 120 430 0 1 {name=l75 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 120 400 0 1 {name=l76 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=Q20 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 480 370 0 1 {name=l77 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 480 370 0 1 {name=l77 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 440 400 0 0 {name=l78 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 480 430 0 1 {name=l79 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 480 400 0 1 {name=l80 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 820 400 0 0 {name=Q21 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 840 370 0 1 {name=l81 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 840 370 0 1 {name=l81 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 800 400 0 0 {name=l82 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 840 430 0 1 {name=l83 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 840 400 0 1 {name=l84 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1180 400 0 0 {name=Q22 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 1 {name=l85 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 1200 370 0 1 {name=l85 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1160 400 0 0 {name=l86 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1200 430 0 1 {name=l87 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1200 400 0 1 {name=l88 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1540 400 0 0 {name=Q23 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1560 370 0 1 {name=l89 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 1560 370 0 1 {name=l89 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1520 400 0 0 {name=l90 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1560 430 0 1 {name=l91 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1560 400 0 1 {name=l92 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1900 400 0 0 {name=Q24 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1920 370 0 1 {name=l93 sig_type=std_logic lab=colp}
+C {lab_pin.sym} 1920 370 0 1 {name=l93 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1880 400 0 0 {name=l94 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 1920 430 0 1 {name=l95 sig_type=std_logic lab=mp}
 C {lab_pin.sym} 1920 400 0 1 {name=l96 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 100 600 0 0 {name=Q25 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 120 570 0 1 {name=l97 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 120 570 0 1 {name=l97 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 80 600 0 0 {name=l98 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 120 630 0 1 {name=l99 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 120 600 0 1 {name=l100 sig_type=std_logic lab=gnd}
 T {common base n: same unit as the common emitter} 160 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 600 0 0 {name=Q26 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 480 570 0 1 {name=l101 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 480 570 0 1 {name=l101 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 440 600 0 0 {name=l102 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 480 630 0 1 {name=l103 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 480 600 0 1 {name=l104 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 820 600 0 0 {name=Q27 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 840 570 0 1 {name=l105 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 840 570 0 1 {name=l105 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 600 0 0 {name=l106 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 840 630 0 1 {name=l107 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 840 600 0 1 {name=l108 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1180 600 0 0 {name=Q28 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l109 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 1200 570 0 1 {name=l109 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1160 600 0 0 {name=l110 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1200 630 0 1 {name=l111 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1200 600 0 1 {name=l112 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1540 600 0 0 {name=Q29 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1560 570 0 1 {name=l113 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 1560 570 0 1 {name=l113 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1520 600 0 0 {name=l114 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1560 630 0 1 {name=l115 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1560 600 0 1 {name=l116 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1900 600 0 0 {name=Q30 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1920 570 0 1 {name=l117 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 1920 570 0 1 {name=l117 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1880 600 0 0 {name=l118 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1920 630 0 1 {name=l119 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1920 600 0 1 {name=l120 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 100 800 0 0 {name=Q31 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 120 770 0 1 {name=l121 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 120 770 0 1 {name=l121 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 80 800 0 0 {name=l122 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 120 830 0 1 {name=l123 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 120 800 0 1 {name=l124 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 460 800 0 0 {name=Q32 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 480 770 0 1 {name=l125 sig_type=std_logic lab=coln}
+C {lab_pin.sym} 480 770 0 1 {name=l125 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 440 800 0 0 {name=l126 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 480 830 0 1 {name=l127 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 480 800 0 1 {name=l128 sig_type=std_logic lab=gnd}
@@ -206,11 +206,11 @@ C {lab_pin.sym} 460 1030 0 1 {name=l140 sig_type=std_logic lab=cbn}
 T {feed n 200 ohm} 520 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 820 1000 0 0 {name=C1 wfeed=5e-6 model=cap_rfcmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l141 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 820 1030 0 1 {name=l142 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 820 1030 0 1 {name=l142 sig_type=std_logic lab=gnd}
 T {cascode base bypass p: C1 with C11 to C15, 6 x 0.17 pF rfcmim, self-resonance near 140 GHz} 880 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 1180 1000 0 0 {name=C2 wfeed=5e-6 model=cap_rfcmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 970 0 1 {name=l143 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 1180 1030 0 1 {name=l144 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 1180 1030 0 1 {name=l144 sig_type=std_logic lab=gnd}
 T {bypass n: C2 with C21 to C25} 1240 1040 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 100 1230 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
@@ -235,90 +235,42 @@ C {lab_pin.sym} 790 1000 0 0 {name=l157 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1150 1000 0 0 {name=l158 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 100 1430 0 0 {name=C11 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 100 1400 0 1 {name=l159 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 100 1460 0 1 {name=l160 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 100 1460 0 1 {name=l160 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 70 1430 0 0 {name=l161 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 460 1430 0 0 {name=C12 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 460 1400 0 1 {name=l162 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 460 1460 0 1 {name=l163 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 460 1460 0 1 {name=l163 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 430 1430 0 0 {name=l164 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 820 1430 0 0 {name=C13 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 820 1400 0 1 {name=l165 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 820 1460 0 1 {name=l166 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 820 1460 0 1 {name=l166 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 790 1430 0 0 {name=l167 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 1180 1430 0 0 {name=C14 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1180 1400 0 1 {name=l168 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 1180 1460 0 1 {name=l169 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 1180 1460 0 1 {name=l169 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1150 1430 0 0 {name=l170 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 1540 1430 0 0 {name=C15 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1540 1400 0 1 {name=l171 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 1540 1460 0 1 {name=l172 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 1540 1460 0 1 {name=l172 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1510 1430 0 0 {name=l173 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 100 1630 0 0 {name=C21 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 100 1600 0 1 {name=l174 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 100 1660 0 1 {name=l175 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 100 1660 0 1 {name=l175 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 70 1630 0 0 {name=l176 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 460 1630 0 0 {name=C22 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 460 1600 0 1 {name=l177 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 460 1660 0 1 {name=l178 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 460 1660 0 1 {name=l178 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 430 1630 0 0 {name=l179 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 820 1630 0 0 {name=C23 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 820 1600 0 1 {name=l180 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 820 1660 0 1 {name=l181 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 820 1660 0 1 {name=l181 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 790 1630 0 0 {name=l182 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 1180 1630 0 0 {name=C24 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1180 1600 0 1 {name=l183 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 1180 1660 0 1 {name=l184 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 1180 1660 0 1 {name=l184 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1150 1630 0 0 {name=l185 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 1540 1630 0 0 {name=C25 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
 C {lab_pin.sym} 1540 1600 0 1 {name=l186 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 1540 1660 0 1 {name=l187 sig_type=std_logic lab=bret}
+C {lab_pin.sym} 1540 1660 0 1 {name=l187 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1510 1630 0 0 {name=l188 sig_type=std_logic lab=gnd}
-C {res.sym} 100 1830 0 0 {name=Rret value=0.2 m=1}
-C {lab_pin.sym} 100 1800 0 1 {name=l189 sig_type=std_logic lab=bret}
-C {lab_pin.sym} 100 1860 0 1 {name=l190 sig_type=std_logic lab=bretl}
-T {bypass return: TopMetal1 10 um wide, 30 um to the emitter ground strap, 0.2 ohm} 160 1870 0 0 0.2 0.2 {}
-C {ind.sym} 820 1830 0 0 {name=Lret value=15p m=1}
-C {lab_pin.sym} 820 1800 0 1 {name=l191 sig_type=std_logic lab=bretl}
-C {lab_pin.sym} 820 1860 0 1 {name=l192 sig_type=std_logic lab=gnd}
-T {its inductance, 15 pH} 880 1870 0 0 0.2 0.2 {}
-C {res.sym} 1540 1830 0 0 {name=Rlp value=0.5 m=1}
-C {lab_pin.sym} 1540 1800 0 1 {name=l193 sig_type=std_logic lab=colp}
-C {lab_pin.sym} 1540 1860 0 1 {name=l194 sig_type=std_logic lab=outp}
-T {collector lead p: TopMetal2 2.5 um, 60 um, 0.5 ohm} 1600 1870 0 0 0.2 0.2 {}
-C {res.sym} 100 2030 0 0 {name=Rln value=0.5 m=1}
-C {lab_pin.sym} 100 2000 0 1 {name=l195 sig_type=std_logic lab=coln}
-C {lab_pin.sym} 100 2060 0 1 {name=l196 sig_type=std_logic lab=outn}
-T {collector lead n, same} 160 2070 0 0 0.2 0.2 {}
-T {wire loads, from the extraction of the drawn output core (bases 9.5, collectors 15.3, emitters 17.0, cascode bases 17.6 fF)} 100 2170 0 0 0.2 0.2 {}
-C {capa.sym} 100 2230 0 0 {name=Cwinp value=10f m=1}
-C {lab_pin.sym} 100 2200 0 1 {name=l197 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 100 2260 0 1 {name=l198 sig_type=std_logic lab=gnd}
-T {inp 10 fF} 160 2270 0 0 0.2 0.2 {}
-C {capa.sym} 460 2230 0 0 {name=Cwinn value=10f m=1}
-C {lab_pin.sym} 460 2200 0 1 {name=l199 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 460 2260 0 1 {name=l200 sig_type=std_logic lab=gnd}
-T {inn 10 fF} 520 2270 0 0 0.2 0.2 {}
-C {capa.sym} 820 2230 0 0 {name=Cwmp value=17f m=1}
-C {lab_pin.sym} 820 2200 0 1 {name=l201 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 820 2260 0 1 {name=l202 sig_type=std_logic lab=gnd}
-T {mp 17 fF} 880 2270 0 0 0.2 0.2 {}
-C {capa.sym} 1180 2230 0 0 {name=Cwmn value=17f m=1}
-C {lab_pin.sym} 1180 2200 0 1 {name=l203 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 1180 2260 0 1 {name=l204 sig_type=std_logic lab=gnd}
-T {mn 17 fF} 1240 2270 0 0 0.2 0.2 {}
-C {capa.sym} 1540 2230 0 0 {name=Cwcolp value=15f m=1}
-C {lab_pin.sym} 1540 2200 0 1 {name=l205 sig_type=std_logic lab=colp}
-C {lab_pin.sym} 1540 2260 0 1 {name=l206 sig_type=std_logic lab=gnd}
-T {colp 15 fF} 1600 2270 0 0 0.2 0.2 {}
-C {capa.sym} 1900 2230 0 0 {name=Cwcoln value=15f m=1}
-C {lab_pin.sym} 1900 2200 0 1 {name=l207 sig_type=std_logic lab=coln}
-C {lab_pin.sym} 1900 2260 0 1 {name=l208 sig_type=std_logic lab=gnd}
-T {coln 15 fF} 1960 2270 0 0 0.2 0.2 {}
-C {capa.sym} 100 2430 0 0 {name=Cwcbp value=18f m=1}
-C {lab_pin.sym} 100 2400 0 1 {name=l209 sig_type=std_logic lab=cbp}
-C {lab_pin.sym} 100 2460 0 1 {name=l210 sig_type=std_logic lab=gnd}
-T {cbp 18 fF} 160 2470 0 0 0.2 0.2 {}
-C {capa.sym} 460 2430 0 0 {name=Cwcbn value=18f m=1}
-C {lab_pin.sym} 460 2400 0 1 {name=l211 sig_type=std_logic lab=cbn}
-C {lab_pin.sym} 460 2460 0 1 {name=l212 sig_type=std_logic lab=gnd}
-T {cbn 18 fF} 520 2470 0 0 0.2 0.2 {}
+T {drawn in the output core layout, so no wire loads here: its extraction carries them} 100 1810 0 0 0.3 0.3 {}
