@@ -8,28 +8,36 @@
 # Sizes, as in the schematics
 # ---------------------------------------------------------------------------
 set quad_units          8       ;# npn13G2 units per side, common emitter and common base each
-set replica_units       2       ;# replica common-emitter units per side, twice as many common base
+set replica_units       2       ;# replica common-emitter units per side, as many common base above
 set bias_stack          8       ;# diode-connected units in each of the two stacks
-set follower_units      4       ;# emitter followers per side
+set follower_units      8       ;# emitter followers per side
 set resistor_dummies    1       ;# dummy rppd units at each end of the Rs and Rr row
 
 # Each resistor is a count of identical units: parallel branches of units
-# in series. LVS merges them back into the schematic's value.
+# in series. LVS merges them back into the schematic's value. The ballast
+# units are drawn 1.865 um long, not 1.867 um, to keep the body on the 5 nm
+# grid, which LVS accepts because it holds sizes to 1%.
 # resistors                w       l       series  parallel
-set quad_ballast        {  2       1.665   1       1  }   ;# per side
-set replica_ballast     {  2       1.665   4       1  }   ;# per replica side
-set divider_top         {  2       2.045   1       1  }
+set quad_ballast        {  2       1.865   1       4  }   ;# per side, outer end of each half
+set replica_ballast     {  2       1.865   1       1  }   ;# per replica side, on the symmetry line
+set divider_top         {  2       3.73    1       1  }
 set divider_bottom      {  1       7.47    1       1  }
-set cascode_feed        {  2       1.27    1       1  }   ;# per side
-set replica_feed        {  1       1.28    1       1  }
-set bias_pull_down      {  1       15.2    1       1  }   ;# per side
+set cascode_feed        {  2       1.27    1       1  }   ;# per side, outer end of each half
+set replica_feed        {  1       1.28    1       1  }   ;# on the symmetry line
+set follower_load       {  1       5       1       1  }   ;# per side
 set rs                  {  2       1.665   1       4  }
 set rr                  {  2       1.665   12      1  }
 set bias_filter         {  0.5     24      6       1  }   ;# rsil, folded
 
-# capacitors               count   side    device
-set bypass              {  2       18.385  cmim   }   ;# per side, in the footprint of rfcmim
-set filter              {  1       18.2    cmim   }
+# capacitors               columns rows    side    device
+set bypass              {  3       2       10.5    rfcmim }   ;# per side, over its own half
+set filter              {  1       1       18.2    cmim   }
+
+# The replica sits at the quad's centroid. Its units continue the quad's
+# two rows in a centre block between the mirrored halves, p units left of
+# the symmetry line and n units right of it, with its ballast and feed
+# resistors on the line itself. Its nets leave downward between the input
+# lanes, which flank the block, so that none of them runs under an RF lane.
 
 # ---------------------------------------------------------------------------
 # Drawing rules
@@ -42,12 +50,19 @@ set track_width         0.4
 set track_pitch         0.8
 set spine_width         0.6
 set spine_pitch         1.4
-set centre_gap          6.0     ;# between the two halves of the quad
-set lane_offset         2.5     ;# RF port lanes either side of the centre line
+set replica_core        3.7     ;# symmetry line to the first replica unit
+set replica_column      1.7     ;# symmetry line to each replica ballast
+set replica_sense       0.85    ;# symmetry line to the vsense drop, p side
+set quad_gap            3.0     ;# replica block to each half of the quad
+set lane_inset          2.0     ;# replica block to the centre of each RF lane
 set lane_width          3.0     ;# TopMetal2
 set bus_width           2.5     ;# TopMetal2 collector bus
 set riser_width         2.0     ;# Metal5 bypass and return risers
-set ring                5.63    ;# rfcmim guard ring beyond the plate
+set ring                5.63    ;# rfcmim substrate ring beyond the plate
+set ring_side           2.0
+set cap_gap             1.0     ;# between neighbouring rings
+set feed_level          5.0     ;# cascode base bypass via, over the common-base row
+set bus_level           6.2     ;# bypass feed and return buses
 set quad_to_bias        4.0
 set rsil_pitch          1.6
 set library             build/layout/output_core_devices.gds
@@ -65,13 +80,13 @@ proc cap_name {device side} {
 
 set requests [list npn_unit=npn13G2 npn_flipped=npn13G2:flip=1 ptap_unit=ptap1:w=1,l=1]
 foreach size [list $quad_ballast $replica_ballast $divider_top $divider_bottom $cascode_feed \
-                   $replica_feed $bias_pull_down $rs $rr] {
+                   $replica_feed $follower_load $rs $rr] {
     lappend requests "[size_name rppd $size]=rppd:w=[lindex $size 0],l=[lindex $size 1],b=0"
 }
 lappend requests "[size_name rsil $bias_filter]=rsil:w=[lindex $bias_filter 0],l=[lindex $bias_filter 1],b=0"
 foreach cap [list $bypass $filter] {
-    lassign $cap count side device
-    set extra [expr {$device eq "rfcmim" ? ",wfeed=3" : ""}]
+    lassign $cap columns rows side device
+    set extra [expr {$device eq "rfcmim" ? ",wfeed=5" : ""}]
     lappend requests "[cap_name $device $side]=$device:w=$side,l=$side$extra"
 }
 set requests [lsort -unique $requests]
@@ -325,11 +340,12 @@ proc interleave {long short} {
 # ---------------------------------------------------------------------------
 # Quad
 # ---------------------------------------------------------------------------
-# The two halves mirror about the centre line. In each, the common-emitter
-# row (bases on the input, emitters on the shared ground strap) lies under
-# the common-base row, and the bypass capacitors lie above it. The ballast
-# and cascode feed resistors stand at the outer end; only their far ends
-# and the ground reach the channel under the quad.
+# The two halves mirror about the symmetry line, with the replica block
+# between them. In each half the common-emitter row (bases on the input,
+# emitters on the shared ground strap) lies under the common-base row, and
+# the bypass capacitors lie above it. The ballast and cascode feed
+# resistors stand at the outer end, and only their far ends and the ground
+# reach the channel under the quad.
 
 # Series units of a resistor stacked downward from the via of the top head.
 proc resistor_column {mid top_via spec} {
@@ -349,9 +365,15 @@ proc resistor_column {mid top_via spec} {
     return $py
 }
 
+# Distances from the symmetry line: replica block edge, first quad unit,
+# resistor columns, substrate tap and the inner ring edge of each bypass
+# column.
 proc quad_extent {} {
-    global quad_units npn_pitch centre_gap quad_ballast cascode_feed bypass ring
-    set u [expr {$centre_gap / 2.0 + $quad_units * $npn_pitch + 0.8}]
+    global quad_units replica_units npn_pitch replica_core quad_gap quad_ballast cascode_feed
+    global bypass ring cap_gap lane_inset lane_width
+    set block [expr {$replica_core + $replica_units * $npn_pitch}]
+    set inner [expr {$block + $quad_gap}]
+    set u [expr {$inner + $quad_units * $npn_pitch + 0.8}]
     set columns {}
     foreach {spec role} [list $quad_ballast ballast $cascode_feed feed] {
         set width [lindex $spec 0]
@@ -361,45 +383,90 @@ proc quad_extent {} {
         }
     }
     set tap [expr {$u + 0.5}]
-    lassign $bypass count side
+    lassign $bypass count rows side
+    set footprint [expr {$side + 2 * $ring}]
+    set near [expr {$block + $lane_inset + $lane_width / 2.0 + 1.0}]
     set plates {}
-    set v [expr {5.5 + $ring}]
     for {set i 0} {$i < $count} {incr i} {
-        lappend plates [list $v [expr {$v + $side}]]
-        set v [expr {$v + $side + 2 * $ring + 1.0}]
+        lappend plates [expr {$near + $i * ($footprint + $cap_gap)}]
     }
-    set half [expr {max($u + 1.5, $v - 1.0)}]
-    return [list $half $columns $tap $plates]
+    set half [expr {max($u + 1.5, [lindex $plates end] + $footprint + 1.0)}]
+    return [list $half $columns $tap $plates $block $inner]
+}
+
+# Replica nets that drop to the channel under the quad, as net and offset.
+proc replica_drops {} {
+    global replica_column replica_sense
+    return [list vbp [expr {-$replica_column}] vbn $replica_column vcasc 0 vsense [expr {-$replica_sense}]]
 }
 
 proc quad {x0 y0} {
-    global quad_units npn_pitch centre_gap lane_offset lane_width bus_width riser_width ring
-    global quad_ballast cascode_feed bypass
-    lassign [quad_extent] half columns tap plates
-    lassign $bypass count side device
+    global quad_units replica_units npn_pitch lane_inset lane_width bus_width riser_width ring ring_side
+    global quad_ballast cascode_feed replica_ballast replica_feed replica_column replica_core
+    global bypass feed_level bus_level cap_gap
+    lassign [quad_extent] half columns tap plates block inner
+    lassign $bypass count rows side device
+    set footprint [expr {$side + 2 * $ring}]
     set ballast_depth [expr {[lindex $quad_ballast 2] * ([lindex $quad_ballast 1] + 1.46) + 1.9}]
     set y_ce [expr {$y0 + max(1.14 + $ballast_depth, 3.6)}]
     set y_cb [expr {$y_ce + 7.11}]
-    set y_plate [expr {$y_cb + 3.78 + 1.0 + $ring}]
-    set top [expr {$y_plate + $side + $ring}]
+    set y_feed [expr {$y_cb + $feed_level}]
+    set y_bus [expr {$y_cb + $bus_level}]
+    set y_rings [expr {$y_bus + $riser_width + 1.0}]
+    set top [expr {$y_rings + $rows * $footprint + ($rows - 1) * $cap_gap}]
     set xc [expr {$x0 + $half}]
-    set first [expr {$centre_gap / 2.0 + $npn_pitch / 2.0}]
+    set first [expr {$inner + $npn_pitch / 2.0}]
     set last [expr {$first + ($quad_units - 1) * $npn_pitch}]
+    set replica_first [expr {$replica_core + $npn_pitch / 2.0}]
+    set replica_last [expr {$replica_first + ($replica_units - 1) * $npn_pitch}]
     set pins {}
 
-    # emitter ground of both halves
+    # emitter ground of the quad and the replica
     rect metal2 [expr {$xc - $last - 0.6}] [expr {$y_ce - 0.55}] [expr {$xc + $last + 0.6}] [expr {$y_ce + 0.55}]
     rect metal3 [expr {$xc - $tap - 0.5}] [expr {$y_ce - 0.8}] [expr {$xc + $tap + 0.5}] [expr {$y_ce + 0.8}]
 
-    foreach {s in mid out base bias} {-1 inp mp outp cbp vbp 1 inn mn outn cbn vbn} {
-        # units
-        for {set k 0} {$k < $quad_units} {incr k} {
-            set cx [expr {$xc + $s * ($first + $k * $npn_pitch)}]
+    # unit pairs, each common-emitter collector joined to the emitter above
+    set centres {}
+    for {set k 0} {$k < $replica_units} {incr k} {
+        lappend centres [expr {$replica_first + $k * $npn_pitch}]
+    }
+    for {set k 0} {$k < $quad_units} {incr k} {
+        lappend centres [expr {$first + $k * $npn_pitch}]
+    }
+    foreach s {-1 1} {
+        foreach d $centres {
+            set cx [expr {$xc + $s * $d}]
             place npn_unit $cx $y_ce
             place npn_unit $cx $y_cb
             rect via2 [expr {$cx - 0.31}] [expr {$y_ce - 0.31}] [expr {$cx + 0.31}] [expr {$y_ce + 0.31}]
             rect via1 [expr {$cx - 0.31}] [expr {$y_ce + 1.03}] [expr {$cx + 0.31}] [expr {$y_ce + 1.23}]
             rect metal2 [expr {$cx - 0.41}] [expr {$y_ce + 1.03}] [expr {$cx + 0.41}] [expr {$y_cb - 0.5}]
+        }
+    }
+
+    # replica straps: bases to their ballast, midpoint, cascode base, collectors
+    set reach [expr {$replica_last + 0.975}]
+    set head [expr {$replica_column - [lindex $replica_ballast 0] / 2.0 + 0.02}]
+    rect metal1 [expr {$xc - $reach}] [expr {$y_ce - 1.26}] [expr {$xc - $head}] [expr {$y_ce - 1.02}]
+    rect metal1 [expr {$xc + $head}] [expr {$y_ce - 1.26}] [expr {$xc + $reach}] [expr {$y_ce - 1.02}]
+    rect metal1 [expr {$xc - $reach}] [expr {$y_ce + 1.01}] [expr {$xc + $reach}] [expr {$y_ce + 1.25}]
+    rect metal1 [expr {$xc - $reach}] [expr {$y_cb - 1.26}] [expr {$xc + $reach}] [expr {$y_cb - 1.02}]
+    rect metal1 [expr {$xc - $reach}] [expr {$y_cb + 1.01}] [expr {$xc + $reach}] [expr {$y_cb + 1.25}]
+
+    # replica resistors on the symmetry line, and its drops to the channel
+    array set drop [replica_drops]
+    foreach {net spec level} [list vbp $replica_ballast $y_ce vbn $replica_ballast $y_ce vcasc $replica_feed $y_cb] {
+        set x [expr {$xc + $drop($net)}]
+        lappend pins [list $net $x [resistor_column $x [expr {$level - 1.14}] $spec] down]
+    }
+    set x [expr {$xc + $drop(vsense)}]
+    stack_wide $x [expr {$y_cb + 1.13}] 4
+    lappend pins [list vsense $x [expr {$y_cb + 1.13}] down]
+
+    foreach {s in mid out base bias} {-1 inp mp outp cbp vbp 1 inn mn outn cbn vbn} {
+        # collector stacks up to the bus
+        for {set k 0} {$k < $quad_units} {incr k} {
+            set cx [expr {$xc + $s * ($first + $k * $npn_pitch)}]
             set yc [expr {$y_cb + 1.13}]
             for {set level 1} {$level <= 4} {incr level} {
                 rect metal[expr {$level + 1}] [expr {$cx - 0.41}] [expr {$yc - 0.1}] [expr {$cx + 0.41}] [expr {$yc + 0.15}]
@@ -407,11 +474,11 @@ proc quad {x0 y0} {
             }
             stack_top $cx $yc
         }
-        set inner [expr {$xc + $s * ($first - 0.975)}]
-        set outer [expr {$xc + $s * ($last + 0.975)}]
+        set near_edge [expr {$xc + $s * ($first - 0.975)}]
+        set far_edge [expr {$xc + $s * ($last + 0.975)}]
 
         # collector bus and output lane
-        set lane [expr {$xc + $s * $lane_offset}]
+        set lane [expr {$xc + $s * ($block + $lane_inset)}]
         set yc [expr {$y_cb + 1.13}]
         rect metal7 [expr {$xc + $s * ($last + 0.95)}] [expr {$yc - $bus_width / 2.0}] \
                     [expr {$lane - $s * $lane_width / 2.0}] [expr {$yc + $bus_width / 2.0}]
@@ -422,10 +489,10 @@ proc quad {x0 y0} {
         label $out c metal7
 
         # midpoint strap over the common-emitter collectors
-        rect metal1 $inner [expr {$y_ce + 1.01}] $outer [expr {$y_ce + 1.25}]
+        rect metal1 $near_edge [expr {$y_ce + 1.01}] $far_edge [expr {$y_ce + 1.25}]
 
         # base strap, input stack and input lane
-        set far $outer
+        set far $far_edge
         foreach {role column} $columns {
             if {$role eq "ballast"} {
                 set far [expr {$xc + $s * ($column + [lindex $quad_ballast 0] / 2.0 - 0.02)}]
@@ -440,13 +507,13 @@ proc quad {x0 y0} {
         label $in c metal7
 
         # cascode base strap
-        set far $outer
+        set far $far_edge
         foreach {role column} $columns {
             if {$role eq "feed"} {
                 set far [expr {$xc + $s * ($column + [lindex $cascode_feed 0] / 2.0 - 0.02)}]
             }
         }
-        rect metal1 $inner [expr {$y_cb - 1.26}] $far [expr {$y_cb - 1.02}]
+        rect metal1 $near_edge [expr {$y_cb - 1.26}] $far [expr {$y_cb - 1.02}]
 
         # ballast and feed resistors
         foreach {role column} $columns {
@@ -468,40 +535,49 @@ proc quad {x0 y0} {
         via 3 $x $y_ce
         lappend pins [list gnd $x $y_ce down]
 
-        # bypass capacitors, each fed from the cascode bases and returned to
-        # the emitter ground through risers between the unit columns
-        set via_y [expr {$y_plate - 2.1}]
-        foreach plate $plates {
-            lassign $plate near distant
-            set left [expr {$s > 0 ? $xc + $near : $xc - $distant}]
-            place [cap_name $device $side] $left $y_plate
-            set risers {}
-            for {set k 1} {$k <= $quad_units} {incr k} {
-                set u [expr {$centre_gap / 2.0 + $k * $npn_pitch}]
-                if {$u - $riser_width / 2.0 >= $near + 0.8 && $u + $riser_width / 2.0 <= $distant - 0.8} {
-                    lappend risers $u
-                }
+        # Risers between the unit columns alternate: odd ones feed the
+        # cascode base up to TopMetal1, even ones return the emitter ground
+        # on Metal5. Both end in buses under the capacitors.
+        set half_riser [expr {$riser_width / 2.0}]
+        for {set k 1} {$k < $quad_units} {incr k} {
+            set x [expr {$xc + $s * ($inner + $k * $npn_pitch)}]
+            if {$k % 2} {
+                stack_wide $x [expr {$y_cb - 1.14}] 5
+                rect metal5 [expr {$x - $half_riser}] [expr {$y_cb - 1.55}] [expr {$x + $half_riser}] [expr {$y_feed + 0.73}]
+                rect via5 [expr {$x - 0.73}] [expr {$y_feed - 0.73}] [expr {$x + 0.73}] [expr {$y_feed + 0.73}]
+                rect metal6 [expr {$x - 1.15}] [expr {$y_feed - 1.15}] [expr {$x + 1.15}] [expr {$y_bus + $riser_width}]
+            } else {
+                rect metal4 [expr {$x - 0.41}] [expr {$y_ce - 0.41}] [expr {$x + 0.41}] [expr {$y_ce + 0.41}]
+                rect via3 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
+                rect via4 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
+                rect metal5 [expr {$x - $half_riser}] [expr {$y_ce - 0.41}] [expr {$x + $half_riser}] [expr {$y_bus + $riser_width}]
             }
-            if {[llength $risers] < 2} {
-                error "bypass capacitor of $side um spans fewer than two unit boundaries"
-            }
-            set feed 1
-            foreach u $risers {
-                set x [expr {$xc + $s * $u}]
-                set half_riser [expr {$riser_width / 2.0}]
-                if {$feed} {
-                    stack_wide $x [expr {$y_cb - 1.14}] 5
-                    rect metal5 [expr {$x - $half_riser}] [expr {$y_cb - 1.55}] [expr {$x + $half_riser}] [expr {$via_y + 0.73}]
-                    rect via5 [expr {$x - 0.73}] [expr {$via_y - 0.73}] [expr {$x + 0.73}] [expr {$via_y + 0.73}]
-                    rect metal6 [expr {$x - 1.15}] [expr {$via_y - 1.15}] [expr {$x + 1.15}] [expr {$y_plate + 1.5}]
+        }
+        set low [expr {$xc + $s * ([lindex $plates 0] + 0.03)}]
+        set high [expr {$xc + $s * ([lindex $plates end] + $footprint - 0.03)}]
+        rect metal5 $low $y_bus $high [expr {$y_bus + $riser_width}]
+        rect metal6 $low $y_bus $high [expr {$y_bus + $riser_width}]
+
+        # Bypass capacitors, mirrored on the n side so that every feed
+        # faces outward. The ground spine runs over the inner side of each
+        # ring and the feed spine over the outer side, where the pins are.
+        set offset [expr {$side + $ring}]
+        foreach d0 $plates {
+            for {set r 0} {$r < $rows} {incr r} {
+                set y_ring [expr {$y_rings + $r * ($footprint + $cap_gap)}]
+                set x [expr {$xc + $s * ($d0 + $offset)}]
+                if {$s < 0} {
+                    place [cap_name $device $side] $x [expr {$y_ring + $ring}]
                 } else {
-                    rect metal4 [expr {$x - 0.41}] [expr {$y_ce - 0.41}] [expr {$x + 0.41}] [expr {$y_ce + 0.41}]
-                    rect via3 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
-                    rect via4 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
-                    rect metal5 [expr {$x - $half_riser}] [expr {$y_ce - 0.41}] [expr {$x + $half_riser}] [expr {$y_plate + 1.0}]
+                    box 0 0 0 0
+                    getcell [cap_name $device $side] h child 0 0 parent [grid $x]um [grid [expr {$y_ring + $ring}]]um
                 }
-                set feed [expr {!$feed}]
+                stack_wide [expr {$xc + $s * ($d0 + 0.03 + $ring_side / 2.0)}] [expr {$y_ring + 0.03 + $ring_side / 2.0}] 5
             }
+            rect metal5 [expr {$xc + $s * ($d0 + 0.03)}] $y_bus \
+                        [expr {$xc + $s * ($d0 + 0.03 + $ring_side)}] [expr {$top - 0.03}]
+            rect metal6 [expr {$xc + $s * ($d0 + $footprint - 0.03 - $ring_side)}] $y_bus \
+                        [expr {$xc + $s * ($d0 + $footprint - 0.03)}] [expr {$top - 0.03}]
         }
     }
     return [list [expr {2 * $half}] [expr {$top - $y0}] $pins]
@@ -512,15 +588,14 @@ proc quad {x0 y0} {
 # ---------------------------------------------------------------------------
 set rows {}
 
-# replica: common emitter on each follower, common base above them
-lappend rows [list [list ptap gnd] {*}[repeat $replica_units [list npn 0 down m bp gnd]] \
-                   {*}[repeat $replica_units [list npn 0 down m bn gnd]] \
-                   {*}[repeat [expr {2 * $replica_units}] [list npn 0 up vsense cr m]] [list ptap gnd]]
+# followers on their own collector loads
+lappend rows [list [list ptap gnd] {*}[repeat $follower_units [list npn 0 up vcfp fb vbp]] \
+                   {*}[repeat $follower_units [list npn 0 up vcfn fb vbn]] [list ptap gnd]]
 
-# followers, then the two diode stacks
-lappend rows [list [list ptap gnd] {*}[repeat $follower_units [list npn 0 up vcc fb vbp]] \
-                   {*}[repeat $follower_units [list npn 0 up vcc fb vbn]] [list ptap gnd]]
-lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] [list ptap gnd]]
+# lower diode stack between the two follower sinks, then the upper stack
+lappend rows [list [list ptap gnd] [list npn 0 up vbp mid gnd] \
+                   {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] \
+                   [list npn 0 up vbn mid gnd] [list ptap gnd]]
 lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up idac idac mid]] [list ptap gnd]]
 
 # Rs and Rr interleaved between dummies
@@ -529,18 +604,16 @@ lappend rows [list [list ptap gnd] {*}$dummies \
                    {*}[interleave [network $rr vcc vref rr] [network $rs vcc vsense rs]] \
                    {*}$dummies [list ptap gnd]]
 
-# replica ballast, cascode-base divider, replica feed and bias pull-downs
+# cascode-base divider and follower loads
 lappend rows [list [list ptap gnd] \
-    {*}[network $replica_ballast vbp bp balp] {*}[network $replica_ballast vbn bn baln] \
     {*}[network $divider_top vcc vcasc top] {*}[network $divider_bottom vcasc gnd bottom] \
-    {*}[network $replica_feed vcasc cr feed] \
-    {*}[network $bias_pull_down vbp gnd pullp] {*}[network $bias_pull_down vbn gnd pulln] \
+    {*}[network $follower_load vcc vcfp loadp] {*}[network $follower_load vcc vcfn loadn] \
     [list ptap gnd]]
 
 # bias filter
 set row [list [list ptap gnd] [list rsil $bias_filter idac fb]]
-for {set i 0} {$i < [lindex $filter 0]} {incr i} {
-    lappend row [list cmim [lindex $filter 1] fb gnd]
+for {set i 0} {$i < [lindex $filter 0] * [lindex $filter 1]} {incr i} {
+    lappend row [list cmim [lindex $filter 2] fb gnd]
 }
 lappend rows [concat $row [list [list ptap gnd]]]
 
@@ -585,6 +658,9 @@ foreach {s suffix} {-1 p 1 n} {
         lappend quad_pins [list [expr {$role eq "ballast" ? "vb$suffix" : "vcasc"}] [expr {$half + $s * $column}] 0 down]
     }
     lappend quad_pins [list gnd [expr {$half + $s * $tap}] 0 down]
+}
+foreach {net offset} [replica_drops] {
+    lappend quad_pins [list $net [expr {$half + $offset}] 0 down]
 }
 lset row_pins 0 [concat [lindex $row_pins 0] $quad_pins]
 
