@@ -56,13 +56,14 @@ set replica_sense       0.85    ;# symmetry line to the vsense drop, p side
 set quad_gap            3.0     ;# replica block to each half of the quad
 set lane_inset          2.0     ;# replica block to the centre of each RF lane
 set lane_width          3.0     ;# TopMetal2
+set lane_clearance      4.0     ;# output lane to the bypass rings
 set bus_width           2.5     ;# TopMetal2 collector bus
 set riser_width         2.0     ;# Metal5 bypass and return risers
 set ring                5.63    ;# rfcmim substrate ring beyond the plate
 set ring_side           2.0
 set cap_gap             1.0     ;# between neighbouring rings
-set feed_level          5.0     ;# cascode base bypass via, over the common-base row
-set bus_level           6.2     ;# bypass feed and return buses
+set feed_level          6.0     ;# cascode base bypass via, over the common-base row
+set bus_level           7.2     ;# bypass buses, over the lower rings
 set quad_to_bias        4.0
 set rsil_pitch          1.6
 set library             build/layout/output_core_devices.gds
@@ -370,7 +371,7 @@ proc resistor_column {mid top_via spec} {
 # column.
 proc quad_extent {} {
     global quad_units replica_units npn_pitch replica_core quad_gap quad_ballast cascode_feed
-    global bypass ring cap_gap lane_inset lane_width
+    global bypass ring cap_gap lane_inset lane_width lane_clearance
     set block [expr {$replica_core + $replica_units * $npn_pitch}]
     set inner [expr {$block + $quad_gap}]
     set u [expr {$inner + $quad_units * $npn_pitch + 0.8}]
@@ -385,7 +386,7 @@ proc quad_extent {} {
     set tap [expr {$u + 0.5}]
     lassign $bypass count rows side
     set footprint [expr {$side + 2 * $ring}]
-    set near [expr {$block + $lane_inset + $lane_width / 2.0 + 1.0}]
+    set near [expr {$block + $lane_inset + $lane_width / 2.0 + $lane_clearance}]
     set plates {}
     for {set i 0} {$i < $count} {incr i} {
         lappend plates [expr {$near + $i * ($footprint + $cap_gap)}]
@@ -412,7 +413,7 @@ proc quad {x0 y0} {
     set y_cb [expr {$y_ce + 7.11}]
     set y_feed [expr {$y_cb + $feed_level}]
     set y_bus [expr {$y_cb + $bus_level}]
-    set y_rings [expr {$y_bus + $riser_width + 1.0}]
+    set y_rings [expr {$y_bus - 0.03}]
     set top [expr {$y_rings + $rows * $footprint + ($rows - 1) * $cap_gap}]
     set xc [expr {$x0 + $half}]
     set first [expr {$inner + $npn_pitch / 2.0}]
@@ -535,13 +536,13 @@ proc quad {x0 y0} {
         via 3 $x $y_ce
         lappend pins [list gnd $x $y_ce down]
 
-        # Risers between the unit columns alternate: odd ones feed the
-        # cascode base up to TopMetal1, even ones return the emitter ground
+        # Risers between the unit columns alternate: even ones feed the
+        # cascode base up to TopMetal1, odd ones return the emitter ground
         # on Metal5. Both end in buses under the capacitors.
         set half_riser [expr {$riser_width / 2.0}]
         for {set k 1} {$k < $quad_units} {incr k} {
             set x [expr {$xc + $s * ($inner + $k * $npn_pitch)}]
-            if {$k % 2} {
+            if {$k % 2 == 0} {
                 stack_wide $x [expr {$y_cb - 1.14}] 5
                 rect metal5 [expr {$x - $half_riser}] [expr {$y_cb - 1.55}] [expr {$x + $half_riser}] [expr {$y_feed + 0.73}]
                 rect via5 [expr {$x - 0.73}] [expr {$y_feed - 0.73}] [expr {$x + 0.73}] [expr {$y_feed + 0.73}]
