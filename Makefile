@@ -11,7 +11,7 @@ XSCHEM_HOME := build/xschem/home
 
 .PHONY: all netlists test signoff check typical npn-spread layout signoff-core clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 include rtl/rtl.mk
 
@@ -37,8 +37,12 @@ build/xschem/current_dac.spice: xschem/current_dac_shifter.sch
 test: all
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
+# Both configurations run whole even when the first fails.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/output_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 check: test signoff
 
@@ -72,5 +76,5 @@ build/layout/output_core.gds: layout/output_core.tcl layout/pcells.py
 doc/plots/output_core.png: build/layout/output_core.gds layout/plot.py
 	OPENBLAS_NUM_THREADS=1 $(PYTHON_EXE) layout/plot.py $< $@
 
-signoff-core: all layout
+signoff-core: all
 	signoff run signoff/output_core.toml

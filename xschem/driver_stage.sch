@@ -139,11 +139,11 @@ C {lab_pin.sym} 1920 370 0 1 {name=l93 sig_type=std_logic lab=coln}
 C {lab_pin.sym} 1880 400 0 0 {name=l94 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1920 430 0 1 {name=l95 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 1920 400 0 1 {name=l96 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 600 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=l97 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 100 630 0 1 {name=l98 sig_type=std_logic lab=inp}
 T {ballast p: R1 with R11, R12, 93 ohm, 8/6 of the quad ballast} 160 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 600 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 600 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 570 0 1 {name=l99 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 630 0 1 {name=l100 sig_type=std_logic lab=inn}
 T {ballast n: R2 with R21, R22} 520 640 0 0 0.2 0.2 {}
@@ -172,16 +172,16 @@ C {lab_pin.sym} 460 770 0 1 {name=l111 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 460 830 0 1 {name=l112 sig_type=std_logic lab=bret}
 T {bypass n: C2 with C21 to C25} 520 840 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 100 1030 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 1030 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1000 0 1 {name=l113 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 100 1060 0 1 {name=l114 sig_type=std_logic lab=inp}
-C {sg13g2_pr/rppd.sym} 1180 1030 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 1030 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 1 {name=l115 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1180 1060 0 1 {name=l116 sig_type=std_logic lab=inn}
-C {sg13g2_pr/rppd.sym} 460 1030 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 1030 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 1000 0 1 {name=l117 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 460 1060 0 1 {name=l118 sig_type=std_logic lab=inp}
-C {sg13g2_pr/rppd.sym} 1540 1030 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 1030 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 1000 0 1 {name=l119 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1540 1060 0 1 {name=l120 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 70 800 0 0 {name=l121 sig_type=std_logic lab=gnd}

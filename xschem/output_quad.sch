@@ -180,11 +180,11 @@ C {lab_pin.sym} 480 770 0 1 {name=l125 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 440 800 0 0 {name=l126 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 480 830 0 1 {name=l127 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 480 800 0 1 {name=l128 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l129 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 830 0 1 {name=l130 sig_type=std_logic lab=inp}
 T {ballast p: R1 with R11 to R13, 70 ohm, small enough that the follower sees the base swing} 880 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 800 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 800 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 770 0 1 {name=l131 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1180 830 0 1 {name=l132 sig_type=std_logic lab=inn}
 T {ballast n: R2 with R21 to R23} 1240 840 0 0 0.2 0.2 {}
@@ -213,22 +213,22 @@ C {lab_pin.sym} 1180 970 0 1 {name=l143 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1180 1030 0 1 {name=l144 sig_type=std_logic lab=gnd}
 T {bypass n: C2 with C21 to C25} 1240 1040 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 100 1230 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 1230 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1200 0 1 {name=l145 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 100 1260 0 1 {name=l146 sig_type=std_logic lab=inp}
-C {sg13g2_pr/rppd.sym} 1180 1230 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1180 1230 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1200 0 1 {name=l147 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1180 1260 0 1 {name=l148 sig_type=std_logic lab=inn}
-C {sg13g2_pr/rppd.sym} 460 1230 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 1230 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 1200 0 1 {name=l149 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 460 1260 0 1 {name=l150 sig_type=std_logic lab=inp}
-C {sg13g2_pr/rppd.sym} 1540 1230 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1540 1230 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 1200 0 1 {name=l151 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1540 1260 0 1 {name=l152 sig_type=std_logic lab=inn}
-C {sg13g2_pr/rppd.sym} 820 1230 0 0 {name=R13 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 1230 0 0 {name=R13 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 1200 0 1 {name=l153 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 1260 0 1 {name=l154 sig_type=std_logic lab=inp}
-C {sg13g2_pr/rppd.sym} 1900 1230 0 0 {name=R23 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 1230 0 0 {name=R23 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 1200 0 1 {name=l155 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1900 1260 0 1 {name=l156 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 790 1000 0 0 {name=l157 sig_type=std_logic lab=gnd}

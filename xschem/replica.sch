@@ -57,11 +57,11 @@ C {lab_pin.sym} 480 -30 0 1 {name=l29 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 440 0 0 0 {name=l30 sig_type=std_logic lab=cr}
 C {lab_pin.sym} 480 30 0 1 {name=l31 sig_type=std_logic lab=m}
 C {lab_pin.sym} 480 0 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 30 0 1 {name=l34 sig_type=std_logic lab=bp}
 T {ballast p: one 280 ohm unit for 2 units, four of which make the quad ballast} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 100 200 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.865e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l41 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 100 230 0 1 {name=l42 sig_type=std_logic lab=bn}
 T {ballast n: same unit} 160 240 0 0 0.2 0.2 {}
