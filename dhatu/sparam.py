@@ -141,14 +141,20 @@ def require_span(frequency, low, high):
             f"does not cover {low / 1e9:g} to {high / 1e9:g} GHz")
 
 
-def mu_min(frequency, s, band=SWEEP_HZ):
+def least_mu(frequency, s, band=SWEEP_HZ):
+    """Return (mu, frequency in Hz) of the least mu inside band."""
     require_span(frequency, *band)
-    inside = ((frequency >= band[0] * (1 - SLACK))
-              & (frequency <= band[1] * (1 + SLACK)))
+    inside = np.flatnonzero((frequency >= band[0] * (1 - SLACK))
+                            & (frequency <= band[1] * (1 + SLACK)))
     values = mu(s[inside])
     if not np.all(np.isfinite(values)):
         raise MeasurementError("mu is not finite at every point")
-    return float(values.min())
+    worst = int(np.argmin(values))
+    return float(values[worst]), float(frequency[inside[worst]])
+
+
+def mu_min(frequency, s, band=SWEEP_HZ):
+    return least_mu(frequency, s, band)[0]
 
 
 def s21_db(frequency, s, at=CENTRE_HZ):
@@ -192,6 +198,8 @@ def figures(plot, numbers=None):
     """Return the sp bench figures of one plot, in printing order."""
     frequency, s = two_port(plot, numbers)
     low, high = band_edges(frequency, s)
-    return {"s21_db":    s21_db(frequency, s),
-            "mu_min":    mu_min(frequency, s),
-            "bw3db_ghz": (high - low) / 1e9}
+    stability, unstable_at = least_mu(frequency, s)
+    return {"s21_db":     s21_db(frequency, s),
+            "mu_min":     stability,
+            "mu_min_ghz": unstable_at / 1e9,
+            "bw3db_ghz":  (high - low) / 1e9}

@@ -19,7 +19,7 @@ from dhatu import MeasurementError, raw, sparam
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = np.linspace(1e9, 150e9, 1491)
-FIGURE_LINE = re.compile(r"(s21_db|mu_min|bw3db_ghz) = (-?\d+\.\d+)$")
+FIGURE_LINE = re.compile(r"(s21_db|mu_min|mu_min_ghz|bw3db_ghz) = (-?\d+\.\d+)$")
 
 
 # Second-order band-pass, 3 dB down where q * (f / f0 - f0 / f) = +-EDGE
@@ -111,6 +111,34 @@ def test_mu_min_picks_worst_at_either_end():
         expected = independent_mu(s[[worst]])[0]
         assert expected < independent_mu(s[[-1 - worst]])[0] < 1
         assert sparam.mu_min(FREQUENCY, s) == pytest.approx(expected, rel=1e-6)
+
+
+def test_least_mu_frequency_at_either_end_and_inside():
+    s = np.zeros((len(FREQUENCY), 2, 2), complex)
+    s[:, 1, 0] = 3.0
+    s[:, 0, 1] = 0.05
+    s[:, 0, 0] = 0.1
+    dip = int(np.argmin(np.abs(FREQUENCY - 77e9)))
+    for low_end, high_end, middle, expected_ghz in ((0.4, 0.35, 0.05, 1),
+                                                    (0.35, 0.4, 0.05, 150),
+                                                    (0.35, 0.3, 0.45, 77)):
+        s[0, 0, 1] = low_end
+        s[-1, 0, 1] = high_end
+        s[dip, 0, 1] = middle
+        value, frequency = sparam.least_mu(FREQUENCY, s)
+        assert frequency / 1e9 == pytest.approx(expected_ghz, abs=1e-9)
+        assert value == pytest.approx(sparam.mu_min(FREQUENCY, s), rel=1e-12)
+
+
+def test_post_prints_least_mu_frequency(tmp_path):
+    shape = bandpass(FREQUENCY)
+    feedback = 0.01 * shape
+    feedback[np.argmin(np.abs(FREQUENCY - 43e9))] = 0.3
+    path = write_two_port(tmp_path / "dip.raw", 0.1 * shape, feedback,
+                          10 * shape, 0.1 * shape, BACKWARD)
+    figures = dict(printed(post(path)))
+    assert figures["mu_min_ghz"] == pytest.approx(43, abs=1e-6)
+    assert figures["mu_min"] < 1
 
 
 def test_sweep_must_cover_band():
@@ -248,11 +276,11 @@ def test_ngspice_four_port_matches_floating_two_port(tmp_path):
 
     by_file = printed(post(tmp_path / "bandpass_4port.raw",
                            tmp_path / "bandpass_2port.raw"))
-    assert by_file[:3] == [(name, pytest.approx(value, abs=2e-6))
-                           for name, value in by_file[3:]]
+    assert by_file[:4] == [(name, pytest.approx(value, abs=2e-6))
+                           for name, value in by_file[4:]]
 
     # At resonance only the 100 ohm load across the output pair is left
-    assert dict(by_file[:3])["s21_db"] == pytest.approx(20 * np.log10(2 / 3), abs=0.01)
+    assert dict(by_file[:4])["s21_db"] == pytest.approx(20 * np.log10(2 / 3), abs=0.01)
 
 
 # ---------------------------------------------------------------------------
@@ -270,7 +298,7 @@ def test_post_prints_every_file_in_both_orders(tmp_path):
     for names in (["low", "high"], ["high", "low"]):
         figures = printed(post(*(tmp_path / f"{name}.raw" for name in names)))
         assert [name for name, value in figures] == \
-            ["s21_db", "mu_min", "bw3db_ghz"] * 2
+            ["s21_db", "mu_min", "mu_min_ghz", "bw3db_ghz"] * 2
         assert [value for name, value in figures if name == "s21_db"] == \
             pytest.approx([gains[name] for name in names], abs=1e-6)
         assert [value for name, value in figures if name == "bw3db_ghz"] == \
