@@ -1,6 +1,6 @@
-dhatu-drive 60 GHz stepped-drive compression
+dhatu-drive 60 GHz stepped-drive compression against small-signal S21
 * ---------------------------------------------------------------------------
-* pout.sp  gain against output power, stepped 60 GHz drive
+* pout.sp  transducer gain against output power at 60 GHz
 * ---------------------------------------------------------------------------
 
 .include ../build/xschem/coil_t1.spice
@@ -14,6 +14,8 @@ dhatu-drive 60 GHz stepped-drive compression
 .include ../spice/dhatu_analog.spice
 
 .param vdd=2.5 vddl=1.2
+.param freq=60e9
+.csparam freq={freq}
 
 * supplies, each with its own probe
 vcc     vcc     0 {vdd}
@@ -31,15 +33,29 @@ vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
 
-* drive: 60 GHz from 2 x 50 ohm, available power -35 to -2 dBm in 3 dB steps
-* of 5 ns after a 2 ns start. Each step opens with a 100 ps ramp, so the
-* settled end of a step never holds the next step's edge.
-.param freq=60e9
-venv envelope 0 pwl(0 0 2e-09 0 2.1e-09 0.0079527 7e-09 0.0079527 7.1e-09 0.011233 1.2e-08 0.011233 1.21e-08 0.015868 1.7e-08 0.015868 1.71e-08 0.022414 2.2e-08 0.022414 2.21e-08 0.03166 2.7e-08 0.03166 2.71e-08 0.044721 3.2e-08 0.044721 3.21e-08 0.063171 3.7e-08 0.063171 3.71e-08 0.089231 4.2e-08 0.089231 4.21e-08 0.12604 4.7e-08 0.12604 4.71e-08 0.17804 5.2e-08 0.17804 5.21e-08 0.25149 5.7e-08 0.25149 5.71e-08 0.35523 6.2e-08 0.35523)
-bsrc_p src_p 0 v = v(envelope) * sin(2*pi*freq*time)
-bsrc_n src_n 0 v = -v(envelope) * sin(2*pi*freq*time)
-rsrc_p src_p in_p 50
-rsrc_n src_n in_n 50
+* drive steps relative to the level for 5 dBm output at S21
+*   dB       -30  -15  -8  -5  -3  -2  -1   0  +1  +2  +4  +6
+*   ns       1.5  1.5 1.5   3   3   3   3   3   3   3   3   3
+* Each step opens with a 100 ps ramp, and the drive falls to zero after the
+* last step so that the post can tell a finished step from a cut one. The
+* control section scales the envelope through vscale, whose value is the
+* differential open-circuit peak of the 0 dB step.
+venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.031623 2n 0.031623 2.1n 0.177828 3.5n 0.177828
++ 3.6n 0.398107 5n 0.398107 5.1n 0.562341 8n 0.562341 8.1n 0.707946 11n 0.707946
++ 11.1n 0.794328 14n 0.794328 14.1n 0.891251 17n 0.891251 17.1n 1 20n 1
++ 20.1n 1.122018 23n 1.122018 23.1n 1.258925 26n 1.258925 26.1n 1.584893 29n 1.584893
++ 29.1n 1.995262 32n 1.995262 32.1n 0)
+vscale  scale    0 0
+bdrive  drive    0 v = v(scale) * v(envelope)
+
+* 100 ohm source, 2 x 50 ohm to ground; the ac sources give 1 V differential
+* open-circuit for the small-signal point and are shorts in the transient
+btone_p tone_p 0 v = 0.5 * v(drive) * sin(2*pi*freq*time)
+btone_n tone_n 0 v = -0.5 * v(drive) * sin(2*pi*freq*time)
+vac_p   src_p tone_p dc 0 ac 0.5
+vac_n   src_n tone_n dc 0 ac 0.5 180
+rsrc_p  src_p in_p 50
+rsrc_n  src_n in_n 50
 
 xdut in_p in_n out_p out_n iref en code4 code3 code2 code1 code0 cmp_clk cmp
 + vcc_drv vcc_out vcc vddl 0 dhatu_analog
@@ -50,6 +66,12 @@ rload_n out_n 0 50
 
 * output-stage bias node, both followers
 bvb vb 0 v = 0.5 * (v(xdut.xcore.vbp) + v(xdut.xcore.vbn))
+
+* collector-emitter voltages, worse side of each pair
+bce1 vce_ce1 0 v = max(v(xdut.xdriver.mp), v(xdut.xdriver.mn))
+bcb1 vce_cb1 0 v = max(v(xdut.c1p) - v(xdut.xdriver.mp), v(xdut.c1n) - v(xdut.xdriver.mn))
+bce2 vce_ce2 0 v = max(v(xdut.xcore.xquad.mp), v(xdut.xcore.xquad.mn))
+bcb2 vce_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad.mp), v(xdut.c2n) - v(xdut.xcore.xquad.mn))
 
 .control
 set num_threads=1
@@ -72,9 +94,23 @@ end
 let trim_code = $code
 print trim_code
 
-save v(in_p) v(in_n) v(out_p) v(out_n) v(vb)
-tran 0.5p 62n 0 0.5p
-write pout.raw v(in_p) v(in_n) v(out_p) v(out_n) v(vb)
+* small-signal transducer gain at the trimmed code
+save v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
++ v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
+ac lin 1 $&freq $&freq
+let s21_ss_db = db(2 * (v(out_p) - v(out_n)) / (v(src_p) - v(src_n)))
+print s21_ss_db
+write pout_ac.raw v(src_p) v(src_n) v(out_p) v(out_n)
+
+* 0 dB step: available power 5 dBm less S21, Vs^2 / 8R = P into R = 100 ohm
+let drive_0db = sqrt(8 * 100 * 1e-3 * 10^((5 - s21_ss_db) / 10))
+alter vscale dc = $&drive_0db
+
+* The step is held to 1 ps, because with 5 ps the step control read the
+* lowest step 0.6 dB under S21.
+tran 0.1p 32.1n 0 1p
+write pout.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
++ v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 rusage time
 .endc
 

@@ -1,15 +1,13 @@
 # ---------------------------------------------------------------------------
-# drive.py  stepped-drive gain and compression analysis
+# drive.py  stepped-drive transducer gain and compression
 # ---------------------------------------------------------------------------
-"""Gain against output power from a transient with stepped drive.
+"""Transducer gain against output power from a transient with stepped drive.
 
-Gain is the voltage gain 20 log10(|Vout| / |Vin|), where Vout is the
-differential voltage across the load and Vin the differential voltage at
-the amplifier's input pins.  With equal source and load resistance and a
-matched input it equals the power gain to within the input match.
-
-Each step is measured only after the bias node has settled, because the
-adaptive bias moves the gain while it climbs.
+Gain is load power over the power available from the source, taken from
+the source's open-circuit voltage, so it compares directly with S21 for
+ports of the same resistance.  Each step is measured only once the bias
+node and the output amplitude have both settled, because the adaptive bias
+moves the gain while it climbs and the output follows it.
 """
 
 import dataclasses
@@ -28,13 +26,38 @@ class Step:
     index: int
     start: float
     stop: float
+    level: float
+    bias_settled: float
+    output_settled: float
     settled: float
     periods: int
     bias: float
-    vin: complex
+    vs: complex
     vout: complex
+    pavail_dbm: float
     pout_dbm: float
     gain_db: float
+
+
+# ---------------------------------------------------------------------------
+# Power and gain
+# ---------------------------------------------------------------------------
+
+def power_dbm(amplitude, resistance):
+    """Power of a peak amplitude across a resistance, in dBm."""
+    return 10 * math.log10(abs(amplitude) ** 2 / (2 * resistance) / 1e-3)
+
+
+def available_dbm(open_circuit, source):
+    """Available power of a source of open-circuit peak amplitude, in dBm."""
+    return 10 * math.log10(abs(open_circuit) ** 2 / (8 * source) / 1e-3)
+
+
+def transducer_gain_db(open_circuit, output, source=100.0, load=100.0):
+    """Load power over the source's available power, in dB."""
+    if abs(open_circuit) == 0 or abs(output) == 0:
+        raise MeasurementError("transducer gain of a zero amplitude")
+    return power_dbm(output, load) - available_dbm(open_circuit, source)
 
 
 # ---------------------------------------------------------------------------
@@ -73,8 +96,58 @@ def uniform_grid(start, stop, period, samples=SAMPLES_PER_PERIOD):
 
 
 # ---------------------------------------------------------------------------
+# Drive steps
+# ---------------------------------------------------------------------------
+
+def find_steps(time, drive, min_duration, relative=1e-6):
+    """Return (start, stop, level) of every flat, non-zero span of drive.
+
+    drive is the envelope of the source, piecewise linear with flat steps.
+    Spans shorter than min_duration are ramps or glitches and are dropped.
+    """
+    time = np.asarray(time, float)
+    drive = np.asarray(drive, float)
+    if len(time) != len(drive) or len(time) < 2:
+        raise MeasurementError("drive envelope has too few points")
+    if not np.all(np.isfinite(drive)):
+        raise MeasurementError("drive envelope is not finite")
+
+    tolerance = relative * max(float(np.max(np.abs(drive))), 1e-12)
+    flat = np.abs(np.diff(drive)) <= tolerance
+    steps = []
+    index = 0
+    while index < len(flat):
+        if not flat[index]:
+            index += 1
+            continue
+        first = index
+        while index < len(flat) and flat[index]:
+            index += 1
+        start, stop = time[first], time[index]
+        level = float(np.mean(drive[first:index + 1]))
+        if stop - start < min_duration or abs(level) <= tolerance:
+            continue
+
+        # A step still running at either end of the run may be cut short
+        if first == 0 or index == len(flat):
+            raise MeasurementError(
+                f"the drive step from {start:.4g} to {stop:.4g} s reaches "
+                f"the {'start' if first == 0 else 'end'} of the transient")
+        steps.append((float(start), float(stop), level))
+    return steps
+
+
+# ---------------------------------------------------------------------------
 # Settling and tone amplitude
 # ---------------------------------------------------------------------------
+
+def _settled_from(grid, deviation, tolerance):
+    outside = np.flatnonzero(deviation > tolerance)
+    first = outside[-1] + 1 if outside.size else 0
+    if first >= len(deviation):
+        return None
+    return float(grid[first])
+
 
 def settle_time(time, bias, start, stop, period, tolerance=0.5e-3,
                 tail_periods=10, min_periods=20,
@@ -94,15 +167,47 @@ def settle_time(time, bias, start, stop, period, tolerance=0.5e-3,
 
     level = float(np.mean(values[-1 - tail_periods * samples:-1]))
     running = np.convolve(values, np.full(samples, 1 / samples), "valid")
-    outside = np.flatnonzero(np.abs(running - level) > tolerance)
-    first = outside[-1] + 1 if outside.size else 0
-    settled = float(grid[first])
+    settled = _settled_from(grid, np.abs(running - level), tolerance)
 
-    if stop - settled < min_periods * period * (1 - 1e-9):
+    if settled is None or stop - settled < min_periods * period * (1 - 1e-9):
         raise MeasurementError(
             f"bias node does not settle within {tolerance * 1e3:g} mV with "
             f"{min_periods} periods left in the step from {start:.4g} s")
     return settled, level
+
+
+def amplitude_settle_time(time, values, frequency, start, stop,
+                          tolerance_db=0.02, tail_periods=10, min_periods=20,
+                          samples=SAMPLES_PER_PERIOD):
+    """Return the time from which a tone's one-period amplitude has settled.
+
+    The amplitude of each one-period window is its single-bin DFT at
+    frequency.  The final level is their mean over the last tail_periods,
+    and the tone has settled from the first window after which every
+    window stays within tolerance_db of it.
+    """
+    period = 1 / frequency
+    grid = uniform_grid(start, stop, period, samples)
+    if len(grid) < (tail_periods + 1) * samples:
+        raise MeasurementError("step is shorter than its settling tail")
+
+    window = resample(time, values, grid)
+    mixed = window * np.exp(-2j * np.pi * frequency * (grid - start))
+    running = 2 * np.abs(np.convolve(mixed, np.full(samples, 1 / samples),
+                                     "valid"))
+    level = float(np.mean(running[-1 - tail_periods * samples:-1]))
+    if level <= 0:
+        raise MeasurementError(f"no {frequency:g} Hz tone in the step from "
+                               f"{start:.4g} s")
+
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(running / level))
+    settled = _settled_from(grid, deviation, tolerance_db)
+    if settled is None or stop - settled < min_periods * period * (1 - 1e-9):
+        raise MeasurementError(
+            f"output amplitude does not settle within {tolerance_db:g} dB "
+            f"with {min_periods} periods left in the step from {start:.4g} s")
+    return settled
 
 
 def tone(time, values, frequency, start, periods,
@@ -119,38 +224,59 @@ def tone(time, values, frequency, start, periods,
     return complex(2 * np.mean(window * phase))
 
 
-def power_dbm(amplitude, resistance):
-    return 10 * math.log10(abs(amplitude) ** 2 / (2 * resistance) / 1e-3)
+def peak(time, values, frequency, start, periods,
+         samples=SAMPLES_PER_PERIOD):
+    """Largest value over whole periods from start, resampled finely."""
+    grid = start + (1 / frequency / samples) * np.arange(periods * samples + 1)
+    return float(np.max(resample(time, values, grid)))
 
 
-def analyse(time, vin, vout, bias, frequency, steps, step_time, delay=0.0,
-            load=100.0, tolerance=0.5e-3, tail_periods=10, min_periods=20):
-    """Measure every drive step; step k spans delay + k * step_time on."""
+# ---------------------------------------------------------------------------
+# Step analysis
+# ---------------------------------------------------------------------------
+
+def analyse(time, vs, vout, bias, drive, frequency, source=100.0, load=100.0,
+            tolerance=0.5e-3, tolerance_db=0.02, tail_periods=10,
+            min_periods=20, level_tolerance=0.01):
+    """Measure every flat step of the drive envelope.
+
+    vs is the source's differential open-circuit voltage, vout the
+    differential voltage across the load.  A step whose measured source
+    amplitude strays from the envelope by more than level_tolerance
+    (relative) fails, because then the envelope does not describe the drive.
+    """
     time = np.asarray(time, float)
     period = 1 / frequency
-    end = delay + steps * step_time
-    if time[-1] < end * (1 - 1e-9):
-        raise MeasurementError(f"transient ends at {time[-1]:.4g} s, before "
-                               f"the last step ends at {end:.4g} s")
+    spans = find_steps(time, drive, (tail_periods + min_periods) * period)
+    if not spans:
+        raise MeasurementError("the drive envelope has no flat step")
 
     results = []
-    for index in range(steps):
-        start = delay + index * step_time
-        stop = start + step_time
-        settled, level = settle_time(time, bias, start, stop, period,
-                                     tolerance, tail_periods, min_periods)
+    for index, (start, stop, level) in enumerate(spans):
+        bias_settled, bias_level = settle_time(
+            time, bias, start, stop, period, tolerance, tail_periods,
+            min_periods)
+        output_settled = amplitude_settle_time(
+            time, vout, frequency, start, stop, tolerance_db, tail_periods,
+            min_periods)
+        settled = max(bias_settled, output_settled)
         periods = int(math.floor((stop - settled) / period + 1e-6))
 
-        vin_phasor = tone(time, vin, frequency, settled, periods)
+        vs_phasor = tone(time, vs, frequency, settled, periods)
         vout_phasor = tone(time, vout, frequency, settled, periods)
-        if abs(vin_phasor) == 0 or abs(vout_phasor) == 0:
-            raise MeasurementError(f"step {index} has no {frequency:g} Hz tone")
+        if abs(abs(vs_phasor) / abs(level) - 1) > level_tolerance:
+            raise MeasurementError(
+                f"step {index}: source amplitude {abs(vs_phasor):.4g} V "
+                f"against an envelope of {abs(level):.4g} V")
 
         results.append(Step(
-            index=index, start=start, stop=stop, settled=settled,
-            periods=periods, bias=level, vin=vin_phasor, vout=vout_phasor,
+            index=index, start=start, stop=stop, level=level,
+            bias_settled=bias_settled, output_settled=output_settled,
+            settled=settled, periods=periods, bias=bias_level,
+            vs=vs_phasor, vout=vout_phasor,
+            pavail_dbm=available_dbm(vs_phasor, source),
             pout_dbm=power_dbm(vout_phasor, load),
-            gain_db=20 * math.log10(abs(vout_phasor) / abs(vin_phasor))))
+            gain_db=transducer_gain_db(vs_phasor, vout_phasor, source, load)))
     return results
 
 
@@ -158,16 +284,16 @@ def analyse(time, vin, vout, bias, frequency, steps, step_time, delay=0.0,
 # Gain curve
 # ---------------------------------------------------------------------------
 
-def gain_at_output(pout_dbm, gain_db, target_dbm=5.0):
-    """Gain where output power first reaches target_dbm, interpolated.
+def value_at_output(pout_dbm, values, target_dbm=5.0):
+    """Value where output power first reaches target_dbm, interpolated.
 
     The curve is ordered by rising drive.
     """
     pout = np.asarray(pout_dbm, float)
-    gain = np.asarray(gain_db, float)
+    values = np.asarray(values, float)
     if pout[0] >= target_dbm:
         if pout[0] == target_dbm:
-            return float(gain[0])
+            return float(values[0])
         raise MeasurementError(
             f"the lowest step already gives {pout[0]:.2f} dBm, above "
             f"{target_dbm:g} dBm")
@@ -176,21 +302,25 @@ def gain_at_output(pout_dbm, gain_db, target_dbm=5.0):
         if pout[index] >= target_dbm:
             fraction = ((target_dbm - pout[index - 1])
                         / (pout[index] - pout[index - 1]))
-            return float(gain[index - 1]
-                         + fraction * (gain[index] - gain[index - 1]))
+            return float(values[index - 1]
+                         + fraction * (values[index] - values[index - 1]))
     raise MeasurementError(f"the sweep reaches only {pout.max():.2f} dBm, "
                            f"short of {target_dbm:g} dBm")
 
 
-def compression_point(pout_dbm, gain_db, drop_db=1.0):
-    """Output power where gain first falls drop_db below the lowest step's.
+def compression_point(pout_dbm, gain_db, reference_db, drop_db=1.0):
+    """Output power where gain first falls drop_db below reference_db.
 
     Returns None when the gain never falls that far.  The curve is ordered
-    by rising drive.
+    by rising drive, and its lowest step must lie above the level.
     """
     pout = np.asarray(pout_dbm, float)
     gain = np.asarray(gain_db, float)
-    level = gain[0] - drop_db
+    level = reference_db - drop_db
+    if gain[0] <= level:
+        raise MeasurementError(
+            f"the lowest step's gain {gain[0]:.3f} dB is already "
+            f"{drop_db:g} dB below {reference_db:.3f} dB")
     for index in range(1, len(gain)):
         if gain[index] <= level:
             fraction = ((gain[index - 1] - level)
