@@ -30,10 +30,10 @@ def main():
         bench, point = log.parent.parent.name, log.parent.name
         if times:
             total += times[-1]
-            print(f"  {bench:8s} {point:32s} {times[-1]:8.1f} s")
+            print(f"  {bench:13s} {point:32s} {times[-1]:8.1f} s")
         else:
             missing += 1
-            print(f"  {bench:8s} {point:32s}   no time logged")
+            print(f"  {bench:13s} {point:32s}   no time logged")
     print(f"  {len(logs)} runs, {total / 60:.1f} CPU-minutes in ngspice")
     return 1 if missing else 0
 

@@ -1,0 +1,167 @@
+* ---------------------------------------------------------------------------
+* system_common.inc  whole-circuit netlist and measurements of the system benches
+* ---------------------------------------------------------------------------
+
+.include ../build/xschem/coil_t1.spice
+.include ../build/xschem/coil_t2.spice
+.include ../build/xschem/coil_t3.spice
+.include ../build/xschem/driver_stage.spice
+.include ../build/xschem/adaptive_bias.spice
+.include ../build/xschem/output_core.spice
+.include ../build/xschem/current_dac.spice
+.include ../build/xschem/comparator.spice
+.include ../spice/dhatu_analog.spice
+.include ../spice/dhatu_drive.spice
+
+.model sar_cal_cosim d_cosim(simulation="$ROOT/build/cosim/sar_cal_cosim.so")
+
+.param vdd=2.5 vddl=1.2
+.param period=50n release=210n
+
+* supplies, each with its own probe
+vcc     vcc     0 {vdd}
+vdrv    vcc_drv 0 {vdd}
+vout    vcc_out 0 {vdd}
+vddl    vddl    0 {vddl}
+iref    vcc     iref 100u
+
+* clock, reset and enable with 1 ns edges through 100 ohm
+vclk  clk_s 0 pulse(0 {vddl} 25n 1n 1n {period/2-1n} {period})
+vrst  rst_s 0 pwl(0 0 {release} 0 {release+1n} {vddl})
+ven   en_s  0 pwl(0 {vddl} 1 {vddl})
+rclk  clk_s clk   100
+rrst  rst_s rst_n 100
+ren   en_s  en    100
+
+* 60 GHz tones from 2 x 50 ohm
+* Clock edge 1 after reset release is at 225 ns and done rises at edge 41,
+* near 2228 ns after the logic bridges. The tones start 5 ns before edge 42
+* (2275 ns) and run past edge 43 (2325 ns). The small tone (-30 dBm
+* available) lasts 3.5 ns and the large one (-12 dBm) holds both edges.
+* small and large are differential open-circuit peaks. The source and load
+* midpoints go to ground through mid_r, which the including deck sets.
+.param freq=60e9 small=28.28m large=0.2245
+.param rf_start=2270n rf_large=2273.5n rf_stop=2330n
+.csparam rf_start={rf_start} rf_stop={rf_stop} small={small} freq={freq}
+venv envelope 0 pwl(0 0 {rf_start} 0 {rf_start+0.1n} {small} {rf_large} {small}
++ {rf_large+0.1n} {large} 1 {large})
+bsrc_p src_p src_m v = 0.5 * v(envelope) * sin(2*pi*freq*time)
+bsrc_n src_m src_n v = 0.5 * v(envelope) * sin(2*pi*freq*time)
+rsrc_m src_m 0 {mid_r}
+rin_p  src_p rf_inp 50
+rin_n  src_n rf_inn 50
+rout_p rf_outp load_m 50
+rout_n rf_outn load_m 50
+rload_m load_m 0 {mid_r}
+
+xdut rf_inp rf_inn rf_outp rf_outn iref clk rst_n en done code4 code3 code2 code1 code0
++ vcc_drv vcc_out vcc vddl 0 dhatu_drive
+
+* logic loads on the outputs
+cdone  done  0 10f
+ccode4 code4 0 10f
+ccode3 code3 0 10f
+ccode2 code2 0 10f
+ccode1 code1 0 10f
+ccode0 code0 0 10f
+
+* output-stage bias node, both followers
+bvb vb 0 v = 0.5 * (v(xdut.xanalog.xcore.vbp) + v(xdut.xanalog.xcore.vbn))
+
+* collector-emitter voltage of each HBT class, worst device
+bquad_ce   quad_ce   0 v = max(v(xdut.xanalog.xcore.xquad.mp), v(xdut.xanalog.xcore.xquad.mn))
+bquad_cb   quad_cb   0 v = max(v(xdut.xanalog.c2p) - v(xdut.xanalog.xcore.xquad.mp),
++                              v(xdut.xanalog.c2n) - v(xdut.xanalog.xcore.xquad.mn))
+bdriver_ce driver_ce 0 v = max(v(xdut.xanalog.xdriver.mp), v(xdut.xanalog.xdriver.mn))
+bdriver_cb driver_cb 0 v = max(v(xdut.xanalog.c1p) - v(xdut.xanalog.xdriver.mp),
++                              v(xdut.xanalog.c1n) - v(xdut.xanalog.xdriver.mn))
+bfollower  follower  0 v = v(vcc) - min(min(v(xdut.xanalog.xcore.vbp), v(xdut.xanalog.xcore.vbn)),
++                                       min(v(xdut.xanalog.vb1p), v(xdut.xanalog.vb1n)))
+breplica   replica   0 v = max(v(xdut.xanalog.xcore.xreplica.m),
++                              v(xdut.xanalog.vsense) - v(xdut.xanalog.xcore.xreplica.m))
+bdiode     diode     0 v = max(max(v(xdut.xanalog.xcore.xbias.mid), v(xdut.xanalog.xbias1.mid)),
++                              max(v(xdut.xanalog.idac2) - v(xdut.xanalog.xcore.xbias.mid),
++                                  v(xdut.xanalog.idac1) - v(xdut.xanalog.xbias1.mid)))
+
+.control
+set num_threads=1
+save v(clk) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(rf_outp) v(rf_outn) v(vb) v(quad_ce) v(quad_cb) v(driver_ce) v(driver_cb)
++ v(follower) v(replica) v(diode)
+
+* The 1 ns step limit serves the calibration. Under the tones the step
+* control alone sets the step, and the small tone's gain then matches S21
+* within 0.02 dB.
+tran 0.1n $&rf_stop 0 1n
+
+* windows: quiet before the tones, small-tone gain, large-tone bias
+let rf_from = rf_start
+let rf_to = rf_stop
+let quiet_from = rf_from - 30n
+let quiet_to = rf_from - 2n
+let gain_from = rf_from + 1.5n
+let gain_to = gain_from + 100 / freq
+let large_from = rf_from + 15n
+let large_to = rf_to - 10n
+
+* calibration done before the tones, two rising edges under them
+meas tran t_done when v(done)=0.6 rise=1
+meas tran t_edge1 when v(clk)=0.6 rise=1 td=$&rf_from
+meas tran t_edge2 when v(clk)=0.6 rise=2 td=$&rf_from
+let done_ns = t_done * 1e9
+print done_ns
+let code_at = t_done + 20n
+meas tran c4 find v(code4) at=$&code_at
+meas tran c3 find v(code3) at=$&code_at
+meas tran c2 find v(code2) at=$&code_at
+meas tran c1 find v(code1) at=$&code_at
+meas tran c0 find v(code0) at=$&code_at
+let final_code = 16*(c4 gt 0.6) + 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) + (c0 gt 0.6)
+print final_code
+
+* The RF figures are printed only when done rose before the tones and the
+* second edge's code update falls inside the window, so that a missing
+* figure fails its row.
+let edge_limit = rf_to - 3n
+let placed = (t_done lt quiet_from) * (t_edge1 gt rf_from) * (t_edge2 lt edge_limit)
+if placed eq 0
+  echo "error: done at $&t_done s or clock edges at $&t_edge1 and $&t_edge2 s do not fit the RF window"
+else
+  * transducer gain of the small tone: load power over available power
+  let vout_diff = v(rf_outp) - v(rf_outn)
+  meas tran vout_rms rms vout_diff from=$&gain_from to=$&gain_to
+  let sys_gain_db = 10 * log10((vout_rms^2 / 100) / (small^2 / 800))
+  print sys_gain_db
+
+  * code and done held over the whole RF window
+  let code_moves = 0
+  foreach bit code4 code3 code2 code1 code0 done
+    meas tran bit_max max v($bit) from=$&rf_from to=$&rf_to
+    meas tran bit_min min v($bit) from=$&rf_from to=$&rf_to
+    if bit_max - bit_min gt 0.6
+      let code_moves = code_moves + 1
+    end
+  end
+  print code_moves
+
+  * bias climb under the large tone, against its quiescent value
+  meas tran vb_quiet avg v(vb) from=$&quiet_from to=$&quiet_to
+  meas tran vb_large avg v(vb) from=$&large_from to=$&large_to
+  let vb_rise_mv = 1000 * (vb_large - vb_quiet)
+  print vb_rise_mv
+
+  * largest resting collector-emitter voltage of each HBT class
+  meas tran vce_rest_quad_ce_v   max v(quad_ce)   from=$&quiet_from to=$&quiet_to
+  meas tran vce_rest_quad_cb_v   max v(quad_cb)   from=$&quiet_from to=$&quiet_to
+  meas tran vce_rest_driver_ce_v max v(driver_ce) from=$&quiet_from to=$&quiet_to
+  meas tran vce_rest_driver_cb_v max v(driver_cb) from=$&quiet_from to=$&quiet_to
+  meas tran vce_rest_follower_v  max v(follower)  from=$&quiet_from to=$&quiet_to
+  meas tran vce_rest_replica_v   max v(replica)   from=$&quiet_from to=$&quiet_to
+  meas tran vce_rest_diode_v     max v(diode)     from=$&quiet_from to=$&quiet_to
+  compose vce_rest values $&vce_rest_quad_ce_v $&vce_rest_quad_cb_v $&vce_rest_driver_ce_v
++ $&vce_rest_driver_cb_v $&vce_rest_follower_v $&vce_rest_replica_v $&vce_rest_diode_v
+  let vce_rest_max_v = vecmax(vce_rest)
+  print vce_rest_max_v
+end
+rusage time
+.endc
