@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical npn-spread clean
+.PHONY: all netlists test signoff check typical keep-searching npn-spread clean
 
 all: netlists cosim
 
@@ -45,6 +45,16 @@ check: test signoff
 # the whole circuit at the typical corner: calibration, then a 60 GHz tone
 typical: all
 	signoff sim $(CONFIG) system --corner typical
+
+# the whole circuit at typical in a copy carrying the deliberate
+# keep-searching test bug; code_moves must read 1 or more
+keep-searching:
+	rm -rf build/keep_searching
+	mkdir -p build/keep_searching
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/keep_searching
+	cd build/keep_searching && patch -p1 < tests/faults/keep_searching.patch
+	$(MAKE) -C build/keep_searching all
+	cd build/keep_searching && signoff sim $(CONFIG) system --corner typical
 
 # current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch
 npn-spread:
