@@ -14,8 +14,13 @@ dhatu-drive 60 GHz stepped-drive compression against small-signal S21
 .include ../spice/dhatu_analog.spice
 
 .param vdd=2.5 vddl=1.2
-.param freq=60e9
-.csparam freq={freq}
+* The trapezoidal rule at a fixed step h answers a tone at f as the circuit
+* answers tan(pi f h) / (pi h), 0.72 GHz high at 1 ps, which read the lowest
+* step 0.33 dB under S21 at slow. The tone is set low by that warp so that
+* the transient sees the circuit at freq. The post takes the same step.
+.param freq=60e9 tstep=1p
+.param ftone={atan(3.141592653589793*freq*tstep)/(3.141592653589793*tstep)}
+.csparam freq={freq} tstep={tstep}
 
 * supplies, each with its own probe
 vcc     vcc     0 {vdd}
@@ -50,8 +55,8 @@ bdrive  drive    0 v = v(scale) * v(envelope)
 
 * 100 ohm source, 2 x 50 ohm to ground; the ac sources give 1 V differential
 * open-circuit for the small-signal point and are shorts in the transient
-btone_p tone_p 0 v = 0.5 * v(drive) * sin(2*pi*freq*time)
-btone_n tone_n 0 v = -0.5 * v(drive) * sin(2*pi*freq*time)
+btone_p tone_p 0 v = 0.5 * v(drive) * sin(2*pi*ftone*time)
+btone_n tone_n 0 v = -0.5 * v(drive) * sin(2*pi*ftone*time)
 vac_p   src_p tone_p dc 0 ac 0.5
 vac_n   src_n tone_n dc 0 ac 0.5 180
 rsrc_p  src_p in_p 50
@@ -106,9 +111,9 @@ write pout_ac.raw v(src_p) v(src_n) v(out_p) v(out_n)
 let drive_0db = sqrt(8 * 100 * 1e-3 * 10^((5 - s21_ss_db) / 10))
 alter vscale dc = $&drive_0db
 
-* The step is held to 1 ps, because with 5 ps the step control read the
-* lowest step 0.6 dB under S21.
-tran 0.1p 32.1n 0 1p
+* The step is held at tstep. Limits of 2 and 5 ps let the step control
+* read the lowest step 0.4 and 0.6 dB under S21 at typical.
+tran 0.1p 32.1n 0 $&tstep
 write pout.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
 + v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 rusage time

@@ -60,6 +60,18 @@ def transducer_gain_db(open_circuit, output, source=100.0, load=100.0):
     return power_dbm(output, load) - available_dbm(open_circuit, source)
 
 
+def prewarped(frequency, step):
+    """Tone frequency that a trapezoidal transient at a fixed step answers as
+    the circuit answers frequency.
+
+    The rule maps s to (2 / h) (z - 1) / (z + 1), so a tone at f is seen as
+    tan(pi f h) / (pi h), and this returns the inverse of that map.
+    """
+    if step <= 0:
+        raise ValueError("the time step must be positive")
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
 # ---------------------------------------------------------------------------
 # Resampling
 # ---------------------------------------------------------------------------

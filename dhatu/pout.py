@@ -55,12 +55,15 @@ def small_signal_gain(path, frequency, source, load):
 def measure(arguments, notes):
     s21 = small_signal_gain(arguments.acfile, arguments.freq,
                             arguments.source, arguments.load)
+    tone = arguments.freq
+    if arguments.step is not None:
+        tone = drive.prewarped(arguments.freq, arguments.step)
     plot = only_plot(arguments.rawfile, TRANSIENT)
     vs = plot["v(src_p)"] - plot["v(src_n)"]
     vout = plot["v(out_p)"] - plot["v(out_n)"]
     steps = drive.analyse(
         plot["time"], vs, vout, plot["v(vb)"], plot["v(drive)"],
-        arguments.freq, source=arguments.source, load=arguments.load,
+        tone, source=arguments.source, load=arguments.load,
         tolerance=arguments.tolerance, tolerance_db=arguments.tolerance_db,
         min_periods=arguments.min_periods)
     if len(steps) != arguments.steps:
@@ -70,11 +73,11 @@ def measure(arguments, notes):
     # Curve by rising drive
     steps.sort(key=lambda step: step.pavail_dbm)
     peaks = {name: [drive.peak(plot["time"], plot[f"v({name})"],
-                               arguments.freq, step.settled, step.periods)
+                               tone, step.settled, step.periods)
                     for step in steps]
              for name in DEVICES}
     notes.append(f"small-signal transducer gain {s21:.3f} dB at "
-                 f"{arguments.freq / 1e9:g} GHz")
+                 f"{arguments.freq / 1e9:g} GHz, tone at {tone / 1e9:.4f} GHz")
     notes.extend(report(steps, peaks))
 
     pout = [step.pout_dbm for step in steps]
@@ -129,6 +132,9 @@ def main(argv=None):
                         help="small-signal raw file")
     parser.add_argument("--freq", type=float, required=True,
                         help="drive frequency in Hz")
+    parser.add_argument("--step", type=float,
+                        help="fixed time step of the transient in s; the "
+                        "tone is then pre-warped for the trapezoidal rule")
     parser.add_argument("--steps", type=int, required=True,
                         help="number of drive steps in the envelope")
     parser.add_argument("--load", type=float, default=100.0,
@@ -151,6 +157,8 @@ def main(argv=None):
         parser.error("need at least 2 steps and a positive frequency")
     if arguments.load <= 0 or arguments.source <= 0:
         parser.error("load and source must be positive")
+    if arguments.step is not None and arguments.step <= 0:
+        parser.error("the time step must be positive")
     if arguments.tolerance <= 0 or arguments.tolerance_db <= 0:
         parser.error("settling bands must be positive")
     return cli.run(PROGRAM, lambda notes: measure(arguments, notes))

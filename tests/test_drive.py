@@ -46,7 +46,7 @@ def dbm(amplitude, load=LOAD):
 
 
 def stepped_transient(descending=False, seed=3, gains=None, output_tau=0.0,
-                      output_lag=0.0):
+                      output_lag=0.0, frequency=FREQUENCY):
     """Stepped 60 GHz drive with a bias node that settles exponentially.
 
     Amplitudes are those at the matched input pins, so the source's
@@ -89,7 +89,7 @@ def stepped_transient(descending=False, seed=3, gains=None, output_tau=0.0,
 
     source = np.interp(time, corners, source_corners)
     output = np.interp(time, corners, gain_corners) * source / 2 * envelope
-    phase = 2 * np.pi * FREQUENCY * time
+    phase = 2 * np.pi * frequency * time
     vs = source * np.sin(phase + 0.3)
     vout = output * np.sin(phase + 1.4)
     ripple = 2e-3 * np.sin(2 * phase)
@@ -126,6 +126,16 @@ def test_available_power_and_transducer_gain():
     assert drive.transducer_gain_db(1.0j, -1.0) == drive.transducer_gain_db(1.0, 1.0)
     with pytest.raises(MeasurementError):
         drive.transducer_gain_db(0.0, 1.0)
+
+
+def test_prewarped_tone():
+    # 1 ps at 60 GHz: atan(0.188496) / (pi * 1 ps)
+    tone = drive.prewarped(60e9, 1e-12)
+    assert tone == pytest.approx(59.30416e9, rel=1e-6)
+    assert math.tan(math.pi * tone * 1e-12) / (math.pi * 1e-12) == pytest.approx(60e9, rel=1e-12)
+    assert drive.prewarped(60e9, 1e-15) == pytest.approx(60e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        drive.prewarped(60e9, 0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -430,6 +440,24 @@ def test_post_against_small_signal_gain(tmp_path):
     assert higher["lowest_step_err_db"] == pytest.approx(
         nominal["lowest_step_err_db"] - 0.5, abs=1e-6)
     assert higher["op1db_dbm"] < nominal["op1db_dbm"]
+
+
+def test_post_reads_prewarped_tone(tmp_path):
+    # A tone pre-warped for a 1 ps step is read only when the post is told
+    # the step, and then gives the figures of the unwarped run
+    tone = drive.prewarped(FREQUENCY, 1e-12)
+    small_signal = write_small_signal(tmp_path / "ac.raw", 20.0)
+    plain = printed(post(write_case(tmp_path / "plain.raw", stepped_transient()),
+                         small_signal))
+    path = write_case(tmp_path / "warped.raw", stepped_transient(frequency=tone))
+    warped = printed(post(path, small_signal, "--step", "1e-12"))
+    for name, value in plain.items():
+        assert warped[name] == pytest.approx(value, abs=0.01), name
+
+    # Read at the unwarped frequency, the one-period amplitude beats
+    run = post(path, small_signal)
+    assert run.returncode != 0 and run.stdout == ""
+    assert "does not settle" in run.stderr
 
 
 def test_post_without_compression_skips_op1db(tmp_path):
