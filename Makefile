@@ -54,7 +54,7 @@ keep-searching:
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C build/keep_searching
 	cd build/keep_searching && patch -p1 < tests/faults/keep_searching.patch
 	$(MAKE) -C build/keep_searching all
-	cd build/keep_searching && signoff sim $(CONFIG) system --corner typical
+	cd build/keep_searching && signoff sim $(CONFIG) system --corner typical -j 1
 
 # current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch
 npn-spread:

@@ -189,7 +189,7 @@ def settle_time(time, bias, start, stop, period, tolerance=0.5e-3,
 
 
 def amplitude_settle_time(time, values, frequency, start, stop,
-                          tolerance_db=0.02, tail_periods=10, min_periods=20,
+                          tolerance_db=0.05, tail_periods=10, min_periods=20,
                           samples=SAMPLES_PER_PERIOD):
     """Return the time from which a tone's one-period amplitude has settled.
 
@@ -248,7 +248,7 @@ def peak(time, values, frequency, start, periods,
 # ---------------------------------------------------------------------------
 
 def analyse(time, vs, vout, bias, drive, frequency, source=100.0, load=100.0,
-            tolerance=0.5e-3, tolerance_db=0.02, tail_periods=10,
+            tolerance=0.5e-3, tolerance_db=0.05, tail_periods=10,
             min_periods=20, level_tolerance=0.01):
     """Measure every flat step of the drive envelope.
 

@@ -143,9 +143,11 @@ def main(argv=None):
                         help="differential source in ohm (default 100)")
     parser.add_argument("--tolerance", type=float, default=0.5e-3,
                         help="bias settling band in V (default 0.5e-3)")
-    parser.add_argument("--tolerance-db", type=float, default=0.02,
+    # In the top steps the one-period amplitude wanders by 0.02 dB at a
+    # 1 ps step, which a tighter band would read as never settling.
+    parser.add_argument("--tolerance-db", type=float, default=0.05,
                         help="output amplitude settling band in dB "
-                        "(default 0.02)")
+                        "(default 0.05)")
     parser.add_argument("--min-periods", type=int, default=20,
                         help="whole periods needed after settling "
                         "(default 20)")
