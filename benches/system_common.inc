@@ -35,16 +35,19 @@ ren   en_s  en    100
 
 * 60 GHz tones from 2 x 50 ohm
 * Clock edge 1 after reset release is at 225 ns and done rises at edge 41,
-* near 2228 ns after the logic bridges. The tones start 5 ns before edge 42
-* (2275 ns) and run past edge 43 (2325 ns). The small tone (-30 dBm
-* available) lasts 3.5 ns and the large one (-12 dBm) holds both edges.
-* small and large are differential open-circuit peaks. The source and load
-* midpoints go to ground through mid_r, which the including deck sets.
+* near 2228 ns after the logic bridges. The RF runs from 5 ns before edge 42
+* (2275 ns) to 5 ns after edge 43 (2325 ns). A small tone (-30 dBm
+* available) holds both edges and a large one (-12 dBm) runs between them.
+* A code step under the large tone stopped the transient with "timestep too
+* small" in the quad, so no edge falls in it. small and large are
+* differential open-circuit peaks. The source and load midpoints go to
+* ground through mid_r, which the including deck sets.
 .param freq=60e9 small=28.28m large=0.2245
-.param rf_start=2270n rf_large=2273.5n rf_stop=2330n
-.csparam rf_start={rf_start} rf_stop={rf_stop} small={small} freq={freq}
+.param rf_start=2270n rf_large=2280n rf_small=2318n rf_stop=2330n
+.csparam rf_start={rf_start} rf_large={rf_large} rf_small={rf_small} rf_stop={rf_stop}
+.csparam small={small} freq={freq}
 venv envelope 0 pwl(0 0 {rf_start} 0 {rf_start+0.1n} {small} {rf_large} {small}
-+ {rf_large+0.1n} {large} 1 {large})
++ {rf_large+0.1n} {large} {rf_small} {large} {rf_small+0.1n} {small} 1 {small})
 bsrc_p src_p src_m v = 0.5 * v(envelope) * sin(2*pi*freq*time)
 bsrc_n src_m src_n v = 0.5 * v(envelope) * sin(2*pi*freq*time)
 rsrc_m src_m 0 {mid_r}
@@ -101,8 +104,8 @@ let quiet_from = rf_from - 30n
 let quiet_to = rf_from - 2n
 let gain_from = rf_from + 1.5n
 let gain_to = gain_from + 100 / freq
-let large_from = rf_from + 15n
-let large_to = rf_to - 10n
+let large_from = rf_large + 15n
+let large_to = rf_small - 3n
 
 * calibration done before the tones, two rising edges under them
 meas tran t_done when v(done)=0.6 rise=1
@@ -119,11 +122,12 @@ meas tran c0 find v(code0) at=$&code_at
 let final_code = 16*(c4 gt 0.6) + 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) + (c0 gt 0.6)
 print final_code
 
-* The RF figures are printed only when done rose before the tones and the
-* second edge's code update falls inside the window, so that a missing
-* figure fails its row.
+* The RF figures are printed only when done rose before the tones and both
+* edges, with the second edge's code update, fall in the small-tone spans,
+* so that a missing figure fails its row.
 let edge_limit = rf_to - 3n
-let placed = (t_done lt quiet_from) * (t_edge1 gt rf_from) * (t_edge2 lt edge_limit)
+let placed = (t_done lt quiet_from) * (t_edge1 gt rf_from) * (t_edge1 lt rf_large)
+let placed = placed * (t_edge2 gt rf_small) * (t_edge2 lt edge_limit)
 if placed eq 0
   echo "error: done at $&t_done s or clock edges at $&t_edge1 and $&t_edge2 s do not fit the RF window"
 else
