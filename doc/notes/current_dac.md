@@ -44,14 +44,14 @@ The sizes and their reasons are given below. Every device is sg13_hv, and the sc
 | Stage-2 output device | 40 / 2 | 5 x 1 to 8 | 30 uA | half the stage-1 width, twice the count |
 | MPR | 16 / 2 | 2 x 125 | 1.5 mA | diode that sets vbp, slews the gate lines |
 | MPB | 16 / 2 | 2 x 2 | 24 uA | cascode bias current |
-| MS0 to MS4, MU0 to MU4 | 4 to 64 / 0.4 | 1 to 16 | none | width follows the gate load of the bit devices |
+| MS0 to MS4, MU0 to MU4 | 6 to 96 / 0.4 | 1 to 24 | none | width follows the gate load of the bit devices |
 | MNG1 | 100 / 0.45 | 10 x 1 | 1.5 mA | enable switch, 0.2 to 0.3 V drop that MN3 can spare |
 | MPG, MNG3 | 2 / 0.4, 1 / 0.45 | 1 x 1 | none | enable pull-up of vbp, pull-down of vbnc |
 | Shifter MNA, MNB | 4 / 0.45 | 2 x 1 | none static | a 1.08 V gate at slow_cold overpowers the load |
 | Shifter MPA, MPB | 0.5 / 1 | 1 x 1 | none static | weak cross-coupled load |
 | Shifter MIP, MIN | 2 / 0.4, 1 / 0.45 | 1 x 1 | none static | vddl inverter for the complement |
 
-Copies made with `m` share one mismatch draw. The kit scales the threshold and mobility draw with the total area of an instance, but its length and width draws are not scaled with `m`, so a large `m` overstates the error of a group. No output instance therefore holds more than 8 units. The fixed part of stage 1 is 5 instances of m 7, that of stage 2 is 10 instances of m 7, and bits of 16 and 32 units are split into instances of 8. MPR (m 125) and MN3 (m 15) are single instances, because their error moves both outputs alike and the trim absorbs it. The PMOS side holds 225 units (7200 um² of gate) and the NMOS mirror about 5300 um², about 0.013 mm² of gate in all.
+Copies made with `m` share one mismatch draw. The kit scales the threshold and mobility draw with the total area of an instance, but its length and width draws are not scaled with `m`, so a large `m` overstates the error of a group. No output instance therefore holds more than 8 units. The fixed part of stage 1 is 5 instances of m 5, that of stage 2 is 10 instances of m 5, and bits of 12 and more devices are split into instances of at most 8. MPR (m 125) and MN3 (m 15) are single instances, because their error moves both outputs alike and the trim absorbs it. The PMOS side holds 225 units (7200 um² of gate) and the NMOS mirror about 5300 um², about 0.013 mm² of gate in all.
 
 ## 4. Verification
 
