@@ -29,6 +29,14 @@ FLOOR_V = 1e-5
 SWING = 0.01
 
 
+def unrest(time, values, start, span):
+    """Peak-to-peak swing over span before start, where the run holds it."""
+    before = (time >= start - span) & (time <= start)
+    if before.sum() < 2:
+        return None
+    return float(np.ptp(values[before]))
+
+
 def decay(time, values, start, stop, first):
     """Return (ratio, first peak, time of the later peak or None)."""
     if time[0] > start or time[-1] < stop:
@@ -90,8 +98,12 @@ def measure(arguments, notes):
     results = []
     for number, (name, vector, start) in enumerate(kicks):
         stop = kicks[number + 1][2] if number + 1 < len(kicks) else time[-1]
-        ratio, peak, later = decay(time, plot[vector].real, start, stop,
-                                   arguments.first)
+        values = plot[vector].real
+        ratio, peak, later = decay(time, values, start, stop, arguments.first)
+        swing = unrest(time, values, start, arguments.first)
+        if swing is not None and swing > SWING * peak:
+            notes.append(f"{name}: not at rest before the kick, {swing * 1e3:.3f} mV "
+                         f"peak to peak over the {arguments.first * 1e12:.0f} ps before it")
         if later is None:
             notes.append(f"{name}: first peak {peak * 1e3:.3f} mV, "
                          f"no swing back across rest, so no ringing")

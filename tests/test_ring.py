@@ -113,3 +113,15 @@ def test_missing_vector_prints_no_figure(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "no vector v(c)" in result.stderr
+
+
+def test_tap_moving_before_its_kick_is_noted(tmp_path):
+    time, values = response(0.02, stop=2e-9)
+    late = np.interp(time - 1e-9, time, values, left=REST)
+    path = tmp_path / "even_mode.raw"
+    raw.write(path, {"time": time, "v(a)": values + late - REST})
+
+    result = run([str(path), "--kick", "a:v(a):50e-12", "--kick", "b:v(a):1.05e-9"])
+    assert result.returncode == 0, result.stderr
+    assert "b: not at rest before the kick" in result.stderr
+    assert "a: not at rest" not in result.stderr
