@@ -180,18 +180,18 @@ C {lab_pin.sym} 480 770 0 1 {name=l125 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 440 800 0 0 {name=l126 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 480 830 0 1 {name=l127 sig_type=std_logic lab=mn}
 C {lab_pin.sym} 480 800 0 1 {name=l128 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 820 800 0 0 {name=R1 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 1 {name=l129 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 830 0 1 {name=l130 sig_type=std_logic lab=inp}
-T {ballast p: 1 x 250 ohm, 6 mV at the base current} 880 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1180 800 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.665e-6 b=0 m=1 spiceprefix=X}
+T {ballast p: R1 with R11 to R13, 70 ohm, small enough that the follower sees the base swing} 880 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 800 0 0 {name=R2 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 770 0 1 {name=l131 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1180 830 0 1 {name=l132 sig_type=std_logic lab=inn}
-T {ballast n: 1 x 250 ohm, 6 mV at the base current} 1240 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1540 800 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=2.045e-6 b=0 m=1 spiceprefix=X}
+T {ballast n: R2 with R21 to R23} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1540 800 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=3.73e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1540 770 0 1 {name=l133 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1540 830 0 1 {name=l134 sig_type=std_logic lab=vcasc}
-T {divider top 300 ohm: cascode base at 0.87 vcc keeps the CE device out of saturation at slow} 1600 840 0 0 0.2 0.2 {}
+T {divider top 560 ohm: cascode base at 0.80 vcc, resting CB Vce 1.5 V at 2.7 V} 1600 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=R4 model=rppd body=gnd w=1e-6 l=7.47e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l135 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1900 830 0 1 {name=l136 sig_type=std_logic lab=gnd}
@@ -204,11 +204,73 @@ C {sg13g2_pr/rppd.sym} 460 1000 0 0 {name=R6 model=rppd body=gnd w=2e-6 l=1.27e-
 C {lab_pin.sym} 460 970 0 1 {name=l139 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 460 1030 0 1 {name=l140 sig_type=std_logic lab=cbn}
 T {feed n 200 ohm} 520 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 820 1000 0 0 {name=C1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 820 1000 0 0 {name=C1 wfeed=5e-6 model=cap_rfcmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l141 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 820 1030 0 1 {name=l142 sig_type=std_logic lab=gnd}
-T {1 pF: cascode base at RF ground up to 150 GHz, keeps mu above 1} 880 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1180 1000 0 0 {name=C2 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {cascode base bypass p: C1 with C11 to C15, 6 x 0.17 pF rfcmim, self-resonance near 140 GHz} 880 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 1180 1000 0 0 {name=C2 wfeed=5e-6 model=cap_rfcmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 970 0 1 {name=l143 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 1180 1030 0 1 {name=l144 sig_type=std_logic lab=gnd}
-T {1 pF n} 1240 1040 0 0 0.2 0.2 {}
+T {bypass n: C2 with C21 to C25} 1240 1040 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 100 1230 0 0 {name=R11 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1200 0 1 {name=l145 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 100 1260 0 1 {name=l146 sig_type=std_logic lab=inp}
+C {sg13g2_pr/rppd.sym} 1180 1230 0 0 {name=R21 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 1200 0 1 {name=l147 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1180 1260 0 1 {name=l148 sig_type=std_logic lab=inn}
+C {sg13g2_pr/rppd.sym} 460 1230 0 0 {name=R12 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 1200 0 1 {name=l149 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 460 1260 0 1 {name=l150 sig_type=std_logic lab=inp}
+C {sg13g2_pr/rppd.sym} 1540 1230 0 0 {name=R22 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1540 1200 0 1 {name=l151 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1540 1260 0 1 {name=l152 sig_type=std_logic lab=inn}
+C {sg13g2_pr/rppd.sym} 820 1230 0 0 {name=R13 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 820 1200 0 1 {name=l153 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 820 1260 0 1 {name=l154 sig_type=std_logic lab=inp}
+C {sg13g2_pr/rppd.sym} 1900 1230 0 0 {name=R23 model=rppd body=gnd w=2e-6 l=1.867e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 1200 0 1 {name=l155 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1900 1260 0 1 {name=l156 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 790 1000 0 0 {name=l157 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1150 1000 0 0 {name=l158 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 100 1430 0 0 {name=C11 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 100 1400 0 1 {name=l159 sig_type=std_logic lab=cbp}
+C {lab_pin.sym} 100 1460 0 1 {name=l160 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 70 1430 0 0 {name=l161 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 460 1430 0 0 {name=C12 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 460 1400 0 1 {name=l162 sig_type=std_logic lab=cbp}
+C {lab_pin.sym} 460 1460 0 1 {name=l163 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 430 1430 0 0 {name=l164 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 820 1430 0 0 {name=C13 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 820 1400 0 1 {name=l165 sig_type=std_logic lab=cbp}
+C {lab_pin.sym} 820 1460 0 1 {name=l166 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 790 1430 0 0 {name=l167 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 1180 1430 0 0 {name=C14 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 1180 1400 0 1 {name=l168 sig_type=std_logic lab=cbp}
+C {lab_pin.sym} 1180 1460 0 1 {name=l169 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1150 1430 0 0 {name=l170 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 1540 1430 0 0 {name=C15 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 1540 1400 0 1 {name=l171 sig_type=std_logic lab=cbp}
+C {lab_pin.sym} 1540 1460 0 1 {name=l172 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1510 1430 0 0 {name=l173 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 100 1630 0 0 {name=C21 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 100 1600 0 1 {name=l174 sig_type=std_logic lab=cbn}
+C {lab_pin.sym} 100 1660 0 1 {name=l175 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 70 1630 0 0 {name=l176 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 460 1630 0 0 {name=C22 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 460 1600 0 1 {name=l177 sig_type=std_logic lab=cbn}
+C {lab_pin.sym} 460 1660 0 1 {name=l178 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 430 1630 0 0 {name=l179 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 820 1630 0 0 {name=C23 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 820 1600 0 1 {name=l180 sig_type=std_logic lab=cbn}
+C {lab_pin.sym} 820 1660 0 1 {name=l181 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 790 1630 0 0 {name=l182 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 1180 1630 0 0 {name=C24 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 1180 1600 0 1 {name=l183 sig_type=std_logic lab=cbn}
+C {lab_pin.sym} 1180 1660 0 1 {name=l184 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1150 1630 0 0 {name=l185 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/cap_rfcmim.sym} 1540 1630 0 0 {name=C25 model=cap_rfcmim w=10.5e-6 l=10.5e-6 wfeed=5e-6 spiceprefix=X}
+C {lab_pin.sym} 1540 1600 0 1 {name=l186 sig_type=std_logic lab=cbn}
+C {lab_pin.sym} 1540 1660 0 1 {name=l187 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1510 1630 0 0 {name=l188 sig_type=std_logic lab=gnd}
+T {drawn in the output core layout, so no wire loads here: its extraction carries them} 100 1810 0 0 0.3 0.3 {}
