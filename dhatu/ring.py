@@ -9,7 +9,8 @@ excursion within --first seconds of the kick.  The figure is the largest
 excursion in the same direction after the response has swung back across
 its resting value, over the first peak: the ratio of the second peak to the
 first for a single decaying mode, and above 1 for a growing one.  A response
-that never swings back gives 0.
+that never swings back gives 0, and a tap that is already swinging by a
+tenth of the first peak before its kick gives at least 1.
 """
 
 import sys
@@ -27,6 +28,10 @@ FLOOR_V = 1e-5
 # Fraction of the first peak that the response must pass on the far side of
 # rest to count as a swing back, so that solver noise is not ringing.
 SWING = 0.01
+
+# A tap that already swings by this fraction of the first peak before its
+# kick is oscillating, whatever follows, so its figure is raised to 1.
+UNREST = 0.1
 
 
 def unrest(time, values, start, span):
@@ -104,6 +109,8 @@ def measure(arguments, notes):
         if swing is not None and swing > SWING * peak:
             notes.append(f"{name}: not at rest before the kick, {swing * 1e3:.3f} mV "
                          f"peak to peak over the {arguments.first * 1e12:.0f} ps before it")
+            if swing > UNREST * peak:
+                ratio = max(ratio, 1.0)
         if later is None:
             notes.append(f"{name}: first peak {peak * 1e3:.3f} mV, "
                          f"no swing back across rest, so no ringing")

@@ -125,3 +125,15 @@ def test_tap_moving_before_its_kick_is_noted(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "b: not at rest before the kick" in result.stderr
     assert "a: not at rest" not in result.stderr
+
+
+def test_tap_oscillating_before_its_kick_reads_one(tmp_path):
+    time, _ = response(0.0, stop=2e-9)
+    steady = REST + 5e-3 * np.sin(2 * math.pi * FREQUENCY * time)
+    path = tmp_path / "even_mode.raw"
+    raw.write(path, {"time": time, "v(a)": steady})
+
+    result = run([str(path), "--kick", "a:v(a):1.05e-9", "--first", "20e-12"])
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["ring_ratio"]) >= 1
