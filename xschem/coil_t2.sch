@@ -52,20 +52,20 @@ C {sg13g2_pr/cap_rfcmim.sym} 1180 0 0 0 {name=C2 model=cap_rfcmim w=7e-6 l=7e-6 
 C {lab_pin.sym} 1180 -30 0 1 {name=l16 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 1180 30 0 1 {name=l17 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1150 0 0 0 {name=l18 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 1540 0 0 0 {name=C3 model=cap_rfcmim w=7.6e-6 l=7.6e-6 wfeed=6.4e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 1540 0 0 0 {name=C3 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5.8e-6 spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 1 {name=l19 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1540 30 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1510 0 0 0 {name=l21 sig_type=std_logic lab=gnd}
-T {tuning: two units, 195 fF a side at 60 GHz, centre the band against the smallest rfcmim on the primary} 1600 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_rfcmim.sym} 1900 0 0 0 {name=C4 model=cap_rfcmim w=7.6e-6 l=7.6e-6 wfeed=6.4e-6 spiceprefix=X}
+T {tuning: two smallest units, 164 fF a side at 60 GHz, centre the band against the rfcmim on the primary} 1600 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_rfcmim.sym} 1900 0 0 0 {name=C4 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5.8e-6 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 1 {name=l22 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1900 30 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1870 0 0 0 {name=l24 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2260 0 0 0 {name=C5 model=cap_rfcmim w=7.6e-6 l=7.6e-6 wfeed=6.4e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2260 0 0 0 {name=C5 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5.8e-6 spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l25 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2260 30 0 1 {name=l26 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2230 0 0 0 {name=l27 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_rfcmim.sym} 2620 0 0 0 {name=C6 model=cap_rfcmim w=7.6e-6 l=7.6e-6 wfeed=6.4e-6 spiceprefix=X}
+C {sg13g2_pr/cap_rfcmim.sym} 2620 0 0 0 {name=C6 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5.8e-6 spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 1 {name=l28 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 2620 30 0 1 {name=l29 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2590 0 0 0 {name=l30 sig_type=std_logic lab=gnd}
