@@ -70,7 +70,8 @@ rout_n rf_outn 0 50
 * ---------------------------------------------------------------------------
 
 * 2 mA for 5 ps with 3 ps edges into each centre tap from the amplifier's own
-* ground, the driver's tap first and the output stage's 1 ns later
+* ground, the driver's tap first and the output stage's 1 ns later. The post
+* line of the bench repeats both times, so they change together.
 .param kick=2m kick_drv=50p kick_out=1.05n
 ikdrv gnd vcc_drv pulse(0 {kick} {kick_drv} 3p 3p 5p 1)
 ikout gnd vcc_out pulse(0 {kick} {kick_out} 3p 3p 5p 1)
