@@ -13,27 +13,27 @@ C {iopin.sym} -200 -120 0 0 {name=p3 lab=ct}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=sp}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=sn}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=gnd}
-C {ind.sym} 100 -200 0 0 {name=La value=293.38p m=1}
+C {ind.sym} 100 -200 0 0 {name=La value=299.01p m=1}
 C {lab_pin.sym} 100 -230 0 1 {name=l1 sig_type=std_logic lab=pp}
 C {lab_pin.sym} 100 -170 0 1 {name=l2 sig_type=std_logic lab=xa}
-T {primary half: 886 pH across the winding with Kab, centre tap to the supply} 160 -160 0 0 0.2 0.2 {}
-C {res.sym} 460 -200 0 0 {name=Ra value=11.134 m=1}
+T {primary half: 903 pH across the winding with Kab, centre tap to the supply; holds the output load line near 205 ohm} 160 -160 0 0 0.2 0.2 {}
+C {res.sym} 460 -200 0 0 {name=Ra value=11.348 m=1}
 C {lab_pin.sym} 460 -230 0 1 {name=l3 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 460 -170 0 1 {name=l4 sig_type=std_logic lab=ct}
 T {series loss for Q 15 at 60 GHz} 520 -160 0 0 0.2 0.2 {}
-C {ind.sym} 820 -200 0 0 {name=Lb value=293.38p m=1}
+C {ind.sym} 820 -200 0 0 {name=Lb value=299.01p m=1}
 C {lab_pin.sym} 820 -230 0 1 {name=l5 sig_type=std_logic lab=ct}
 C {lab_pin.sym} 820 -170 0 1 {name=l6 sig_type=std_logic lab=xb}
 T {primary half n} 880 -160 0 0 0.2 0.2 {}
-C {res.sym} 1180 -200 0 0 {name=Rb value=11.134 m=1}
+C {res.sym} 1180 -200 0 0 {name=Rb value=11.348 m=1}
 C {lab_pin.sym} 1180 -230 0 1 {name=l7 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1180 -170 0 1 {name=l8 sig_type=std_logic lab=pn}
 T {series loss} 1240 -160 0 0 0.2 0.2 {}
-C {ind.sym} 1540 -200 0 0 {name=Ls value=381.6p m=1}
+C {ind.sym} 1540 -200 0 0 {name=Ls value=435.31p m=1}
 C {lab_pin.sym} 1540 -230 0 1 {name=l9 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1540 -170 0 1 {name=l10 sig_type=std_logic lab=xs}
-T {secondary 382 pH, no centre tap, tuned with the 82 fF that the smallest rfcmim shows at 60 GHz} 1600 -160 0 0 0.2 0.2 {}
-C {res.sym} 1900 -200 0 0 {name=Rs value=9.59 m=1}
+T {secondary 435 pH, no centre tap, tuned with the 82 fF that the smallest rfcmim shows at 60 GHz} 1600 -160 0 0 0.2 0.2 {}
+C {res.sym} 1900 -200 0 0 {name=Rs value=10.941 m=1}
 C {lab_pin.sym} 1900 -230 0 1 {name=l11 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 1900 -170 0 1 {name=l12 sig_type=std_logic lab=sn}
 T {series loss} 1960 -160 0 0 0.2 0.2 {}
