@@ -19,9 +19,10 @@ cd "$work"
 git apply --verbose "$root/tests/faults/even_mode_bypass.patch"
 make netlists > netlists.log 2>&1 || { cat netlists.log; exit 1; }
 
-# run
+# The patch plants the output quad's bypass in its schematic, so the core
+# runs from its schematic here, not from its extraction.
 signoff sim signoff/dhatu_drive.toml even_mode --corner "$corner" -j 1 \
-    --out "$work/out" | tee run.log
+    --schematic --out "$work/out" | tee run.log
 
 ratio=$(sed -n 's/.*[ ,]ring_ratio=\([0-9.eE+-]*\).*/\1/p' run.log | head -n 1)
 if [ -z "$ratio" ]; then
