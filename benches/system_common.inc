@@ -72,18 +72,22 @@ ccode0 code0 0 10f
 bvb vb 0 v = 0.5 * (v(xdut.xanalog.xcore.vbp) + v(xdut.xanalog.xcore.vbn))
 
 * collector-emitter voltage of each HBT class, worst device
-bquad_ce   quad_ce   0 v = max(v(xdut.xanalog.xcore.xquad.mp), v(xdut.xanalog.xcore.xquad.mn))
-bquad_cb   quad_cb   0 v = max(v(xdut.xanalog.c2p) - v(xdut.xanalog.xcore.xquad.mp),
-+                              v(xdut.xanalog.c2n) - v(xdut.xanalog.xcore.xquad.mn))
+* The output core runs from its extraction, whose inner nets are flat
+* (xquad_mp for xquad/mp).
+bquad_ce   quad_ce   0 v = max(v(xdut.xanalog.xcore.xquad_mp), v(xdut.xanalog.xcore.xquad_mn))
+bquad_cb   quad_cb   0 v = max(v(xdut.xanalog.c2p) - v(xdut.xanalog.xcore.xquad_mp),
++                              v(xdut.xanalog.c2n) - v(xdut.xanalog.xcore.xquad_mn))
 bdriver_ce driver_ce 0 v = max(v(xdut.xanalog.xdriver.mp), v(xdut.xanalog.xdriver.mn))
 bdriver_cb driver_cb 0 v = max(v(xdut.xanalog.c1p) - v(xdut.xanalog.xdriver.mp),
 +                              v(xdut.xanalog.c1n) - v(xdut.xanalog.xdriver.mn))
-bfollower  follower  0 v = v(vcc) - min(min(v(xdut.xanalog.xcore.vbp), v(xdut.xanalog.xcore.vbn)),
-+                                       min(v(xdut.xanalog.vb1p), v(xdut.xanalog.vb1n)))
-breplica   replica   0 v = max(v(xdut.xanalog.xcore.xreplica.m),
-+                              v(xdut.xanalog.vsense) - v(xdut.xanalog.xcore.xreplica.m))
-bdiode     diode     0 v = max(max(v(xdut.xanalog.xcore.xbias.mid), v(xdut.xanalog.xbias1.mid)),
-+                              max(v(xdut.xanalog.idac2) - v(xdut.xanalog.xcore.xbias.mid),
+bfollower  follower  0 v = max(max(v(xdut.xanalog.xcore.xbias_vcfp) - v(xdut.xanalog.xcore.vbp),
++                                  v(xdut.xanalog.xcore.xbias_vcfn) - v(xdut.xanalog.xcore.vbn)),
++                              max(v(xdut.xanalog.xbias1.vcfp) - v(xdut.xanalog.vb1p),
++                                  v(xdut.xanalog.xbias1.vcfn) - v(xdut.xanalog.vb1n)))
+breplica   replica   0 v = max(v(xdut.xanalog.xcore.xreplica_m),
++                              v(xdut.xanalog.vsense) - v(xdut.xanalog.xcore.xreplica_m))
+bdiode     diode     0 v = max(max(v(xdut.xanalog.xcore.xbias_mid), v(xdut.xanalog.xbias1.mid)),
++                              max(v(xdut.xanalog.idac2) - v(xdut.xanalog.xcore.xbias_mid),
 +                                  v(xdut.xanalog.idac1) - v(xdut.xanalog.xbias1.mid)))
 
 .control
