@@ -37,7 +37,12 @@ set filter              {  1       1       18.2    cmim   }
 # two rows in a centre block between the mirrored halves, p units left of
 # the symmetry line and n units right of it, with its ballast and feed
 # resistors on the line itself. Its nets leave downward between the input
-# lanes, which flank the block, so that none of them runs under an RF lane.
+# lanes, which flank the block, so that none of them runs under an RF lane;
+# only its ballast feeds cross under the lanes, on Metal5.
+
+# The followers and their sinks stand at the quad's outer ends, beside the
+# ballast resistors, so that vbp and vbn are short local straps. Only their
+# DC feeds, to the replica's ballast and the follower bases, run far.
 
 # ---------------------------------------------------------------------------
 # Drawing rules
@@ -65,6 +70,8 @@ set cap_gap             1.0     ;# between neighbouring rings
 set feed_level          6.0     ;# cascode base bypass via, over the common-base row
 set bus_level           7.2     ;# bypass buses, over the lower rings
 set quad_to_bias        4.0
+set follower_gap        1.5     ;# substrate tap to the first follower
+set feed_rise           0.6     ;# row base to the Metal5 feed of the replica's ballast
 set rsil_pitch          1.6
 set library             build/layout/output_core_devices.gds
 
@@ -345,8 +352,11 @@ proc interleave {long short} {
 # between them. In each half the common-emitter row (bases on the input,
 # emitters on the shared ground strap) lies under the common-base row, and
 # the bypass capacitors lie above it. The ballast and cascode feed
-# resistors stand at the outer end, and only their far ends and the ground
-# reach the channel under the quad.
+# resistors stand at the outer end, with the follower block beyond the
+# substrate tap. The ballast ends join the followers' emitters on a local
+# strap, and a Metal5 feed carries their DC to the replica's ballast; only
+# the cascode feed, the ground and the follower block's DC nets reach the
+# channel under the quad.
 
 # Series units of a resistor stacked downward from the via of the top head.
 proc resistor_column {mid top_via spec} {
@@ -371,7 +381,7 @@ proc resistor_column {mid top_via spec} {
 # column.
 proc quad_extent {} {
     global quad_units replica_units npn_pitch replica_core quad_gap quad_ballast cascode_feed
-    global bypass ring cap_gap lane_inset lane_width lane_clearance
+    global bypass ring cap_gap lane_inset lane_width lane_clearance follower_gap follower_units
     set block [expr {$replica_core + $replica_units * $npn_pitch}]
     set inner [expr {$block + $quad_gap}]
     set u [expr {$inner + $quad_units * $npn_pitch + 0.8}]
@@ -384,6 +394,7 @@ proc quad_extent {} {
         }
     }
     set tap [expr {$u + 0.5}]
+    set followers [expr {$tap + $follower_gap}]
     lassign $bypass count rows side
     set footprint [expr {$side + 2 * $ring}]
     set near [expr {$block + $lane_inset + $lane_width / 2.0 + $lane_clearance}]
@@ -391,8 +402,51 @@ proc quad_extent {} {
     for {set i 0} {$i < $count} {incr i} {
         lappend plates [expr {$near + $i * ($footprint + $cap_gap)}]
     }
-    set half [expr {max($u + 1.5, [lindex $plates end] + $footprint + 1.0)}]
-    return [list $half $columns $tap $plates $block $inner]
+    set reach [expr {$followers + ($follower_units + 1) * $npn_pitch + 0.5}]
+    set half [expr {max($reach, [lindex $plates end] + $footprint + 1.0)}]
+    return [list $half $columns $tap $plates $block $inner $followers]
+}
+
+# Units of one side's follower block, inner to outer, as role and distance
+# of the centre from the symmetry line. The sink's collector faces the
+# followers on both sides: outermost on the p side, innermost on the n side.
+proc follower_sites {s} {
+    global follower_units npn_pitch
+    set start [lindex [quad_extent] 6]
+    set roles [repeat $follower_units follower]
+    set roles [expr {$s < 0 ? [concat $roles sink] : [concat sink $roles]}]
+    set sites {}
+    for {set k 0} {$k < [llength $roles]} {incr k} {
+        lappend sites [lindex $roles $k] [expr {$start + $npn_pitch / 2.0 + $k * $npn_pitch}]
+    }
+    return $sites
+}
+
+# x offsets from the symmetry line: the vcfp or vcfn drop past the last
+# follower, and the vbp or vbn jog down to the ballast strap.
+proc follower_ends {s} {
+    set cx {}
+    foreach {role d} [follower_sites $s] {
+        lappend cx [expr {$s * $d}]
+    }
+    if {$s < 0} {
+        return [list [expr {[lindex $cx end-1] - 2.5}] [expr {[lindex $cx 0] + 2.5}]]
+    }
+    return [list [expr {[lindex $cx end] + 2.5}] [expr {[lindex $cx 0] + 1.45}]]
+}
+
+# Follower block nets that reach the channel, as net and offset.
+proc follower_drops {s collector} {
+    set drops {}
+    foreach {role d} [follower_sites $s] {
+        set cx [expr {$s * $d}]
+        if {$role eq "follower"} {
+            lappend drops fb $cx
+        } else {
+            lappend drops mid $cx gnd [expr {$cx - 1.45}]
+        }
+    }
+    return [concat $drops [list $collector [lindex [follower_ends $s] 0]]]
 }
 
 # Replica nets that drop to the channel under the quad, as net and offset.
@@ -404,7 +458,7 @@ proc replica_drops {} {
 proc quad {x0 y0} {
     global quad_units replica_units npn_pitch lane_inset lane_width bus_width riser_width ring ring_side
     global quad_ballast cascode_feed replica_ballast replica_feed replica_column replica_core
-    global bypass feed_level bus_level cap_gap
+    global bypass feed_level bus_level cap_gap feed_rise
     lassign [quad_extent] half columns tap plates block inner
     lassign $bypass count rows side device
     set footprint [expr {$side + 2 * $ring}]
@@ -458,7 +512,23 @@ proc quad {x0 y0} {
     array set drop [replica_drops]
     foreach {net spec level} [list vbp $replica_ballast $y_ce vbn $replica_ballast $y_ce vcasc $replica_feed $y_cb] {
         set x [expr {$xc + $drop($net)}]
-        lappend pins [list $net $x [resistor_column $x [expr {$level - 1.14}] $spec] down]
+        set end($net) [resistor_column $x [expr {$level - 1.14}] $spec]
+        if {$net eq "vcasc"} {
+            lappend pins [list $net $x $end($net) down]
+        }
+    }
+
+    # Metal5 feeds from each ballast strap to the replica's ballast, low
+    # over the substrate and clear of the channel's tracks
+    set y_line [expr {$y0 + $feed_rise}]
+    foreach {s net} {-1 vbp 1 vbn} {
+        set inner_ballast [lindex $columns 1]
+        foreach x [list [expr {$xc + $drop($net)}] [expr {$xc + $s * $inner_ballast}]] {
+            rect metal4 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] $end($net)
+            via 4 $x $y_line
+        }
+        rect metal5 [expr {$xc + $drop($net) - $s * 0.2}] [expr {$y_line - 0.2}] \
+                    [expr {$xc + $s * ($inner_ballast + 0.2)}] [expr {$y_line + 0.2}]
     }
     set x [expr {$xc + $drop(vsense)}]
     stack_wide $x [expr {$y_cb + 1.13}] 4
@@ -520,7 +590,7 @@ proc quad {x0 y0} {
         foreach {role column} $columns {
             set x [expr {$xc + $s * $column}]
             if {$role eq "ballast"} {
-                lappend pins [list $bias $x [resistor_column $x [expr {$y_ce - 1.14}] $quad_ballast] down]
+                set y_strap [resistor_column $x [expr {$y_ce - 1.14}] $quad_ballast]
             } else {
                 lappend pins [list vcasc $x [resistor_column $x [expr {$y_cb - 1.14}] $cascode_feed] down]
             }
@@ -535,6 +605,47 @@ proc quad {x0 y0} {
         rect metal4 [expr {$x - 0.3}] [expr {$y_ce - 0.3}] [expr {$x + 0.3}] [expr {$y_ce + 0.3}]
         via 3 $x $y_ce
         lappend pins [list gnd $x $y_ce down]
+
+        # Follower block: emitters and the sink's collector on a Metal3
+        # strap, which drops to a Metal3 strap over the ballast ends, and
+        # collectors on a Metal2 strap to one drop. Bases reach the channel.
+        set collector [expr {$s < 0 ? "vcfp" : "vcfn"}]
+        lassign [follower_ends $s] drop_at jog_at
+        set x_drop [expr {$xc + $drop_at}]
+        set x_jog [expr {$xc + $jog_at}]
+        set emitter_ends [list [expr {$x_jog - 0.2}] [expr {$x_jog + 0.2}]]
+        set collector_ends [list [expr {$x_drop - 0.2}] [expr {$x_drop + 0.2}]]
+        foreach {role d} [follower_sites $s] {
+            set cx [expr {$xc + $s * $d}]
+            if {$role eq "follower"} {
+                npn [expr {$cx - $npn_pitch / 2.0}] [expr {$y_ce - 3.33}] 1 0 down $collector fb $bias
+                lappend pins [list fb $cx [expr {$y_ce - 2.54}] down]
+                lappend emitter_ends [expr {$cx - 1.65}] [expr {$cx + 0.2}]
+                lappend collector_ends [expr {$cx + 1.25}] [expr {$cx + 1.65}]
+            } else {
+                npn [expr {$cx - $npn_pitch / 2.0}] [expr {$y_ce - 3.33}] 1 0 down $bias mid gnd
+                lappend pins [list mid $cx [expr {$y_ce - 2.54}] down] [list gnd [expr {$cx - 1.45}] $y_ce down]
+                lappend emitter_ends [expr {$cx + 1.25}] [expr {$cx + 1.65}]
+                rect metal3 [expr {$cx + 1.25}] [expr {$y_ce - 0.2}] [expr {$cx + 1.65}] [expr {$y_ce + 1.4}]
+                via 2 [expr {$cx + 1.45}] [expr {$y_ce + 1.2}]
+            }
+        }
+        rect metal3 [tcl::mathfunc::min {*}$emitter_ends] [expr {$y_ce - 0.2}] \
+                    [tcl::mathfunc::max {*}$emitter_ends] [expr {$y_ce + 0.2}]
+        rect metal4 [expr {$x_jog - 0.2}] [expr {$y_strap - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_ce + 0.2}]
+        via 3 $x_jog $y_ce
+        via 3 $x_jog $y_strap
+        set inner_ballast [expr {$xc + $s * [lindex $columns 1]}]
+        rect metal3 [expr {$inner_ballast - $s * 0.2}] [expr {$y_strap - 0.2}] \
+                    [expr {$x_jog + $s * 0.2}] [expr {$y_strap + 0.2}]
+        set y_drop [expr {$y_ce + 1.55}]
+        rect metal2 [tcl::mathfunc::min {*}$collector_ends] [expr {$y_drop - 0.2}] \
+                    [tcl::mathfunc::max {*}$collector_ends] [expr {$y_drop + 0.2}]
+        rect metal3 [expr {$x_drop - 0.2}] [expr {$y_drop - 0.2}] [expr {$x_drop + 0.2}] [expr {$y_drop + 0.2}]
+        rect metal4 [expr {$x_drop - 0.2}] [expr {$y_drop - 0.2}] [expr {$x_drop + 0.2}] [expr {$y_drop + 0.2}]
+        via 2 $x_drop $y_drop
+        via 3 $x_drop $y_drop
+        lappend pins [list $collector $x_drop $y_drop down]
 
         # Risers between the unit columns alternate: even ones feed the
         # cascode base up to TopMetal1, odd ones return the emitter ground
@@ -589,14 +700,9 @@ proc quad {x0 y0} {
 # ---------------------------------------------------------------------------
 set rows {}
 
-# followers on their own collector loads
-lappend rows [list [list ptap gnd] {*}[repeat $follower_units [list npn 0 up vcfp fb vbp]] \
-                   {*}[repeat $follower_units [list npn 0 up vcfn fb vbn]] [list ptap gnd]]
-
-# lower diode stack between the two follower sinks, then the upper stack
-lappend rows [list [list ptap gnd] [list npn 0 up vbp mid gnd] \
-                   {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] \
-                   [list npn 0 up vbn mid gnd] [list ptap gnd]]
+# lower diode stack, then the upper stack; the followers and their sinks
+# stand in the quad
+lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] [list ptap gnd]]
 lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up idac idac mid]] [list ptap gnd]]
 
 # Rs and Rr interleaved between dummies
@@ -654,14 +760,22 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
 # the quad's pins in x, for the tracks of channel 0
 lassign [quad_extent] half columns tap
 set quad_pins {}
-foreach {s suffix} {-1 p 1 n} {
+foreach {s collector} {-1 vcfp 1 vcfn} {
     foreach {role column} $columns {
-        lappend quad_pins [list [expr {$role eq "ballast" ? "vb$suffix" : "vcasc"}] [expr {$half + $s * $column}] 0 down]
+        if {$role eq "feed"} {
+            lappend quad_pins [list vcasc [expr {$half + $s * $column}] 0 down]
+        }
     }
     lappend quad_pins [list gnd [expr {$half + $s * $tap}] 0 down]
+    foreach {net offset} [follower_drops $s $collector] {
+        lappend quad_pins [list $net [expr {$half + $offset}] 0 down]
+    }
 }
+# vbp and vbn stay inside the quad
 foreach {net offset} [replica_drops] {
-    lappend quad_pins [list $net [expr {$half + $offset}] 0 down]
+    if {$net ni {vbp vbn}} {
+        lappend quad_pins [list $net [expr {$half + $offset}] 0 down]
+    }
 }
 lset row_pins 0 [concat [lindex $row_pins 0] $quad_pins]
 
