@@ -167,7 +167,194 @@ CI run of 2026-12-20 gave a worst error of 10.94 % (fast corner, 2.3 V,
 sample 7) with 12 of the 120 samples above the 8 % limit. A given seed gives
 nearly the same error at every corner (sample 7 is the worst at all four),
 which marks the replica-to-quad area draw as the cause rather than the
-corner. Without mismatch the same bench trims to within 1.98 % at every
-corner at 2.3 V (row iq_trim_nominal). The row stays in ``signoff/pending``
-with a reason starting 'tool:'. Sensing the quad's own current is kept as a
-later calibration mode.
+corner. This is a limit of the design, not of the sign-off command: every
+unit is its own instance, so the draw does not depend on Nx, and the spread
+follows from 4 replica units against 16 quad units at 10 % sigma each
+(section 6.6 gives the design attempts).
+
+6. Second design pass
+=====================
+
+The first cut met the compression row with no margin, and only against the
+lowest drive step. The second pass added estimated wire loads, split the
+cascode bypasses into cap_rfcmim units, and worked towards the schematic
+targets of the plan before the core was drawn. Runs marked *scratch* were
+hand runs of the leaves' netlists with the kit's corner models; the pout
+figures are from the project's pout deck (transducer gain against the
+deck's own S21) unless they say otherwise.
+
+6.1 Compression came from the ballast, not from headroom
+---------------------------------------------------------
+
+Lowering the cascode bases from 0.87 to 0.76 vcc moved the gain at the 5 dBm
+step by only 0.1 dB at slow (scratch stepped-drive runs at a 1 ps step, gain
+read against the lowest step). A break-down of the gain by stage showed the
+driver compressing as much as the output stage (0.47 and 0.40 dB at 5 dBm),
+with neither common-base device below 0.45 V Vce. The cause was the ballast.
+The rectified base current of each stage flows through its ballast (250 ohm
+a side in the quad, 333 ohm in the driver), so the DC base voltage falls as
+the drive rises, and the follower sees too little of the base swing to climb
+(2 mV at the top step).
+
+Ballasts of 100 / 133 ohm and 40 / 53 ohm (quad / driver) were tried
+(scratch, slow). The gain at 5 dBm against the lowest step went from -0.93 dB
+to -0.37 and -0.05 dB, and the bias node climbed 15 mV. At slow_cold and fast
+the smallest ballast expanded the gain by up to 0.63 dB, because the junction
+gain rises more steeply when cold. 70 / 93 ohm balances the two (-0.09 dB at
+slow, +0.12 dB at slow_cold, scratch) and was kept. The quad ballast is four
+280 ohm rppd units in parallel, and the replica's is one such unit a side,
+so the replica keeps the quad's current density through the same unit. The
+cascode bases were set to 0.80 vcc, which keeps the resting common-base Vce
+at or below 1.5 V at 2.7 V.
+
+6.2 Wire loads detuned the coils
+--------------------------------
+
+With the estimated wire loads (10 fF on the bases, 15 fF on the collectors,
+17 fF on the emitter midpoints and 18 fF on the cascode bases, taken from the
+first extraction of the drawn core) and the split rfcmim bypasses, S21 at
+slow fell from 14.8 to 11.8 dB (scratch sp run). The coils were refitted by a
+scratch script that drives ngspice in pipe mode at all four corners at once,
+altering the inductances (each series R follows its L for Q 15, and the
+centre-tapped halves carry their share of the winding's loss) and reading S21
+and the return loss from 20 to 100 GHz.
+
+The first refit maximised the least S21 at 60 GHz and left the output
+collectors a load of 325 to 338 ohm (differential, T3 with its 100 ohm load,
+60 GHz). The pout deck on those coils gave a gain drop of 1.75 dB and an
+OP1dB of 3.9 dBm at slow (scratch netlists). A load-line term was then added:
+at 238 ohm the drop was 0.57 dB and the OP1dB 6.29 dBm, and the final refit
+holds 205 to 215 ohm at every corner with S21 of 22.1, 15.7, 19.8 and 27.7 dB
+(fit figures). The coils are T1 254 / 190 pH, T2 279 pH across its primary
+(two 98 pH halves, k 0.42) / 443 pH, and T3 903 pH across its primary (two
+299 pH halves, k 0.51) / 435 pH.
+
+6.3 Quiescent current after the freeze
+--------------------------------------
+
+The follower's only load in the first cut was a 4 kohm pull-down, so the
+quad current followed VB / R and the base current. A scratch run trimmed at
+-40 C (slow process, 2.3 V), held the code and warmed the die: the quad
+current rose from 18.9 mA to 20.5 mA at 105 C, +8.0 % of the 19.2 mA target.
+Each follower now carries a sink unit on the lower reference diode (one unit,
+one eighth of the DAC current, about five times the base current), so the
+loop sets Iq = 8 x I_DAC x N_follower / N_upper-diode a side to first order.
+With 6, 7 and 8 follower units a side the drift from -40 to 105 C was +0.8,
++2.4 and +3.8 % (scratch), the rest coming from the base current still in the
+follower. Eight units were kept, because they put the needed code near the
+middle of the range at slow_cold. The followers' collectors sit behind
+1.5 kohm, which holds their resting Vce under 1.6 V at 2.7 V.
+
+6.4 Trim range against the HBT corner
+-------------------------------------
+
+With the sink the quad current is linear in the DAC current, and the code
+that the trim needs moved from 1 (fast) to 21 (slow_cold) of the 0.70 to 1.32
+range (scratch operating-point trim search). Swapping only the HBT corner at
+fast moved it from 1 to 15, so the HBT corner and not the supply or the
+temperature sets the spread. The DAC was widened to 60 uA x (25 + 1.5 code),
+0.53 to 1.51 of its code-15 current in 3 % steps. The needed codes became 7,
+11, 18 and 20 at fast, typical, slow and slow_cold (scratch), with the DAC
+bench at slow_cold giving a DNL of 0.004 LSB.
+
+6.5 Bias climb lost to the drawn bias net
+-----------------------------------------
+
+On the extracted core the pout deck at slow read a bias climb of 3.1 mV at
+the top step, against 19 mV on the schematic with estimated wire loads. The
+first drawn core carried 132 fF on vbp and 83 fF on vbn, which is about 20 ohm
+at 60 GHz and shorts the swing at the follower emitters, so they barely
+rectify. The compression figure hardly moved (0.61 against 0.57 dB), because
+the climb at 5 dBm output is small in both. The fix is to draw the followers
+beside the ballasts so that vbp and vbn stay short.
+
+6.6 Replica size
+----------------
+
+With 4 replica units against 16 quad units the iq_trim row missed on the
+extracted core at typical with the kit's mismatch: worst 14.4 % (sample 9),
+6 of 30 samples above 8 % (signoff sim of the cal bench, 30 samples). An
+8-unit replica (Rs of 8 units, 140 ohm ballast a side) was run on the
+schematic at typical with the same 30 seeds (see the closing figures of the
+design review). The spread follows 10 % x sqrt(1/16 + 1/N_replica), so the
+row needs about 77 replica units (230 mW) to hold 8 % over 120 samples, which
+the 150 mW limit rules out.
+
+6.7 A planted bypass that nothing catches
+-----------------------------------------
+
+The planned circuit fault shrinks the driver's cascode-base bypass 100 times
+(each rfcmim unit 1.05 um square). On scratch netlists the sp bench still
+gave mu of 1.025 at fast and 1.021 at slow_cold, and the even-mode bench read
+0.081 at typical, because the 270 ohm cascode feed and its divider leave the
+bases well damped. The fault stays planted against mu and is listed as a miss.
+
+7. Benches
+==========
+
+7.1 Frequency warping of a fixed-step transient
+-----------------------------------------------
+
+The trapezoidal rule at a fixed step h answers a tone at f as the circuit
+answers tan(pi f h) / (pi h). At 1 ps and 60 GHz this is 60.72 GHz, so the
+lowest pout step read 0.33 dB under S21 at slow and 0.20 dB over it at fast,
+and step limits of 2 and 5 ps read 0.40 and 0.63 dB low at typical. The pout
+deck holds the step at 1 ps and drives the tone at 59.3042 GHz, which the
+rule maps to 60 GHz. The lowest step then agrees with S21 within 0.006 dB.
+
+7.2 Code steps under the large tone
+-----------------------------------
+
+With the keep-searching test patch, the code step at the first edge after
+done stopped the system transient at typical ("timestep too small" in a quad
+device). The bench now holds both clock edges under the small tone and runs
+the -12 dBm tone between them. The patched run then completes and reads
+code_moves 2 (``make keep-searching``).
+
+7.3 Inner nets of the extracted core
+------------------------------------
+
+The first pout run on the extracted core stopped with a singular matrix at
+xquad.mp. The extraction is flat and names that net xquad_mp, so the probe
+made a new floating node. The benches now probe the core's inner nets by
+their extracted names.
+
+7.4 Run time
+------------
+
+On the extracted core with the rfcmim networks one calibration run took 75 s
+of analysis (3516 time points, 11,000 iterations), against 17 s for the first
+cut. Factoring took 26 s of it. With KLU the same run took 45 s and gave the
+same code and error, so the configuration selects KLU.
+
+8. Even mode
+============
+
+The T2 and T3 primaries are modelled as two halves coupled 0.42 and 0.51, from
+a Neumann estimate of two-turn symmetric spirals, so their even-mode
+inductance is 34 and 72 pH. Each centre tap carries four 10 um rfcmim units
+and four 20 um units behind 40 ohm of rsil, each with a Metal1 return lead of
+0.64 ohm and 12 pH. An undamped bank of 6 and 8 units rang with the 120 pH
+supply lead at about 10 GHz and read a decay ratio of 0.76 / 0.81 (typical),
+so the damped units were added. The even-mode bench kicks each tap with 2 mA
+for 5 ps through estimated supply and ground leads, and reads the second
+same-sign peak over the first. With one 1 pF bypass a side on a 0.4 ohm /
+30 pH return (``tests/faults/even_mode_bypass.sh``) the output stage
+oscillated before its kick and the bench read 1, above its 0.3 limit. The
+IP carries no decoupling on vcc yet, because the coil cells that hold the
+centre-tap decoupling have no vcc pin.
+
+9. Drawn core
+=============
+
+The output core is drawn by one Magic Tcl script from the kit's PCells. The
+replica sits at the quad's centroid: its units continue the quad's
+common-emitter and common-base rows in a centre block between the two
+mirrored halves, and its ballast and feed resistors lie on the symmetry line.
+The input and output lanes on TopMetal2 flank that block. Each half carries
+six 167 fF rfcmim bypasses in two rows. The ballast units are drawn 1.865 um
+long to stay on the 5 nm grid, and the schematic uses the same length. The
+first placement joined the RF ports through shared Metal3 channels and a
+Metal4 spine, which put 64 to 67 fF on each input and 28 fF between them;
+moving the ports to the quad's own edges on TopMetal2 brought the inputs to
+10.7 fF and the outputs to 16.7 fF.

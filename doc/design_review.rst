@@ -34,10 +34,9 @@ schematics where it has one.
        iq_trim row is measured with the kit's model as it is and stays
        pending with a reason starting 'tool:' where it misses for this
        cause.
-     - iq_trim row, 30 samples at every corner: misses under the kit's
-       model (worst 10.9 %), pending with a 'tool:' reason; the row
-       iq_trim_nominal stands in (at most 2.0 %). ``make npn-spread``:
-       9.96 % sigma at Nx 1 and 10.21 % at Nx 8
+     - iq_trim row, 120 samples: a design miss, not a fault of the sign-off
+       command (finding D7). Listed in ``signoff/pending`` with its best
+       figure. ``make npn-spread``: 9.96 % sigma at Nx 1 and 10.21 % at Nx 8
    * - R2
      - The models configuration has no DRC, LVS or extraction, so a layout
        fault is refused there and a core without its layout key is simulated
@@ -45,7 +44,9 @@ schematics where it has one.
      - high
      - A separate configuration of kind analog for the drawn core, and the
        core's layout key in the models configuration.
-     - Waits for the drawn core; listed in ``signoff/pending``
+     - ``signoff run signoff/output_core.toml``: DRC clean, LVS matched,
+       replica_unit caught by lvs; the models configuration simulates the
+       core from its extraction
    * - R3
      - A reference closed through the follower divides any climb of VB to
        microvolts, and a follower on a common node sees no fundamental, so
@@ -106,11 +107,166 @@ schematics where it has one.
      - The cascode device rests at 1.74 V Vce at 2.7 V, above the model's
        1.6 V range.
      - low
-     - The cascode base divider (0.87 vcc) keeps CB Vce at rest at or below
-       1.5 V at the fast corner.
-     - System bench prints ``cb_vce_max`` at every corner: 1.25 V at fast
+     - The cascode base divider (0.80 vcc since the second pass) keeps CB
+       Vce at rest at or below 1.5 V at the fast corner.
+     - System benches print the resting Vce of every HBT class at every
+       corner (``vce_rest_max_v``)
 
-2. Changes after the review
+2. Review of the first cut
+==========================
+
+The first cut was reviewed from its netlists and its sign-off run. Each
+finding below is given with the test or run that now covers it. Figures
+marked *extracted* come from ``signoff sim`` runs on the drawn core's
+extraction on 2026-12-21, and the others from scratch runs named in the
+design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Compression was read against the lowest drive step, whose window
+       opened before the output settled, and as a signed figure, so gain
+       expansion of any size passed.
+     - high
+     - Small-signal S21 from an AC point in the same deck, transducer gain
+       at every step, windows that wait for the bias node and the output
+       amplitude, and ``gain_drop_db`` as a magnitude.
+     - pout at every corner; tests with an expanding curve and a late
+       output. Extracted, slow: 0.61 dB, OP1dB 6.29 dBm
+   * - D2
+     - ``code_moves`` was read over 10 ns with a 50 ns clock, so it could
+       not fail.
+     - high
+     - RF runs across two rising clock edges after done.
+     - ``make keep-searching`` (test patch that keeps the search running):
+       code_moves 2
+   * - D3
+     - System gain was a pin voltage ratio.
+     - medium
+     - Transducer gain from the source's open-circuit amplitude.
+     - system benches: 22.763 dB against S21 of 22.751 dB (typical, first
+       cut netlists)
+   * - D4
+     - No wire loads, compression with no margin, mu 1.020.
+     - high
+     - Wire loads on every RF node of the schematic blocks, 70 / 93 ohm
+       ballasts, coils refitted with a 205 ohm output load line.
+     - pout and sp at every corner. mu stays near 1.02, which is 1/|S22| of
+       the passive output network at 150 GHz, so the 1.1 target is not met
+   * - D5
+     - The adaptive bias barely moved (4 mV at 8.6 dBm).
+     - high
+     - Smaller ballast so that the follower sees the base swing, and a
+       follower sink set by the DAC.
+     - pout ``vb_rise_mv``: 19 mV on schematics with wire loads, 3.1 mV
+       extracted (slow), since the drawn vbp net shorts the swing (design
+       notes 6.5). The held-bias comparison was not run
+   * - D6
+     - Common mode was never excited, and every supply and ground was ideal.
+     - high
+     - even_mode bench with estimated leads and a kick into each centre
+       tap; centre-tapped windings as coupled halves; damped decoupling.
+     - even_mode at every corner (0.091, 0.151, 0.083, 0.111 before the
+       final coils); ``tests/faults/even_mode_bypass.sh`` reads 1
+   * - D7
+     - iq_trim carried a 'tool:' reason for a design limit.
+     - medium
+     - The row is a design miss with its attempts recorded.
+     - ``signoff/pending`` row with the best figure; design notes 6.6
+   * - D8
+     - Overdrive stopped the fast transient, and peak Vce was not reported.
+     - medium
+     - pout prints the peak CE and CB Vce at the 5 dBm step.
+     - Extracted, slow: 1.04 V (CE) and 1.96 V (CB). The 3 dB compression
+       runs and the survival target are not built and are listed
+   * - D9
+     - Leaf schematics are grids of labelled devices.
+     - low
+     - Draw each leaf as a circuit.
+     - Not done; listed
+   * - E1
+     - OP1dB by current alone costs about 170 mW.
+     - high
+     - Adaptive-bias lift and the load line first.
+     - pdc 120.7 mW at typical (extracted)
+   * - E2
+     - A 1 pF cap_rfcmim bypass is inductive above 35 GHz.
+     - high
+     - Six 10.5 um rfcmim units a side on a shared return, coil tuning in
+       rfcmim, mu frequency printed.
+     - sp ``mu_min_ghz`` (150 GHz at every corner); even_mode bench
+   * - E3
+     - A fixed drive table overdrives the fast corner.
+     - high
+     - Drive steps from the deck's own S21.
+     - pout at every corner
+   * - E4
+     - Four clock edges under RF cost 22 minutes a corner.
+     - medium
+     - Two edges, terminations as two benches.
+     - system and system_ground benches; each still takes about 18 minutes
+       a corner, so system_ground runs at typical only
+   * - E5
+     - Follower resting Vce 1.75 V at fast, not printed.
+     - low
+     - 1.5 kohm in each follower collector; every HBT class printed.
+     - system benches ``vce_rest_max_v``
+
+3. Cases from the second review of the plan
+===========================================
+
+These cases were worked from the plan alone. Each is given with what the
+design now does and the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One follower on both antiphase bases sits at a virtual ground and
+       does not climb.
+     - high
+     - Already one follower a side in the first cut; its emitter now sees
+       the base swing through 70 ohm.
+     - vb_climb row at every corner, read at the followers' emitters
+   * - 2
+     - Iq follows sqrt(beta) after the freeze, so it drifts as the die
+       warms.
+     - high
+     - A sink unit on the lower reference diode in each follower emitter.
+     - Scratch run, trimmed at -40 C and held to 105 C (slow process):
+       +8.0 % with the old pull-down, +3.8 % now
+   * - 3
+     - sp, pout and the model run at a fixed code.
+     - medium
+     - Each deck runs the same operating-point trim search as the logic and
+       prints its code; benches share no results, so the cal code itself
+       cannot be loaded.
+     - sp and pout print ``trim_code``
+   * - 4
+     - Gain expansion passed the signed compression figure.
+     - high
+     - ``gain_drop_db`` is a magnitude.
+     - Test with an expanding gain curve
+   * - 5
+     - OP1dB at slow_cold rests on the model alone.
+     - high
+     - pout runs at every corner with project rows at the same limit.
+     - compression_corners row (typical, slow_cold, fast)
+
+4. Changes after the review
 ===========================
 
 Two changes to the plan were made while the first cut was built, and each is
