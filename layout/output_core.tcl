@@ -8,7 +8,7 @@
 # Sizes, as in the schematics
 # ---------------------------------------------------------------------------
 set quad_units          8       ;# npn13G2 units per side, common emitter and common base each
-set replica_units       2       ;# replica common-emitter units per side, as many common base above
+set replica_units       4       ;# replica common-emitter units per side, as many common base above
 set bias_stack          8       ;# diode-connected units in each of the two stacks
 set follower_units      8       ;# emitter followers per side
 set resistor_dummies    1       ;# dummy rppd units at each end of the Rs and Rr row
@@ -19,13 +19,13 @@ set resistor_dummies    1       ;# dummy rppd units at each end of the Rs and Rr
 # grid, which LVS accepts because it holds sizes to 1%.
 # resistors                w       l       series  parallel
 set quad_ballast        {  2       1.865   1       4  }   ;# per side, outer end of each half
-set replica_ballast     {  2       1.865   1       1  }   ;# per replica side, on the symmetry line
+set replica_ballast     {  2       1.865   1       2  }   ;# per replica side, at its block's outer end
 set divider_top         {  2       3.73    1       1  }
 set divider_bottom      {  1       7.47    1       1  }
 set cascode_feed        {  2       1.27    1       1  }   ;# per side, outer end of each half
 set replica_feed        {  1       1.28    1       1  }   ;# on the symmetry line
 set follower_load       {  1       5       1       1  }   ;# per side
-set rs                  {  2       1.665   1       4  }
+set rs                  {  2       1.665   1       8  }
 set rr                  {  2       1.665   12      1  }
 set bias_filter         {  0.5     24      6       1  }   ;# rsil, folded
 
@@ -35,10 +35,11 @@ set filter              {  1       1       18.2    cmim   }
 
 # The replica sits at the quad's centroid. Its units continue the quad's
 # two rows in a centre block between the mirrored halves, p units left of
-# the symmetry line and n units right of it, with its ballast and feed
-# resistors on the line itself. Its nets leave downward between the input
-# lanes, which flank the block, so that none of them runs under an RF lane;
-# only its ballast feeds cross under the lanes, on Metal5.
+# the symmetry line and n units right of it, with its feed resistor on the
+# line itself and each side's ballast branches in columns at the block's
+# outer end, nearest the quad's ballast. Its nets leave downward between
+# the input lanes, which flank the block, so that none of them runs under
+# an RF lane; only its ballast feeds cross under the lanes, on Metal5.
 
 # The followers and their sinks stand at the quad's outer ends, beside the
 # ballast resistors, so that vbp and vbn are short local straps. Only their
@@ -56,7 +57,7 @@ set track_pitch         0.8
 set spine_width         0.6
 set spine_pitch         1.4
 set replica_core        3.7     ;# symmetry line to the first replica unit
-set replica_column      1.7     ;# symmetry line to each replica ballast
+set replica_column      2.0     ;# last replica unit's edge to the inner replica ballast
 set replica_sense       0.85    ;# symmetry line to the vsense drop, p side
 set quad_gap            3.0     ;# replica block to each half of the quad
 set lane_inset          2.0     ;# replica block to the centre of each RF lane
@@ -72,6 +73,7 @@ set bus_level           7.2     ;# bypass buses, over the lower rings
 set quad_to_bias        4.0
 set follower_gap        1.5     ;# substrate tap to the first follower
 set feed_rise           0.6     ;# row base to the Metal5 feed of the replica's ballast
+set feed_width          0.2     ;# that feed, at Metal5's minimum width
 set rsil_pitch          1.6
 set library             build/layout/output_core_devices.gds
 
@@ -382,7 +384,9 @@ proc resistor_column {mid top_via spec} {
 proc quad_extent {} {
     global quad_units replica_units npn_pitch replica_core quad_gap quad_ballast cascode_feed
     global bypass ring cap_gap lane_inset lane_width lane_clearance follower_gap follower_units
-    set block [expr {$replica_core + $replica_units * $npn_pitch}]
+    global replica_ballast
+    lassign $replica_ballast width length series parallel
+    set block [expr {[lindex [replica_drops] 3] + ($parallel - 1) * ($width + 1.4) + $width / 2.0 + 1.0}]
     set inner [expr {$block + $quad_gap}]
     set u [expr {$inner + $quad_units * $npn_pitch + 0.8}]
     set columns {}
@@ -451,14 +455,15 @@ proc follower_drops {s collector} {
 
 # Replica nets that drop to the channel under the quad, as net and offset.
 proc replica_drops {} {
-    global replica_column replica_sense
-    return [list vbp [expr {-$replica_column}] vbn $replica_column vcasc 0 vsense [expr {-$replica_sense}]]
+    global replica_core replica_units npn_pitch replica_column replica_sense
+    set ballast [expr {$replica_core + $replica_units * $npn_pitch + $replica_column}]
+    return [list vbp [expr {-$ballast}] vbn $ballast vcasc 0 vsense [expr {-$replica_sense}]]
 }
 
 proc quad {x0 y0} {
     global quad_units replica_units npn_pitch lane_inset lane_width bus_width riser_width ring ring_side
     global quad_ballast cascode_feed replica_ballast replica_feed replica_column replica_core
-    global bypass feed_level bus_level cap_gap feed_rise
+    global bypass feed_level bus_level cap_gap feed_rise feed_width
     lassign [quad_extent] half columns tap plates block inner
     lassign $bypass count rows side device
     set footprint [expr {$side + 2 * $ring}]
@@ -501,20 +506,26 @@ proc quad {x0 y0} {
 
     # replica straps: bases to their ballast, midpoint, cascode base, collectors
     set reach [expr {$replica_last + 0.975}]
-    set head [expr {$replica_column - [lindex $replica_ballast 0] / 2.0 + 0.02}]
-    rect metal1 [expr {$xc - $reach}] [expr {$y_ce - 1.26}] [expr {$xc - $head}] [expr {$y_ce - 1.02}]
-    rect metal1 [expr {$xc + $head}] [expr {$y_ce - 1.26}] [expr {$xc + $reach}] [expr {$y_ce - 1.02}]
+    set start [expr {$replica_first - 0.975}]
+    lassign $replica_ballast width length series parallel
+    set head [expr {[lindex [replica_drops] 3] + ($parallel - 1) * ($width + 1.4) + $width / 2.0 - 0.02}]
+    rect metal1 [expr {$xc - $head}] [expr {$y_ce - 1.26}] [expr {$xc - $start}] [expr {$y_ce - 1.02}]
+    rect metal1 [expr {$xc + $start}] [expr {$y_ce - 1.26}] [expr {$xc + $head}] [expr {$y_ce - 1.02}]
     rect metal1 [expr {$xc - $reach}] [expr {$y_ce + 1.01}] [expr {$xc + $reach}] [expr {$y_ce + 1.25}]
     rect metal1 [expr {$xc - $reach}] [expr {$y_cb - 1.26}] [expr {$xc + $reach}] [expr {$y_cb - 1.02}]
     rect metal1 [expr {$xc - $reach}] [expr {$y_cb + 1.01}] [expr {$xc + $reach}] [expr {$y_cb + 1.25}]
 
-    # replica resistors on the symmetry line, and its drops to the channel
+    # replica feed on the symmetry line, ballasts outward, drops to the channel
     array set drop [replica_drops]
-    foreach {net spec level} [list vbp $replica_ballast $y_ce vbn $replica_ballast $y_ce vcasc $replica_feed $y_cb] {
-        set x [expr {$xc + $drop($net)}]
-        set end($net) [resistor_column $x [expr {$level - 1.14}] $spec]
+    foreach {net s spec level} [list vbp -1 $replica_ballast $y_ce vbn 1 $replica_ballast $y_ce vcasc 1 $replica_feed $y_cb] {
+        set heads($net) {}
+        for {set branch 0} {$branch < [lindex $spec 3]} {incr branch} {
+            set x [expr {$xc + $drop($net) + $s * $branch * ([lindex $spec 0] + 1.4)}]
+            set end($net) [resistor_column $x [expr {$level - 1.14}] $spec]
+            lappend heads($net) $x
+        }
         if {$net eq "vcasc"} {
-            lappend pins [list $net $x $end($net) down]
+            lappend pins [list $net [lindex $heads($net) 0] $end($net) down]
         }
     }
 
@@ -523,12 +534,12 @@ proc quad {x0 y0} {
     set y_line [expr {$y0 + $feed_rise}]
     foreach {s net} {-1 vbp 1 vbn} {
         set inner_ballast [lindex $columns 1]
-        foreach x [list [expr {$xc + $drop($net)}] [expr {$xc + $s * $inner_ballast}]] {
+        foreach x [concat $heads($net) [list [expr {$xc + $s * $inner_ballast}]]] {
             rect metal4 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] $end($net)
             via 4 $x $y_line
         }
-        rect metal5 [expr {$xc + $drop($net) - $s * 0.2}] [expr {$y_line - 0.2}] \
-                    [expr {$xc + $s * ($inner_ballast + 0.2)}] [expr {$y_line + 0.2}]
+        rect metal5 [expr {$xc + $drop($net) - $s * 0.2}] [expr {$y_line - $feed_width / 2.0}] \
+                    [expr {$xc + $s * ($inner_ballast + 0.2)}] [expr {$y_line + $feed_width / 2.0}]
     }
     set x [expr {$xc + $drop(vsense)}]
     stack_wide $x [expr {$y_cb + 1.13}] 4
