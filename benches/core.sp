@@ -30,7 +30,7 @@ let iq = i(vop) + i(von)
 let drop = v(vref) - v(vsense)
 meas dc idac_bal when drop=0 cross=1
 meas dc iq_bal find iq when drop=0 cross=1
-* Rr over Rs (48) times quad over replica units (4)
+* Rr over Rs (96) times quad over replica units (2)
 let target = 192 * 100u
 let iq_balance_ma = 1000 * iq_bal
 let iq_unit_ua = 1e6 * iq_bal / 16
