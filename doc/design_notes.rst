@@ -265,8 +265,16 @@ the top step, against 19 mV on the schematic with estimated wire loads. The
 first drawn core carried 132 fF on vbp and 83 fF on vbn, which is about 20 ohm
 at 60 GHz and shorts the swing at the follower emitters, so they barely
 rectify. The compression figure hardly moved (0.61 against 0.57 dB), because
-the climb at 5 dBm output is small in both. The fix is to draw the followers
-beside the ballasts so that vbp and vbn stay short.
+the climb at 5 dBm output is small in both. The followers were redrawn
+beside the ballasts, and vbp and vbn fell to 19 fF each in the extraction.
+
+The lift that the adaptive bias gives was measured on the schematic
+netlists with the estimated wire loads at slow, with the pout deck run twice
+on the same code (19): once as designed, and once with 10 uF added on vbp
+and vbn in a scratch copy of the bias cell, which holds the bias node at its
+quiescent value. Adaptive, the gain drop at 5 dBm was 0.49 dB, the OP1dB
+6.66 dBm and the climb 14.5 mV at the top step. Held, they were 0.84 dB,
+5.51 dBm and 0 mV. The lift is 1.15 dB, short of the 1.5 dB target.
 
 6.6 Replica size
 ----------------

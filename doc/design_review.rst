@@ -165,9 +165,10 @@ design notes.
      - high
      - Smaller ballast so that the follower sees the base swing, and a
        follower sink set by the DAC.
-     - pout ``vb_rise_mv``: 19 mV on schematics with wire loads, 3.1 mV
-       extracted (slow), since the drawn vbp net shorts the swing (design
-       notes 6.5). The held-bias comparison was not run
+     - Scratch pout runs at slow, bias adaptive against held: OP1dB 6.66
+       against 5.51 dBm, a lift of 1.15 dB (target 1.5 dB, not met). The
+       drawn vbp net first shorted the swing (3.1 mV climb) and was redrawn
+       (design notes 6.5)
    * - D6
      - Common mode was never excited, and every supply and ground was ideal.
      - high
