@@ -19,7 +19,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from dhatu import drive, raw, sparam
+from dhatu import drive, pout, raw, sparam
 
 
 def s_parameters(folder, output, label):
@@ -43,20 +43,21 @@ def s_parameters(folder, output, label):
 
 
 def compression(folder, output, label):
-    path = folder / "spec" / "pout" / "slow" / "pout.raw"
-    plot = raw.read(path)[0]
-    time = np.real(plot["time"])
-    vin = np.real(plot["v(in_p)"] - plot["v(in_n)"])
-    vout = np.real(plot["v(out_p)"] - plot["v(out_n)"])
-    steps = drive.analyse(time, vin, vout, np.real(plot["v(vb)"]), 60e9, 12, 5e-9, 2e-9)
-    pout = [step.pout_dbm for step in steps]
-    gain = [step.gain_db for step in steps]
+    run = folder / "spec" / "pout" / "slow"
+    small_signal = pout.small_signal_gain(run / "pout_ac.raw", 60e9, 100.0, 100.0)
+    plot = raw.read(run / "pout.raw")[0]
+    tone = drive.prewarped(60e9, 1e-12)
+    steps = drive.analyse(plot["time"], plot["v(src_p)"] - plot["v(src_n)"],
+                          plot["v(out_p)"] - plot["v(out_n)"], plot["v(vb)"],
+                          plot["v(drive)"], tone)
+    steps.sort(key=lambda step: step.pavail_dbm)
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(pout, gain, "o-")
+    axis.plot([step.pout_dbm for step in steps], [step.gain_db for step in steps], "o-")
+    axis.axhline(small_signal, color="grey", linestyle="--")
     axis.axvline(5, color="grey", linestyle=":")
     axis.set_xlabel("output power (dBm)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title(f"pout bench, slow corner, 60 GHz, {label}", fontsize=9)
+    axis.set_ylabel("transducer gain (dB)")
+    axis.set_title(f"pout bench, slow corner, 60 GHz, S21 dashed, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "gain_slow.png", dpi=80)
 
