@@ -299,6 +299,22 @@ gave mu of 1.025 at fast and 1.021 at slow_cold, and the even-mode bench read
 0.081 at typical, because the 270 ohm cascode feed and its divider leave the
 bases well damped. The fault stays planted against mu and is listed as a miss.
 
+6.8 Overdrive
+-------------
+
+The pout deck was run 8 dB harder (steps from 22 dB below to 14 dB above the
+5 dBm drive) on the schematic netlists with estimated wire loads, printing
+the peak collector-emitter voltage of each device class at every step
+(scratch runs). At slow the gain fell 3.2 dB at -3.8 dBm available power
+(8.8 dBm output), where the peaks were 1.03 V (driver common emitter), 1.87 V
+(driver common base), 1.01 V (output common emitter) and 2.48 V (output
+common base). The run went on to +3.2 dBm available, 9.5 dBm out and 9.5 dB
+of compression, with the output common base peaking at 2.70 V. The kit's
+model states vce_max 1.6 V and vbc_max 5.1 V for npn13G2. The common-base
+devices exceed vce_max under drive, while their collector-base voltage stays
+near 1.9 V, far below vbc_max, and their bases are held at RF ground by the
+bypass. No bench judges these peaks, and the run at fast is listed.
+
 7. Benches
 ==========
 
