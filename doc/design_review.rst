@@ -247,8 +247,9 @@ design now does and the run that shows it.
        warms.
      - high
      - A sink unit on the lower reference diode in each follower emitter.
-     - Scratch run, trimmed at -40 C and held to 105 C (slow process):
-       +8.0 % with the old pull-down, +3.8 % now
+     - Row iq_drift (drift bench, slow process and 2.3 V, trimmed at -40 C
+       and read at 105 C): 0.73 % on the extracted core; a scratch run of
+       the old pull-down gave +8.0 %
    * - 3
      - sp, pout and the model run at a fixed code.
      - medium
