@@ -242,7 +242,9 @@ loop sets Iq = 8 x I_DAC x N_follower / N_upper-diode a side to first order.
 With 6, 7 and 8 follower units a side the drift from -40 to 105 C was +0.8,
 +2.4 and +3.8 % (scratch), the rest coming from the base current still in the
 follower. Eight units were kept, because they put the needed code near the
-middle of the range at slow_cold. The followers' collectors sit behind
+middle of the range at slow_cold. The drift bench now holds the case as the row iq_drift:
+on the extracted core with the 8-unit replica it read 0.73 % (signoff sim
+at slow, trimmed at -40 C, read at 105 C). The followers' collectors sit behind
 1.5 kohm, which holds their resting Vce under 1.6 V at 2.7 V.
 
 6.4 Trim range against the HBT corner
