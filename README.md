@@ -6,58 +6,83 @@
 
 dhatu-drive is a 60 GHz differential driver amplifier IP on IHP SG13G2. Two
 npn13G2 cascode stages are coupled by lumped transformers, and each stage is
-biased by its own emitter-follower adaptive-bias cell, whose base voltage
-climbs with drive. At power-up a SystemVerilog successive-approximation loop
-sets a 5-bit current DAC so that a scaled replica of the output stage carries
-its share of the bench reference current. The code is then frozen until the
-next reset.
+biased by its own emitter-follower adaptive-bias cell, whose output climbs
+with drive. At power-up a SystemVerilog successive-approximation loop sets a
+5-bit current DAC so that a scaled replica of the output stage carries its
+share of the bench reference current. The code is then frozen until the next
+reset.
 
 ```
  rf_inp/n --[T1]-- driver_stage --[T2]-- output_core --[T3]-- rf_outp/n     100 ohm differential
-                        |                quad + adaptive_bias + replica
+                        |                quad + adaptive_bias + replica (drawn)
                   adaptive_bias (1)          | vsense          | vref
                         +-- current_dac <--code-- sar_cal <--cmp-- comparator
  iref --> iref mirror --> current_dac unit, reference resistor Rr (vref)
  clk, rst_n, en --> sar_cal --> done, code[4:0]
 ```
 
-This is the first cut: every analog block is drawn as transistors in xschem
-and simulated from its schematic. The core is not drawn yet, and the model,
-the logic's own testbench and its OpenROAD flow are still to come. Every item
-that is not met or not built is listed in `signoff/pending`.
+The output core (the output quad, its adaptive-bias cell and the replica) is
+drawn in Magic and every bench simulates it from its extraction. The other
+analog blocks are xschem schematics with estimated wire loads. The Verilog-A
+model, the logic's own testbench and its OpenROAD flow are still to come.
+Every item that is not met or not built is listed in `signoff/pending`.
 
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-affe315 on 2026-12-20 (sign-off verdict SIGNOFF OPEN, 14 minutes on 8 cores).
-A second clean-clone run at commit 858b68e gave the same table.
-Every figure is from the schematics with the kit's models, and each is the
-worst over the corners that its row names. The core is not drawn yet, so no
-figure is from an extracted layout.
+ccf090f on 2026-12-21 with an empty HOME (49.5 minutes on 8 cores), unless a
+row names another run. The output core is simulated from its extraction in
+every row, and the other blocks from their schematics with estimated wire
+loads. Each figure is the worst over the corners that its row names. That run
+ended SIGNOFF FAIL, because the system benches at typical, slow_cold and fast
+and the grounded-port system bench did not finish within their 30-minute
+limit on the loaded machine. The limit is now 90 minutes, and those four
+runs were repeated apart with `signoff sim` (second table).
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 15.9 dB | slow | met |
-| Gain drop at 5 dBm output, 60 GHz | at most 1 dB | 0.96 dB | slow | met |
-| Least mu, 1 to 150 GHz | at least 1 | 1.020 | slow_cold | met |
-| Iq error after trim, 30 mismatch samples at 2.3 V | at most 8 % | 10.9 % | fast, sample 7 | missed, pending (kit's HBT mismatch model) |
-| Iq error after trim, no mismatch, 2.3 V | at most 8 % | 2.0 % | typical | met (stand-in row) |
+| S21 at 60 GHz | at least 10 dB | 16.16 dB | slow | met |
+| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.51 dB | slow | met |
+| Same, other corners (project row) | within 1 dB | 0.26 dB | slow_cold | met |
+| OP1dB against S21, pout bench | reported | 6.63 dBm | slow | 7.97 at slow_cold, 8.83 at typical, above 9.5 at fast |
+| Least mu, 1 to 150 GHz | above 1 | 1.0218 | slow, at 150 GHz | met |
+| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.54 % | fast, sample 6 | missed, pending (9 of 117 above 8 %, 3 runs without an operating point) |
+| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.82 % | slow_cold | met |
+| Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.73 % | slow | met |
 | Calibration cycles from reset release | at most 64 | 41 | every corner | met |
-| Quiescent power after calibration | at most 150 mW | 121 mW | typical | met |
-| Gain of the whole circuit after its calibration | at least 10 dB | 15.8 dB | slow | met |
-| Code changes while RF runs | 0 | 0 | every corner | met |
-| Output-stage bias climb under a -12 dBm tone | at least 0 mV | 0.88 mV | slow | met |
-| OP1dB (model), model against transistors | | | | model not built yet |
+| Quiescent power after calibration | at most 150 mW | 132.1 mW | typical | met |
+| Even-mode ringing, second peak over first (project row) | at most 0.3 | 0.137 | slow | met |
+| System transducer gain after its own calibration | at least 10 dB | 15.98 dB | slow (other corners below) | met at slow |
+| Code changes while RF runs | 0 | 0 | slow (other corners below) | met at slow |
+| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.73 mV | slow (other corners below) | met at slow |
+| Comparator and DAC block rows (project rows) | | all met | every corner | met |
+| OP1dB (model), model against transistors, adaptive-bias lift | | | | model not built yet |
 | Logic testbench, reset test and flow | | | | not built yet |
-| Iq error before trim (reported) | no limit | up to 20.9 % | | reported |
-| 3-dB bandwidth (stretch) | at least 10 GHz | 23.8 GHz | typical | met |
+| Iq error before trim | reported | up to 25.0 % | | reported |
+| 3-dB bandwidth (stretch) | at least 10 GHz | 47.7 GHz | typical | met |
+
+The system benches at the other corners come from `signoff sim
+signoff/dhatu_drive.toml system system_ground` in a clean clone of commit
+142341f, which differs from ccf090f in that limit and in the pending list.
+
+SYSTEM_TABLE
+
+The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
+PASS in the same run): KLayout DRC clean, LVS matched on 135 devices and 9
+ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
+its extraction carries 10.8 fF on each input, 16.7 fF on each output and
+19.0 fF on each bias net. The whole run spent 174 CPU-minutes in ngspice
+without the four system runs that did not finish, so it is well over the aim
+of 150 CPU-minutes, mostly in the system benches (about 23 minutes a corner)
+and the 120 calibration runs (about 45 s each).
 
 The main curves of the same run are below: S21 and mu at the four corners,
-and the gain against output power at the slow corner. Both were drawn from
-that run's raw files by `tools/plots.py`.
+the gain against output power at the slow corner, and the drawn core. The
+first two were drawn from that run's raw files by `tools/plots.py`.
 
 ![S21 and mu](doc/plots/sp_corners.png)
 ![Gain against output power](doc/plots/gain_slow.png)
+![Drawn output core](doc/plots/output_core.png)
 
 ## 2. Commands
 
@@ -68,19 +93,33 @@ co-simulated, then a small and a large 60 GHz tone), printing its figures:
 make typical
 ```
 
-The tests and the sign-off, as CI runs them:
+The tests and both sign-off configurations, as CI runs them:
 
 ```
 make check
 ```
 
-`make check` needs the sign-off command `signoff`, which this machine
-provides. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
-OPEN means that everything that failed is on the pending list. The tools
-used besides it are ngspice 45, xschem, Verilator (through ngspice's
-vlnggen), Python 3 with numpy, scipy, scikit-rf and pytest, and the IHP SG13G2
-kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs
-`make check`.
+`make check` builds the netlists, the co-simulation library and the drawn
+core, runs the pytest cases, then `signoff run signoff/output_core.toml`
+(DRC, LVS and extraction of the core, its own bench and the replica_unit
+fault) and `signoff run signoff/dhatu_drive.toml` (every row of the
+specification, with the core simulated from its extraction). Only a run
+whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list. The tools used besides
+`signoff` are ngspice 45, xschem, Magic, KLayout's Python module (through
+`$PYTHON_EXE`), Verilator (through ngspice's vlnggen), Python 3 with numpy,
+scipy, scikit-rf and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`.ci/run` installs the Python packages and runs `make check`.
+
+Recorded runs, outside CI:
+
+| Command | What it shows |
+|---|---|
+| `make keep-searching` | a test patch keeps the search running after done; the system bench then reads code_moves 2 |
+| `tests/faults/even_mode_bypass.sh` | one 1 pF bypass a side on a doubled return; the even-mode bench reads 1, above its limit |
+| `make npn-spread` | current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch |
+| `make doc/plots/output_core.png` | the plot of the drawn core |
+| `PYTHONPATH=. python3 tools/plots.py build/signoff/dhatu_drive doc/plots LABEL` | S21, mu and the gain curve from a finished sign-off run (needs matplotlib) |
 
 ## 3. Files
 
@@ -88,13 +127,14 @@ kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and runs
 |---|---|
 | xschem/ | leaf schematics and the xschem set-up |
 | spice/ | the levels above the leaves, ending in the top cell `dhatu_drive` |
+| layout/ | `output_core.tcl` (Magic), the kit PCell writer and the plot script |
 | rtl/ | `sar_cal.sv`, its d_cosim wrapper and the make rules that build it |
 | benches/ | ngspice testbenches run by the sign-off |
-| dhatu/ | Python measurement: raw reader, S-parameter reduction, stepped drive |
-| tests/ | pytest cases and their inputs |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes, block notes |
-| tools/ | schematic drafting and report helpers |
+| dhatu/ | Python measurement: raw reader, S-parameter reduction, stepped drive, ringing decay |
+| tests/ | pytest cases, their inputs, and the planted faults and test patches |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes, block notes, plots |
+| tools/ | schematic drafting, bench times and plot helpers |
 
 The leaf schematics were first laid out by `tools/sch_draft.py` from draft
 device lists, and are kept and edited as xschem schematics.
