@@ -268,7 +268,9 @@ first drawn core carried 132 fF on vbp and 83 fF on vbn, which is about 20 ohm
 at 60 GHz and shorts the swing at the follower emitters, so they barely
 rectify. The compression figure hardly moved (0.61 against 0.57 dB), because
 the climb at 5 dBm output is small in both. The followers were redrawn
-beside the ballasts, and vbp and vbn fell to 19 fF each in the extraction.
+beside the ballasts, and vbp and vbn fell to 19 fF each in the extraction. The pout
+bench on the new extraction read a climb of 9.8 mV at slow (clean-clone CI
+run at ccf090f).
 
 The lift that the adaptive bias gives was measured on the schematic
 netlists with the estimated wire loads at slow, with the pout deck run twice

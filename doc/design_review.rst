@@ -139,7 +139,8 @@ design notes.
        at every step, windows that wait for the bias node and the output
        amplitude, and ``gain_drop_db`` as a magnitude.
      - pout at every corner; tests with an expanding curve and a late
-       output. Extracted, slow: 0.61 dB, OP1dB 6.29 dBm
+       output. Clean-clone CI run at ccf090f, slow: 0.51 dB, OP1dB
+       6.63 dBm (0.26 dB at slow_cold)
    * - D2
      - ``code_moves`` was read over 10 ns with a 50 ns clock, so it could
        not fail.
@@ -174,8 +175,9 @@ design notes.
      - high
      - even_mode bench with estimated leads and a kick into each centre
        tap; centre-tapped windings as coupled halves; damped decoupling.
-     - even_mode at every corner (0.091, 0.151, 0.083, 0.111 before the
-       final coils); ``tests/faults/even_mode_bypass.sh`` reads 1
+     - even_mode at every corner: 0.087, 0.137, 0.079 and 0.105 at typical,
+       slow, slow_cold and fast (CI run at ccf090f);
+       ``tests/faults/even_mode_bypass.sh`` read 1 on the first stages
    * - D7
      - iq_trim carried a 'tool:' reason for a design limit.
      - medium
@@ -185,8 +187,9 @@ design notes.
      - Overdrive stopped the fast transient, and peak Vce was not reported.
      - medium
      - pout prints the peak CE and CB Vce at the 5 dBm step.
-     - Extracted, slow: 1.04 V (CE) and 1.96 V (CB). The 3 dB compression
-       runs and the survival target are not built and are listed
+     - CI run at ccf090f, slow, 5 dBm: 1.02 V (CE) and 1.97 V (CB). The
+       3 dB compression run at slow is recorded (design notes 6.8); the run
+       at fast and the survival target are listed
    * - D9
      - Leaf schematics are grids of labelled devices.
      - low
@@ -196,7 +199,8 @@ design notes.
      - OP1dB by current alone costs about 170 mW.
      - high
      - Adaptive-bias lift and the load line first.
-     - pdc 120.7 mW at typical (extracted)
+     - pdc 132.1 mW at typical with the 8-unit replica (CI run at
+       ccf090f)
    * - E2
      - A 1 pF cap_rfcmim bypass is inductive above 35 GHz.
      - high
