@@ -177,7 +177,7 @@ design notes.
        tap; centre-tapped windings as coupled halves; damped decoupling.
      - even_mode at every corner: 0.087, 0.137, 0.079 and 0.105 at typical,
        slow, slow_cold and fast (CI run at ccf090f);
-       ``tests/faults/even_mode_bypass.sh`` read 1 on the first stages
+       ``tests/faults/even_mode_bypass.sh`` reads 1 (typical, commit 756bd23)
    * - D7
      - iq_trim carried a 'tool:' reason for a design limit.
      - medium
