@@ -44,7 +44,7 @@ runs were repeated apart with `signoff sim` (second table).
 | S21 at 60 GHz | at least 10 dB | 16.16 dB | slow | met |
 | Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.51 dB | slow | met |
 | Same, other corners (project row) | within 1 dB | 0.26 dB | slow_cold | met |
-| OP1dB against S21, pout bench | reported | 6.63 dBm | slow | 7.97 at slow_cold, 8.83 at typical, above 9.5 at fast |
+| OP1dB against S21, pout bench | reported | 6.63 dBm | slow | 7.97 dBm at slow_cold, 8.83 dBm at typical, above 10.0 dBm at fast |
 | Least mu, 1 to 150 GHz | above 1 | 1.0218 | slow, at 150 GHz | met |
 | Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.54 % | fast, sample 6 | missed, pending (9 of 117 above 8 %, 3 runs without an operating point) |
 | Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.82 % | slow_cold | met |
