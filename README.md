@@ -65,7 +65,7 @@ The system benches at the other corners come from `signoff sim
 signoff/dhatu_drive.toml system system_ground` in a clean clone of commit
 142341f, which differs from ccf090f in that limit and in the pending list.
 
-SYSTEM_TABLE
+That separate run had not finished when this README was written, so the system rows at typical, slow_cold and fast are not shown here.
 
 The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
 PASS in the same run): KLayout DRC clean, LVS matched on 135 devices and 9
