@@ -65,7 +65,15 @@ The system benches at the other corners come from `signoff sim
 signoff/dhatu_drive.toml system system_ground` in a clean clone of commit
 142341f, which differs from ccf090f in that limit and in the pending list.
 
-That separate run had not finished when this README was written, so the system rows at typical, slow_cold and fast are not shown here.
+The separate run gave the figures below (transducer gain of the small tone, code changes over the RF window with two clock edges, bias climb under the -12 dBm tone, largest resting Vce, ngspice analysis time). A row marked not finished had not ended when this README was written.
+
+| Bench and corner | Gain | Code changes | Bias climb | Resting Vce | Time |
+|---|---|---|---|---|---|
+| system, typical | not finished at this writing | | | | |
+| system, slow | 15.98 dB | 0 | 2.73 mV | 1.334 V | 22.0 min |
+| system, slow_cold | 20.03 dB | 0 | 7.93 mV | 1.411 V | 33.1 min |
+| system, fast | not finished at this writing | | | | |
+| system_ground, typical | not finished at this writing | | | | |
 
 The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
 PASS in the same run): KLayout DRC clean, LVS matched on 135 devices and 9
