@@ -69,11 +69,11 @@ The separate run gave the figures below (transducer gain of the small tone, code
 
 | Bench and corner | Gain | Code changes | Bias climb | Resting Vce | Time |
 |---|---|---|---|---|---|
-| system, typical | not finished at this writing | | | | |
+| system, typical | 22.51 dB | 0 | 12.54 mV | 1.387 V | 39.8 min |
 | system, slow | 15.98 dB | 0 | 2.73 mV | 1.334 V | 22.0 min |
 | system, slow_cold | 20.03 dB | 0 | 7.93 mV | 1.411 V | 33.1 min |
 | system, fast | not finished at this writing | | | | |
-| system_ground, typical | not finished at this writing | | | | |
+| system_ground, typical | 22.51 dB | 0 | 12.54 mV | 1.387 V | 39.2 min |
 
 The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
 PASS in the same run): KLayout DRC clean, LVS matched on 135 devices and 9
