@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical keep-searching npn-spread layout signoff-core clean
+.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive layout signoff-core clean
 
 all: netlists cosim layout
 
@@ -67,6 +67,27 @@ npn-spread:
 	cp benches/records/npn_spread.sp build/records/
 	cd build/records && PDK=ihp-sg13g2 ngspice -b npn_spread.sp > npn_spread.log 2>&1
 	grep -E '_pct = ' build/records/npn_spread.log
+
+# each block's shortest bench at the crossed corners, recorded outside CI
+CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
+
+crossings: all
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings.toml sp cal comparator dac --corner $$corner -j 2 \
+	        --out build/crossings/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# pout driven 8 dB harder at fast and slow, recorded outside CI: peak
+# collector-emitter voltages at 3 dB compression
+overdrive: all
+	status=0; \
+	for corner in fast slow; do \
+	    signoff sim $(CONFIG) pout --corner $$corner --at offset_db=8 -j 1 \
+	        --out build/overdrive/$$corner || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build spec

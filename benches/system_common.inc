@@ -35,19 +35,27 @@ ren   en_s  en    100
 
 * 60 GHz tones from 2 x 50 ohm
 * Clock edge 1 after reset release is at 225 ns and done rises at edge 41,
-* near 2228 ns after the logic bridges. The RF runs from 5 ns before edge 42
-* (2275 ns) to 5 ns after edge 43 (2325 ns). A small tone (-30 dBm
-* available) holds both edges and a large one (-12 dBm) runs between them.
-* A code step under the large tone stopped the transient with "timestep too
-* small" in the quad, so no edge falls in it. small and large are
-* differential open-circuit peaks. The source and load midpoints go to
-* ground through mid_r, which the including deck sets.
+* near 2228 ns after the logic bridges. RF is on at the next two rising
+* edges, 42 (2275 ns) and 43 (2325 ns), in two bursts:
+*   2271 to 2280 ns  small tone (-30 dBm available) across edge 42
+*   2280 to 2285 ns  large tone (-12 dBm), the bias climb
+*   2285 to 2322 ns  no RF
+*   2322 to 2329 ns  small tone across edge 43
+* Under the large tone the step control takes about 0.23 ps and a
+* nanosecond costs about a minute at typical (0.7 ps and 17 s under the
+* small tone), so the tone is off between the bursts; the bias node settles
+* within 0.1 ns of a drive step (pout at slow). A code step under the large
+* tone stopped the transient with "timestep too small" in the quad, so no
+* edge falls in it. small and large are differential open-circuit peaks.
+* The source and load midpoints go to ground through mid_r, which the
+* including deck sets.
 .param freq=60e9 small=28.28m large=0.2245
-.param rf_start=2270n rf_large=2280n rf_small=2318n rf_stop=2330n
-.csparam rf_start={rf_start} rf_large={rf_large} rf_small={rf_small} rf_stop={rf_stop}
-.csparam small={small} freq={freq}
+.param rf_start=2271n rf_large=2280n rf_off=2285n rf_on2=2322n rf_stop=2329n
+.csparam rf_start={rf_start} rf_large={rf_large} rf_off={rf_off} rf_on2={rf_on2}
+.csparam rf_stop={rf_stop} small={small} freq={freq}
 venv envelope 0 pwl(0 0 {rf_start} 0 {rf_start+0.1n} {small} {rf_large} {small}
-+ {rf_large+0.1n} {large} {rf_small} {large} {rf_small+0.1n} {small} 1 {small})
++ {rf_large+0.1n} {large} {rf_off} {large} {rf_off+0.1n} 0 {rf_on2} 0
++ {rf_on2+0.1n} {small} {rf_stop} {small})
 bsrc_p src_p src_m v = 0.5 * v(envelope) * sin(2*pi*freq*time)
 bsrc_n src_m src_n v = 0.5 * v(envelope) * sin(2*pi*freq*time)
 rsrc_m src_m 0 {mid_r}
@@ -96,10 +104,10 @@ save v(clk) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rf_outp) v(rf_outn) v(vb) v(quad_ce) v(quad_cb) v(driver_ce) v(driver_cb)
 + v(follower) v(replica) v(diode)
 
-* The 1 ns step limit serves the calibration. Under the tones the step
-* control alone sets the step, and the small tone's gain then matches S21
-* within 0.02 dB.
-tran 0.1n $&rf_stop 0 1n
+* The 5 ns step limit serves the calibration (the same code and current as
+* with 1 ns). Under the tones the step control alone sets the step, and the
+* small tone's gain then matches S21 within 0.02 dB.
+tran 0.1n $&rf_stop 0 5n
 
 * windows: quiet before the tones, small-tone gain, large-tone bias
 let rf_from = rf_start
@@ -108,8 +116,8 @@ let quiet_from = rf_from - 30n
 let quiet_to = rf_from - 2n
 let gain_from = rf_from + 1.5n
 let gain_to = gain_from + 100 / freq
-let large_from = rf_large + 15n
-let large_to = rf_small - 3n
+let large_from = rf_large + 2n
+let large_to = rf_off - 0.5n
 
 * calibration done before the tones, two rising edges under them
 meas tran t_done when v(done)=0.6 rise=1
@@ -127,11 +135,12 @@ let final_code = 16*(c4 gt 0.6) + 8*(c3 gt 0.6) + 4*(c2 gt 0.6) + 2*(c1 gt 0.6) 
 print final_code
 
 * The RF figures are printed only when done rose before the tones and both
-* edges, with the second edge's code update, fall in the small-tone spans,
-* so that a missing figure fails its row.
-let edge_limit = rf_to - 3n
-let placed = (t_done lt quiet_from) * (t_edge1 gt rf_from) * (t_edge1 lt rf_large)
-let placed = placed * (t_edge2 gt rf_small) * (t_edge2 lt edge_limit)
+* edges, each with its code update, fall in the small-tone bursts, so that a
+* missing figure fails its row.
+let edge1_limit = rf_large - 3n
+let edge2_limit = rf_to - 3n
+let placed = (t_done lt quiet_from) * (t_edge1 gt rf_from) * (t_edge1 lt edge1_limit)
+let placed = placed * (t_edge2 gt rf_on2) * (t_edge2 lt edge2_limit)
 if placed eq 0
   echo "error: done at $&t_done s or clock edges at $&t_edge1 and $&t_edge2 s do not fit the RF window"
 else
@@ -141,7 +150,7 @@ else
   let sys_gain_db = 10 * log10((vout_rms^2 / 100) / (small^2 / 800))
   print sys_gain_db
 
-  * code and done held over the whole RF window
+  * code and done held from the first burst to the end of the second
   let code_moves = 0
   foreach bit code4 code3 code2 code1 code0 done
     meas tran bit_max max v($bit) from=$&rf_from to=$&rf_to

@@ -107,6 +107,19 @@ def measure(arguments, notes):
     figures.append(("vce_cb_peak_v",
                     max(at_output["vce_cb1"], at_output["vce_cb2"])))
     figures.append(("vb_rise_mv", (steps[-1].bias - steps[0].bias) * 1e3))
+
+    # Overdrive: peaks where the gain has fallen 3 dB
+    op3db = drive.compression_point(pout, gain, s21, 3.0)
+    if op3db is not None:
+        pavail = [step.pavail_dbm for step in steps]
+        notes.append(f"3 dB compression at {op3db:.2f} dBm output, "
+                     f"{drive.value_at_output(pout, pavail, op3db):.2f} dBm "
+                     f"available")
+        for name, values in peaks.items():
+            value = drive.value_at_output(pout, values, op3db)
+            notes.append(f"{DEVICES[name]} peak Vce {value:.3f} V at "
+                         f"3 dB compression")
+        figures.append(("op3db_dbm", op3db))
     return figures
 
 

@@ -337,9 +337,10 @@ rule maps to 60 GHz. The lowest step then agrees with S21 within 0.006 dB.
 
 With the keep-searching test patch, the code step at the first edge after
 done stopped the system transient at typical ("timestep too small" in a quad
-device). The bench now holds both clock edges under the small tone and runs
-the -12 dBm tone between them. The patched run then completes and reads
-code_moves 2 (``make keep-searching``).
+device). The bench therefore holds each clock edge under the small tone and
+runs the -12 dBm tone between them. The patched run then completes and reads
+code_moves 2 (``make keep-searching``, RF in two bursts as in 7.4, extracted
+core, 637 s).
 
 7.3 Inner nets of the extracted core
 ------------------------------------
@@ -355,7 +356,47 @@ their extracted names.
 On the extracted core with the rfcmim networks one calibration run took 75 s
 of analysis (3516 time points, 11,000 iterations), against 17 s for the first
 cut. Factoring took 26 s of it. With KLU the same run took 45 s and gave the
-same code and error, so the configuration selects KLU.
+same code and error, so the configuration selects KLU. A profile (perf) of
+a scratch system run at typical put 27 % of the samples in the PSP model of
+the DAC and comparator devices, which carry no signal under RF but are
+evaluated at every step.
+
+The clean-clone CI run at commit 8cd2db5 spent 389.5 CPU-minutes in ngspice
+and 94 minutes in all. The system bench took 46 to 76 minutes a corner. Split
+runs at typical showed where the time went. The calibration up to done took
+51 s (3679 time points). Under the -30 dBm tone the step control took 0.7 ps
+steps, about 17 s a nanosecond. Under the -12 dBm tone, which drives the
+output past its 1 dB point at typical and fast, it took 0.23 ps steps with
+27 % of the steps rejected, about 58 s a nanosecond. The 38 ns of large tone
+between the two edges cost more than half of each run.
+
+Three changes followed. The system bench now runs RF in two bursts, each
+holding one rising edge after done under the small tone, and the large tone
+for 5 ns after the first edge (the bias node settles within 0.11 ns of a
+drive step in pout). The calibration runs with a 5 ns step limit in place of
+1 ns, which gave the same code, current and power at typical and took 38 s
+against 51 s. The pout steps above -5 dB are 2 ns long in place of 3 ns. A
+smooth clock source without breakpoints took 35 % fewer time points, but the
+step control then placed no points on the clock edges, so the logic saw each
+edge up to a step late, and the pulse source was kept.
+
+With these changes (``signoff sim``, one run folder each, six to eight runs
+side by side) the system bench took 737 s at typical, 464 s at slow, 554 s at
+slow_cold and 628 s for system_ground at typical, with the same figures as
+before within 0.4 mV and 0.01 dB. At fast it took 892 s and read 28.10 dB,
+code_moves 0 and a 35.2 mV climb. pout took 440 s at slow and 561 s at fast.
+
+7.5 Operating points at the crossed corners
+-------------------------------------------
+
+The sp bench stopped with slow transistors and fast passives (ss, hbt wcs,
+res and cap bcs, 2.3 V, 105 C). The trim search's operating point failed in
+gmin stepping, source stepping and the transient fallback, with singular
+matrices at floating comparator and bias nodes and a NaN in an HBT's
+self-heating limit. More gmin and source steps did not help. A 1 Tohm shunt
+from every node to ground (``rshunt=1e12``, 2.5 pA at 2.5 V) let every
+operating point converge, and the run gave code 17, S21 16.40 dB and mu
+1.0256. Both configurations now carry the shunt.
 
 8. Even mode
 ============
@@ -388,3 +429,35 @@ first placement joined the RF ports through shared Metal3 channels and a
 Metal4 spine, which put 64 to 67 fF on each input and 28 fF between them;
 moving the ports to the quad's own edges on TopMetal2 brought the inputs to
 10.7 fF and the outputs to 16.7 fF.
+
+10. Crossed corners
+===================
+
+Each block's shortest bench was run once at three crossed corners
+(``make crossings``, configuration ``signoff/crossings.toml``, extracted
+output core, the other blocks on schematics with wire loads). The sp run at
+slow_fast_passives was repeated after the fix of 7.5. Every figure met its
+limit, as the following table gives.
+
+=====================  ============  ===================  ===================
+Figure                 fast_hot_low  slow_fast_passives   fast_slow_passives
+=====================  ============  ===================  ===================
+Transistors            ff            ss                   ff
+Passives               bcs           bcs                  wcs
+RF supply, V / temp    2.3 / 105 C   2.3 / 105 C          2.7 / -40 C
+Trim code (sp / cal)   6 / 6         17 / 17              7 / 7
+S21, dB                23.74         16.40                27.89
+mu_min                 1.0256        1.0256               1.0219
+Bandwidth, GHz         49.6          48.8                 20.7
+Iq error after trim    0.39 %        1.58 %               2.01 %
+Untrimmed Iq error     29.2 %        3.5 %                22.8 %
+Comparator decision    1.82 ns       2.60 ns              1.00 ns
+DAC range (lo / hi)    0.527 / 1.505 0.527 / 1.505        0.526 / 1.505
+=====================  ============  ===================  ===================
+
+The trim code reaches 6 at fast_hot_low, 6 codes from the bottom of the
+range, because fast HBTs at 2.3 V need the least DAC current. With fast
+transistors and slow passives the 3 dB bandwidth narrows to 20.7 GHz. The
+bandwidth row is stated at typical only, and this case was not studied
+further.
+

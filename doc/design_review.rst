@@ -145,9 +145,9 @@ design notes.
      - ``code_moves`` was read over 10 ns with a 50 ns clock, so it could
        not fail.
      - high
-     - RF runs across two rising clock edges after done.
+     - RF runs at two rising clock edges after done.
      - ``make keep-searching`` (test patch that keeps the search running):
-       code_moves 2
+       code_moves 2 with the two RF bursts (extracted core, typical)
    * - D3
      - System gain was a pin voltage ratio.
      - medium
@@ -215,9 +215,15 @@ design notes.
    * - E4
      - Four clock edges under RF cost 22 minutes a corner.
      - medium
-     - Two edges, terminations as two benches.
-     - system and system_ground benches; each still takes about 18 minutes
-       a corner, so system_ground runs at typical only
+     - Two edges, terminations as two benches. On the extracted core the
+       -12 dBm tone held between the edges still cost 46 to 76 minutes a
+       corner, so RF now runs in two bursts, one at each edge under the
+       small tone, with 5 ns of large tone after the first edge and no RF
+       between the bursts. The review asked for the large tone through
+       both edges; a code step under it stops the transient (design notes,
+       section 7.2).
+     - system benches 8 to 15 minutes a corner (design notes, section
+       7.4); system_ground runs at typical only
    * - E5
      - Follower resting Vce 1.75 V at fast, not printed.
      - low

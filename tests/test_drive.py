@@ -323,7 +323,7 @@ def test_envelope_must_match_source():
 # ---------------------------------------------------------------------------
 
 FIGURES = ("gain_drop_db", "op1db_dbm", "pout_max_dbm", "lowest_step_err_db",
-           "vce_ce_peak_v", "vce_cb_peak_v", "vb_rise_mv")
+           "vce_ce_peak_v", "vce_cb_peak_v", "vb_rise_mv", "op3db_dbm")
 FIGURE_LINE = re.compile(rf"({'|'.join(FIGURES)}) = (-?\d+\.\d+)$")
 
 # Collector-emitter voltages: rest plus a share of the output swing
@@ -400,6 +400,9 @@ def test_post_in_both_drive_orders(tmp_path):
         "vce_ce_peak_v": expected_peak(*VCE["vce_ce1"], rising),
         "vce_cb_peak_v": expected_peak(*VCE["vce_cb2"], rising),
         "vb_rise_mv": (rising["levels"][-1] - rising["levels"][0]) * 1e3}
+    op3db = drive.compression_point(pout, gain, 20.0, 3.0)
+    if op3db is not None:
+        expected["op3db_dbm"] = op3db
     assert expected["vce_ce_peak_v"] > expected_peak(*VCE["vce_ce2"], rising)
     assert expected["vce_cb_peak_v"] > expected_peak(*VCE["vce_cb1"], rising)
     assert set(up) == set(down) == set(expected)
