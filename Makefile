@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive layout signoff-core clean
+.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive survival layout signoff-core clean
 
 all: netlists cosim layout
 
@@ -74,7 +74,7 @@ CROSSINGS := fast_hot_low slow_fast_passives fast_slow_passives
 crossings: all
 	status=0; \
 	for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings.toml sp cal comparator dac --corner $$corner -j 2 \
+	    signoff sim signoff/records.toml sp cal comparator dac --corner $$corner -j 2 \
 	        --out build/crossings/$$corner || status=1; \
 	done; \
 	exit $$status
@@ -88,6 +88,10 @@ overdrive: all
 	        --out build/overdrive/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# -2 dBm available at fast, then the quiescent current's recovery
+survival: all
+	signoff sim signoff/records.toml survival --corner fast -j 1 --out build/survival
 
 clean:
 	rm -rf build spec

@@ -434,7 +434,7 @@ moving the ports to the quad's own edges on TopMetal2 brought the inputs to
 ===================
 
 Each block's shortest bench was run once at three crossed corners
-(``make crossings``, configuration ``signoff/crossings.toml``, extracted
+(``make crossings``, configuration ``signoff/records.toml``, extracted
 output core, the other blocks on schematics with wire loads). The sp run at
 slow_fast_passives was repeated after the fix of 7.5. Every figure met its
 limit, as the following table gives.
