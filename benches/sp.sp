@@ -78,6 +78,21 @@ print iq_ma
 sp lin 150 1e9 150e9
 write sp_float.raw frequency s_1_1 s_1_2 s_2_1 s_2_2
 write sp_ground.raw frequency s_3_3 s_3_4 s_3_5 s_3_6 s_4_3 s_4_4 s_4_5 s_4_6 s_5_3 s_5_4 s_5_5 s_5_6 s_6_3 s_6_4 s_6_5 s_6_6
+
+* cascode base swing over collector swing at 60 GHz, input port driven
+alter vp2 ac = 0
+alter vp3 ac = 0
+alter vp4 ac = 0
+alter vp5 ac = 0
+alter vp6 ac = 0
+ac lin 1 60e9 60e9
+let ripple_driver = db(mag(v(xfloat.xdriver.cbp)) / mag(v(xfloat.c1p)))
+let ripple_output = db(mag(v(xfloat.xcore.xquad_cbp)) / mag(v(xfloat.c2p)))
+let cb_ripple_db = ripple_driver
+if ripple_output > ripple_driver
+  let cb_ripple_db = ripple_output
+end
+print cb_ripple_db
 rusage time
 .endc
 

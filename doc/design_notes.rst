@@ -294,14 +294,23 @@ The spread follows 10 % x sqrt(1/16 + 1/N_replica), so the row needs about 77
 replica units (230 mW) to hold 8 % over 120 samples, which the 150 mW limit
 rules out.
 
-6.7 A planted bypass that nothing catches
------------------------------------------
+6.7 A planted bypass that mu does not catch
+-------------------------------------------
 
 The planned circuit fault shrinks the driver's cascode-base bypass 100 times
 (each rfcmim unit 1.05 um square). On scratch netlists the sp bench still
 gave mu of 1.025 at fast and 1.021 at slow_cold, and the even-mode bench read
 0.081 at typical, because the 270 ohm cascode feed and its divider leave the
 bases well damped. The fault stays planted against mu and is listed as a miss.
+
+What the small bypass does change is the cascode base's swing. An AC point
+at 60 GHz with the input port driven (scratch runs of the sp deck, typical,
+extracted core) read the driver's base at -37.8 dB of its collector swing
+with the drawn bypass and at -7.4 dB with the planted one, and the output
+stage's base at -36.7 dB. The sp bench now prints the worse stage's ratio,
+the project row cascode_base_ground holds it at -20 dB or less, and the
+same patch is planted a second time against that row (fault
+bypass_units_base).
 
 6.8 Overdrive
 -------------

@@ -206,7 +206,9 @@ design notes.
      - high
      - Six 10.5 um rfcmim units a side on a shared return, coil tuning in
        rfcmim, mu frequency printed.
-     - sp ``mu_min_ghz`` (150 GHz at every corner); even_mode bench
+     - sp ``mu_min_ghz`` (150 GHz at every corner); even_mode bench;
+       the planted undersized bypass (fault bypass_units_base) caught by
+       the cascode_base_ground row, which mu does not catch
    * - E3
      - A fixed drive table overdrives the fast corner.
      - high
