@@ -84,7 +84,7 @@ crossings: all
 overdrive: all
 	status=0; \
 	for corner in fast slow; do \
-	    signoff sim $(CONFIG) pout --corner $$corner --at offset_db=8 -j 1 \
+	    signoff sim signoff/records.toml pout_overdrive --corner $$corner --at offset_db=8 -j 1 \
 	        --out build/overdrive/$$corner || status=1; \
 	done; \
 	exit $$status

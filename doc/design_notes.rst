@@ -401,11 +401,17 @@ code_moves 0 and a 35.2 mV climb. pout took 440 s at slow and 561 s at fast.
 The sp bench stopped with slow transistors and fast passives (ss, hbt wcs,
 res and cap bcs, 2.3 V, 105 C). The trim search's operating point failed in
 gmin stepping, source stepping and the transient fallback, with singular
-matrices at floating comparator and bias nodes and a NaN in an HBT's
-self-heating limit. More gmin and source steps did not help. A 1 Tohm shunt
-from every node to ground (``rshunt=1e12``, 2.5 pA at 2.5 V) let every
-operating point converge, and the run gave code 17, S21 16.40 dB and mu
-1.0256. Both configurations now carry the shunt.
+matrices at comparator and bias nodes and a NaN in an HBT's self-heating
+limit. More gmin and source steps (50 each) did not help. A 1 Tohm shunt
+from every node to ground (``rshunt=1e12``) let that run converge, with code
+17, S21 16.40 dB and mu 1.0256, but the same shunt made the first operating
+point fail at the slow corner, in sp and pout, so the code read 31 there
+(clean-clone CI run at commit 9938ba8, stopped). Scratch runs of the trim
+search alone showed no pattern. Shunts of 1 Gohm and 100 Gohm converged at
+both corners, while 10 Gohm and no shunt failed at the crossed corner. Both
+configurations are left without a shunt, so the crossed corner's sp run
+stays listed. Three of the 120 calibration samples of the clean-clone CI
+run at commit ccf090f also ended without an operating point.
 
 8. Even mode
 ============
@@ -445,8 +451,9 @@ moving the ports to the quad's own edges on TopMetal2 brought the inputs to
 Each block's shortest bench was run once at three crossed corners
 (``make crossings``, configuration ``signoff/records.toml``, extracted
 output core, the other blocks on schematics with wire loads). The sp run at
-slow_fast_passives was repeated after the fix of 7.5. Every figure met its
-limit, as the following table gives.
+slow_fast_passives failed its operating point and is given from the run with
+a 1 Tohm node shunt (section 7.5). Every figure met its limit, as the
+following table gives.
 
 =====================  ============  ===================  ===================
 Figure                 fast_hot_low  slow_fast_passives   fast_slow_passives
