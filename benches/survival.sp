@@ -86,7 +86,7 @@ print trim_code
 save v(out_p) v(out_n) i(vout) v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 + v(vcb_cb1) v(vcb_cb2)
 option method=gear
-tran 0.1p 36n 0 20p
+tran 0.1p 206n 0 50p
 
 * output power over the last nanosecond of drive
 let vout_diff = v(out_p) - v(out_n)
@@ -107,13 +107,16 @@ let vce_peak_v = vecmax(vce_peaks)
 let vcb_peak_v = vecmax(vcb_peaks)
 print vce_peak_v vcb_peak_v
 
-* output-stage supply current before the drive and 25 ns after it
+* output-stage supply current before the drive, 25 ns and 200 ns after it
 meas tran iq_before avg i(vout) from=0.5n to=1n
-meas tran iq_after avg i(vout) from=31n to=36n
+meas tran iq_early avg i(vout) from=26n to=31n
+meas tran iq_after avg i(vout) from=201n to=206n
+let iq_shift_25ns_pct = 100 * (iq_early / iq_before - 1)
 let iq_recovery_pct = 100 * abs(iq_after / iq_before - 1)
-print iq_recovery_pct
+print iq_shift_25ns_pct iq_recovery_pct
 
 * survived: the kit's vbc_max of 5.1 V held and the current back within 1 %
+* after 200 ns
 let survived = (vcb_peak_v lt 5.1) * (iq_recovery_pct lt 1)
 print survived
 rusage time

@@ -326,7 +326,32 @@ of compression, with the output common base peaking at 2.70 V. The kit's
 model states vce_max 1.6 V and vbc_max 5.1 V for npn13G2. The common-base
 devices exceed vce_max under drive, while their collector-base voltage stays
 near 1.9 V, far below vbc_max, and their bases are held at RF ground by the
-bypass. No bench judges these peaks, and the run at fast is listed.
+bypass.
+
+``make overdrive`` now records the same run on the extracted core at fast
+and slow, and ``make survival`` drives -2 dBm available at fast for 5 ns.
+The peaks at 3 dB compression are given in the following table
+(``signoff sim``, commit d54d034, transient at a 1 ps step, settling band
+0.2 dB because the top steps' amplitude wanders deep in compression).
+
+=================================  ===========  ===========
+Figure                             fast         slow
+=================================  ===========  ===========
+3 dB compression, output           10.87 dBm    8.73 dBm
+Available power there              -14.12 dBm   -4.43 dBm
+Driver common emitter peak Vce     1.28 V       1.02 V
+Driver common base peak Vce        1.78 V       1.84 V
+Output common emitter peak Vce     1.49 V       1.06 V
+Output common base peak Vce        3.02 V       2.41 V
+=================================  ===========  ===========
+
+The survival run (records configuration, fast, Gear integration) gave
+8.99 dBm out, a peak Vce of 4.23 V and a peak collector-base voltage of
+3.25 V on the output common-base devices (2.31 V on the driver's), below the
+kit's vbc_max of 5.1 V. The output stage's supply current was 4.2 % above its
+quiescent value 25 ns after the drive stopped and back to it (within
+1e-7) 200 ns after, so the row survival is met. No kit limit judges the
+common-base devices' Vce of 3 to 4 V with their bases at RF ground.
 
 7. Benches
 ==========

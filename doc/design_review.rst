@@ -187,9 +187,11 @@ design notes.
      - Overdrive stopped the fast transient, and peak Vce was not reported.
      - medium
      - pout prints the peak CE and CB Vce at the 5 dBm step.
-     - CI run at ccf090f, slow, 5 dBm: 1.02 V (CE) and 1.97 V (CB). The
-       3 dB compression run at slow is recorded (design notes 6.8); the run
-       at fast and the survival target are listed
+     - CI run at ccf090f, slow, 5 dBm: 1.02 V (CE) and 1.97 V (CB).
+       ``make overdrive`` at 3 dB compression: output CB peak 3.02 V at
+       fast and 2.41 V at slow; ``make survival`` at -2 dBm available,
+       fast: collector-base peak 3.25 V (vbc_max 5.1 V), quiescent current
+       back 200 ns after the drive (design notes 6.8)
    * - D9
      - Leaf schematics are grids of labelled devices.
      - low

@@ -128,7 +128,7 @@ Recorded runs, outside CI:
 | `make npn-spread` | current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch |
 | `make crossings` | each block's shortest bench at fast transistors hot at 2.3 V, and with the passives against the transistors (`signoff/records.toml`) |
 | `make overdrive` | pout driven 8 dB harder at fast and slow, with the peak collector-emitter voltages at 3 dB compression |
-| `make survival` | -2 dBm available at fast for 5 ns, the peak collector-base voltage against the kit's 5.1 V, and the quiescent current 25 ns later |
+| `make survival` | -2 dBm available at fast for 5 ns, the peak collector-base voltage against the kit's 5.1 V, and the quiescent current 25 and 200 ns later |
 | `make doc/plots/output_core.png` | the plot of the drawn core |
 | `PYTHONPATH=. python3 tools/plots.py build/signoff/dhatu_drive doc/plots LABEL` | S21, mu and the gain curve from a finished sign-off run (needs matplotlib) |
 
