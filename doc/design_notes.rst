@@ -345,7 +345,7 @@ Output common emitter peak Vce     1.49 V       1.06 V
 Output common base peak Vce        3.02 V       2.41 V
 =================================  ===========  ===========
 
-The survival run (records configuration, fast, Gear integration) gave
+The survival run (records configuration, commit fc01696, fast, Gear integration) gave
 8.99 dBm out, a peak Vce of 4.23 V and a peak collector-base voltage of
 3.25 V on the output common-base devices (2.31 V on the driver's), below the
 kit's vbc_max of 5.1 V. The output stage's supply current was 4.2 % above its
