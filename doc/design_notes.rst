@@ -353,6 +353,34 @@ quiescent value 25 ns after the drive stopped and back to it (within
 1e-7) 200 ns after, so the row survival is met. No kit limit judges the
 common-base devices' Vce of 3 to 4 V with their bases at RF ground.
 
+6.9 Stability margin at 150 GHz
+-------------------------------
+
+The least mu sat at the top of the sweep (1.0218 at slow, 150 GHz), where it
+is about 1/|S22| of the nearly lossless output network (design review,
+finding D4). Loss at 150 GHz was added in series with each output tuning
+capacitor of T3. Three attempts were run, each with S21, mu and, where the
+margin allowed, the pout compression at slow.
+
+1. An ideal series resistor (scratch sp runs, typical): 3 ohm gave mu 1.175
+   for 0.26 dB of S21, and 6 and 10 ohm gave 1.246, now least at 1 GHz.
+2. A 3 ohm rsil (10 x 3 um) in the schematic (``signoff sim`` at every
+   corner): mu 1.130 to 1.221, but S21 fell 0.53 dB at slow, the gain drop
+   at 5 dBm rose from 0.52 to 0.76 dB and OP1dB fell from 6.59 to
+   5.57 dBm, below the 6.0 dBm target. The resistor carries the tuning
+   capacitor's whole 60 GHz current.
+3. A resistor across a short strap inductor, which passes most of the 60 GHz
+   current and leaves the resistor to load the capacitor at 150 GHz. With
+   6 ohm across 8 pH (``signoff sim`` at every corner) mu was 1.17 to 1.19
+   and S21 fell 0.21 to 0.25 dB, but the gain drop at slow was 0.608 dB,
+   just over the 0.6 dB target (OP1dB 6.14 dBm). With 4 ohm across 6 pH
+   (scratch runs) mu was 1.134 at fast and 1.136 at slow_cold, and at slow
+   S21 was 15.99 dB, the gain drop 0.586 dB and OP1dB 6.23 dBm.
+
+The last is kept: a 4 ohm rsil (7.5 x 3 um) across a 6 pH TopMetal1 strap,
+1.0 ohm at 60 GHz and 2.7 ohm at 150 GHz. The README gives its figures from
+the sign-off run.
+
 7. Benches
 ==========
 

@@ -159,8 +159,10 @@ design notes.
      - high
      - Wire loads on every RF node of the schematic blocks, 70 / 93 ohm
        ballasts, coils refitted with a 205 ohm output load line.
-     - pout and sp at every corner. mu stays near 1.02, which is 1/|S22| of
-       the passive output network at 150 GHz, so the 1.1 target is not met
+     - pout and sp at every corner. mu stayed near 1.02, which is 1/|S22|
+       of the passive output network at 150 GHz; a 4 ohm rsil across a 6 pH
+       strap in series with each T3 tuning capacitor lifts it above 1.1
+       (design notes 6.9)
    * - D5
      - The adaptive bias barely moved (4 mV at 8.6 dBm).
      - high

@@ -44,12 +44,12 @@ T {each half couples 0.652, so the whole primary couples 0.75} 160 200 0 0 0.2 0
 C {k.sym} 460 160 0 0 {name=Kb L1=Lb L2=Ls K=0.652}
 T {coupling of half b} 520 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 820 0 0 0 {name=C1 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5.8e-6 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l13 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 820 -30 0 1 {name=l13 sig_type=std_logic lab=sp_t}
 C {lab_pin.sym} 820 30 0 1 {name=l14 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 790 0 0 0 {name=l15 sig_type=std_logic lab=gnd}
 T {tuning: smallest rfcmim, 82 fF a side at 60 GHz, on the output} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_rfcmim.sym} 1180 0 0 0 {name=C2 model=cap_rfcmim w=7e-6 l=7e-6 wfeed=5.8e-6 spiceprefix=X}
-C {lab_pin.sym} 1180 -30 0 1 {name=l16 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1180 -30 0 1 {name=l16 sig_type=std_logic lab=sn_t}
 C {lab_pin.sym} 1180 30 0 1 {name=l17 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1150 0 0 0 {name=l18 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/cap_rfcmim.sym} 100 400 0 0 {name=Ch1 model=cap_rfcmim w=10e-6 l=10e-6 wfeed=6e-6 spiceprefix=X}
@@ -149,3 +149,17 @@ C {lab_pin.sym} 1180 1530 0 1 {name=l80 sig_type=std_logic lab=dm4}
 C {res.sym} 1180 1700 0 0 {name=Rd4 value=0.64 m=1}
 C {lab_pin.sym} 1180 1670 0 1 {name=l81 sig_type=std_logic lab=dm4}
 C {lab_pin.sym} 1180 1730 0 1 {name=l82 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rsil.sym} 1540 0 0 0 {name=Rt1 model=rsil body=gnd w=7.5e-6 l=3e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1540 -30 0 1 {name=l83 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1540 30 0 1 {name=l84 sig_type=std_logic lab=sp_t}
+T {tuning loss: 4 ohm rsil (7.5 x 3 um) across a 6 pH strap, 1.0 ohm at 60 GHz and 2.7 ohm at 150 GHz; abuts C1, no wire load} 1600 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1900 0 0 0 {name=Rt2 model=rsil body=gnd w=7.5e-6 l=3e-6 b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 1 {name=l85 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1900 30 0 1 {name=l86 sig_type=std_logic lab=sn_t}
+C {ind.sym} 1720 0 0 0 {name=Lt1 value=6p m=1}
+C {lab_pin.sym} 1720 -30 0 1 {name=l87 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1720 30 0 1 {name=l88 sig_type=std_logic lab=sp_t}
+T {strap: about 11 um of TopMetal1 beside Rt1} 1780 80 0 0 0.2 0.2 {}
+C {ind.sym} 2080 0 0 0 {name=Lt2 value=6p m=1}
+C {lab_pin.sym} 2080 -30 0 1 {name=l89 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 2080 30 0 1 {name=l90 sig_type=std_logic lab=sn_t}
