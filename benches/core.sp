@@ -37,6 +37,7 @@ let iq_unit_ua = 1e6 * iq_bal / 16
 let idac_balance_ua = 1e6 * idac_bal
 let replica_error_pct = 100 * abs(iq_bal / target - 1)
 print iq_balance_ma iq_unit_ua idac_balance_ua replica_error_pct
+rusage time
 .endc
 
 .end

@@ -461,10 +461,18 @@ from every node to ground (``rshunt=1e12``) let that run converge, with code
 point fail at the slow corner, in sp and pout, so the code read 31 there
 (clean-clone CI run at commit 9938ba8, stopped). Scratch runs of the trim
 search alone showed no pattern. Shunts of 1 Gohm and 100 Gohm converged at
-both corners, while 10 Gohm and no shunt failed at the crossed corner. Both
-configurations are left without a shunt, so the crossed corner's sp run
-stays listed. Three of the 120 calibration samples of the clean-clone CI
-run at commit ccf090f also ended without an operating point.
+both corners, while 10 Gohm and no shunt failed at the crossed corner. Three
+of the 120 calibration samples of the clean-clone CI runs at commits ccf090f
+and d54d034 also ended without an operating point.
+
+After the T3 tuning loss of 6.9 the even_mode bench at slow and one
+calibration sample (slow, sample 30) lost their first operating point
+without a shunt (clean-clone CI run at commit c797ae3). Scratch runs of the
+operating points alone, on the decks of the six runs that had failed in the
+last two CI runs, converged in every case with a 100 Gohm shunt, while
+1 Gohm lost one calibration sample. Both configurations now carry the
+100 Gohm shunt (25 pA at 2.5 V). Convergence stays sensitive to changes this
+small, so only a whole CI run shows that every operating point was found.
 
 8. Even mode
 ============
