@@ -331,27 +331,28 @@ bypass.
 ``make overdrive`` now records the same run on the extracted core at fast
 and slow, and ``make survival`` drives -2 dBm available at fast for 5 ns.
 The peaks at 3 dB compression are given in the following table
-(``signoff sim``, commit d54d034, transient at a 1 ps step, settling band
+(``signoff sim``, commit 44933c0, transient at a 1 ps step, settling band
 0.2 dB because the top steps' amplitude wanders deep in compression).
 
 =================================  ===========  ===========
 Figure                             fast         slow
 =================================  ===========  ===========
-3 dB compression, output           10.87 dBm    8.73 dBm
-Available power there              -14.12 dBm   -4.43 dBm
+3 dB compression, output           10.60 dBm    8.28 dBm
+Available power there              -14.21 dBm   -4.72 dBm
 Driver common emitter peak Vce     1.28 V       1.02 V
-Driver common base peak Vce        1.78 V       1.84 V
-Output common emitter peak Vce     1.49 V       1.06 V
-Output common base peak Vce        3.02 V       2.41 V
+Driver common base peak Vce        1.78 V       1.82 V
+Output common emitter peak Vce     1.49 V       1.05 V
+Output common base peak Vce        3.01 V       2.45 V
 =================================  ===========  ===========
 
-The survival run (records configuration, commit fc01696, fast, Gear integration) gave
-8.99 dBm out, a peak Vce of 4.23 V and a peak collector-base voltage of
-3.25 V on the output common-base devices (2.31 V on the driver's), below the
-kit's vbc_max of 5.1 V. The output stage's supply current was 4.2 % above its
-quiescent value 25 ns after the drive stopped and back to it (within
-1e-7) 200 ns after, so the row survival is met. No kit limit judges the
-common-base devices' Vce of 3 to 4 V with their bases at RF ground.
+The survival run (records configuration, commit 44933c0, fast, Gear
+integration) gave 8.70 dBm out, a peak Vce of 4.25 V and a peak
+collector-base voltage of 3.28 V on the output common-base devices (2.31 V
+on the driver's), below the kit's vbc_max of 5.1 V. The output stage's
+supply current was 4.1 % above its quiescent value 25 ns after the drive
+stopped and within 0.001 % of it 200 ns after, so the row survival is met.
+No kit limit judges the common-base devices' Vce of 3 to 4 V with their
+bases at RF ground.
 
 6.9 Stability margin at 150 GHz
 -------------------------------
@@ -401,8 +402,8 @@ With the keep-searching test patch, the code step at the first edge after
 done stopped the system transient at typical ("timestep too small" in a quad
 device). The bench therefore holds each clock edge under the small tone and
 runs the -12 dBm tone between them. The patched run then completes and reads
-code_moves 2 (``make keep-searching``, RF in two bursts as in 7.4, extracted
-core, 637 s).
+code_moves 2 (``make keep-searching`` at commit 44933c0, RF in two bursts
+as in 7.4, extracted core).
 
 7.3 Inner nets of the extracted core
 ------------------------------------
@@ -473,6 +474,17 @@ last two CI runs, converged in every case with a 100 Gohm shunt, while
 1 Gohm lost one calibration sample. Both configurations now carry the
 100 Gohm shunt (25 pA at 2.5 V). Convergence stays sensitive to changes this
 small, so only a whole CI run shows that every operating point was found.
+In the clean-clone CI run at commit ded5415 every bench found its operating
+points except one calibration sample (slow, sample 17).
+
+7.6 A bench that logged no time
+-------------------------------
+
+The core bench of the drawn core's configuration had no ``rusage`` line, so
+``tools/bench_times.py`` listed its three runs as "no time logged" and exited
+1, as it must for a run it cannot account for. Every CI run since the bench
+was added therefore ended with exit status 1, also when both sign-off runs
+ended PASS or OPEN. The deck now logs its time.
 
 8. Even mode
 ============
@@ -510,11 +522,10 @@ moving the ports to the quad's own edges on TopMetal2 brought the inputs to
 ===================
 
 Each block's shortest bench was run once at three crossed corners
-(``make crossings``, configuration ``signoff/records.toml``, extracted
-output core, the other blocks on schematics with wire loads). The sp run at
-slow_fast_passives failed its operating point and is given from the run with
-a 1 Tohm node shunt (section 7.5). Every figure met its limit, as the
-following table gives.
+(``make crossings`` at commit 44933c0, configuration
+``signoff/records.toml`` with the 100 Gohm node shunt of 7.5, extracted
+output core, the other blocks on schematics with wire loads). Every figure
+met its limit, as the following table gives.
 
 =====================  ============  ===================  ===================
 Figure                 fast_hot_low  slow_fast_passives   fast_slow_passives
@@ -523,10 +534,11 @@ Transistors            ff            ss                   ff
 Passives               bcs           bcs                  wcs
 RF supply, V / temp    2.3 / 105 C   2.3 / 105 C          2.7 / -40 C
 Trim code (sp / cal)   6 / 6         17 / 17              7 / 7
-S21, dB                23.74         16.40                27.89
-mu_min                 1.0256        1.0256               1.0219
-Bandwidth, GHz         49.6          48.8                 20.7
-Iq error after trim    0.39 %        1.58 %               2.01 %
+S21, dB                23.58         16.30                27.64
+mu_min                 1.155         1.155                1.137
+Bandwidth, GHz         49.7          49.0                 19.9
+Cascode base, dB       -36.1         -34.3                -39.0
+Iq error after trim    0.40 %        1.58 %               2.01 %
 Untrimmed Iq error     29.2 %        3.5 %                22.8 %
 Comparator decision    1.82 ns       2.60 ns              1.00 ns
 DAC range (lo / hi)    0.527 / 1.505 0.527 / 1.505        0.526 / 1.505
@@ -534,7 +546,6 @@ DAC range (lo / hi)    0.527 / 1.505 0.527 / 1.505        0.526 / 1.505
 
 The trim code reaches 6 at fast_hot_low, 6 codes from the bottom of the
 range, because fast HBTs at 2.3 V need the least DAC current. With fast
-transistors and slow passives the 3 dB bandwidth narrows to 20.7 GHz. The
+transistors and slow passives the 3 dB bandwidth narrows to 19.9 GHz. The
 bandwidth row is stated at typical only, and this case was not studied
 further.
-

@@ -139,8 +139,8 @@ design notes.
        at every step, windows that wait for the bias node and the output
        amplitude, and ``gain_drop_db`` as a magnitude.
      - pout at every corner; tests with an expanding curve and a late
-       output. Clean-clone CI run at ccf090f, slow: 0.51 dB, OP1dB
-       6.63 dBm (0.26 dB at slow_cold)
+       output. Clean-clone CI run at ded5415, slow: 0.59 dB, OP1dB
+       6.23 dBm (0.29 dB at slow_cold)
    * - D2
      - ``code_moves`` was read over 10 ns with a 50 ns clock, so it could
        not fail.
@@ -190,9 +190,9 @@ design notes.
      - medium
      - pout prints the peak CE and CB Vce at the 5 dBm step.
      - CI run at ccf090f, slow, 5 dBm: 1.02 V (CE) and 1.97 V (CB).
-       ``make overdrive`` at 3 dB compression: output CB peak 3.02 V at
-       fast and 2.41 V at slow; ``make survival`` at -2 dBm available,
-       fast: collector-base peak 3.25 V (vbc_max 5.1 V), quiescent current
+       ``make overdrive`` at 3 dB compression: output CB peak 3.01 V at
+       fast and 2.45 V at slow; ``make survival`` at -2 dBm available,
+       fast: collector-base peak 3.28 V (vbc_max 5.1 V), quiescent current
        back 200 ns after the drive (design notes 6.8)
    * - D9
      - Leaf schematics are grids of labelled devices.

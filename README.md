@@ -30,35 +30,37 @@ Every item that is not met or not built is listed in `signoff/pending`.
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-d54d034 on 2026-12-21 with an empty HOME, unless a row names another run. It
-ended SIGNOFF OPEN (everything that failed is on the pending list) after
-33 minutes on 8 cores. The output core is simulated from its extraction in
-every row, and the other blocks from their schematics with estimated wire
-loads. Each figure is the worst over the corners that its row names.
+ded5415 on 2026-12-21 with an empty HOME, unless a row names another run. It
+ended SIGNOFF OPEN (everything that failed is on the pending list) with exit
+status 0, after 29 minutes on 8 cores. The output core is simulated from its
+extraction in every row, and the other blocks from their schematics with
+estimated wire loads. Each figure is the worst over the corners that its row
+names.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 16.16 dB | slow | met |
-| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.52 dB | slow | met |
-| Same, other corners (project row) | within 1 dB | 0.27 dB | slow_cold | met |
-| OP1dB against S21, pout bench | reported | 6.59 dBm | slow | 7.97 dBm at slow_cold, 8.83 dBm at typical, 9.97 dBm at fast |
-| Least mu, 1 to 150 GHz | above 1 | 1.0218 | slow, at 150 GHz | met |
-| Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.5 dB | slow | met |
-| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.54 % | fast, sample 6 | missed, pending (9 of 117 above 8 %, 3 runs without an operating point) |
-| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.82 % | slow_cold | met |
-| Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.73 % | slow | met |
+| S21 at 60 GHz | at least 10 dB | 15.99 dB | slow | met (22.28, 19.92 and 27.81 dB at typical, slow_cold and fast) |
+| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.59 dB | slow | met |
+| Same, other corners (project row) | within 1 dB | 0.29 dB | slow_cold | met |
+| OP1dB against S21, pout bench | reported | 6.23 dBm | slow | 7.30 dBm at slow_cold, 8.43 dBm at typical, 9.67 dBm at fast |
+| Least mu, 1 to 150 GHz | above 1 | 1.134 | fast, at 150 GHz | met |
+| Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.6 dB | slow | met |
+| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.66 % | fast, sample 6 | missed, pending (11 of 119 above 8 %, 1 run without an operating point) |
+| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.83 % | slow_cold | met |
+| Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.72 % | slow | met |
 | Calibration cycles from reset release | at most 64 | 41 | every corner | met |
-| Quiescent power after calibration | at most 150 mW | 132.2 mW | typical | met |
+| Quiescent power after calibration | at most 150 mW | 132.1 mW | typical | met |
 | Even-mode ringing, second peak over first (project row) | at most 0.3 | 0.137 | slow | met |
-| System transducer gain after its own calibration | at least 10 dB | 15.98 dB | slow | met (22.51, 20.03 and 28.10 dB at typical, slow_cold and fast) |
-| Same, grounded ports (project row) | at least 10 dB | 22.51 dB | typical | met |
+| System transducer gain after its own calibration | at least 10 dB | 15.83 dB | slow | met (22.34, 19.83 and 27.93 dB at typical, slow_cold and fast) |
+| Same, grounded ports (project row) | at least 10 dB | 22.34 dB | typical | met |
 | Code changes while RF runs, two clock edges | 0 | 0 | every corner | met |
-| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.38 mV | slow | met (35.2 mV at fast) |
+| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.35 mV | slow | met (35.1 mV at fast) |
+| Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
 | OP1dB (model), model against transistors, adaptive-bias lift | | | | model not built yet |
 | Logic testbench, reset test and flow | | | | not built yet |
-| Iq error before trim | reported | up to 25.0 % | fast | reported |
-| 3-dB bandwidth (stretch) | at least 10 GHz | 47.7 GHz | typical | met |
+| Iq error before trim | reported | up to 24.8 % | fast | reported |
+| 3-dB bandwidth (stretch) | at least 10 GHz | 47.9 GHz | typical | met |
 
 Of the two planted faults in this configuration, bypass_units_base (the
 driver's cascode-base bypass typed 100 times too small) is caught by the
@@ -71,22 +73,21 @@ ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
 its extraction carries 10.8 fF on each input, 16.7 fF on each output and
 19.0 fF on each bias net.
 
-The run spent 206 CPU-minutes in ngspice. That is over the aim of 150
+The run spent 175 CPU-minutes in ngspice. That is over the aim of 150
 CPU-minutes. The calibration bench (120 samples for the iq_trim row and one
-nominal run a corner) takes 98 of them, the system benches 55, pout 31 and
-the rest 22. Each system run takes 8 to
-16 minutes, because the RF now runs in two bursts, one at each clock edge
-(design notes, section 7.4).
+nominal run a corner) takes 75 of them, the system benches 51, pout 28 and
+the rest 21. Each system run takes 8 to 15 minutes, because the RF runs in
+two bursts, one at each clock edge (design notes, section 7.4).
 
 Runs recorded outside CI gave the figures in the following table. Each
 names its make target, and the design notes give the rest.
 
 | Run | Result |
 |---|---|
-| `make overdrive`, commit d54d034 | 3 dB compression at 10.87 dBm out (fast) and 8.73 dBm (slow); output common-base peak Vce 3.02 V and 2.41 V there |
-| `make survival`, commit fc01696 | -2 dBm available at fast: collector-base peak 3.25 V against the kit's 5.1 V; quiescent current 4.2 % high 25 ns after the drive and back 200 ns after; met |
-| `make crossings`, commit 696b7dd | every block row met at fast transistors hot at 2.3 V and with fast transistors against slow passives; with slow transistors against fast passives the sp run finds no operating point (listed) |
-| `make keep-searching`, commit 696b7dd | code_moves 2 with the test patch |
+| `make overdrive`, commit 44933c0 | 3 dB compression at 10.60 dBm out (fast) and 8.28 dBm (slow); output common-base peak Vce 3.01 V and 2.45 V there |
+| `make survival`, commit 44933c0 | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current 4.1 % high 25 ns after the drive and back 200 ns after; met |
+| `make crossings`, commit 44933c0 | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
+| `make keep-searching`, commit 44933c0 | code_moves 2 with the test patch |
 
 The main curves of the CI run are below: S21 and mu at the four corners,
 the gain against output power at the slow corner, and the drawn core. The
