@@ -3,36 +3,7 @@ dhatu-drive power-up calibration with the logic co-simulated
 * cal.sp  trim search, trimmed and untrimmed quiescent current, power
 * ---------------------------------------------------------------------------
 
-.include ../build/xschem/coil_t1.spice
-.include ../build/xschem/coil_t2.spice
-.include ../build/xschem/coil_t3.spice
-.include ../build/xschem/driver_stage.spice
-.include ../build/xschem/adaptive_bias.spice
-.include ../build/xschem/output_core.spice
-.include ../build/xschem/current_dac.spice
-.include ../build/xschem/comparator.spice
-.include ../spice/dhatu_analog.spice
-.include ../spice/dhatu_drive.spice
-
-.model sar_cal_cosim d_cosim(simulation="$ROOT/build/cosim/sar_cal_cosim.so")
-
-.param vdd=2.5 vddl=1.2
-.param period=50n release=210n
-
-* supplies, each with its own probe
-vcc     vcc     0 {vdd}
-vdrv    vcc_drv 0 {vdd}
-vout    vcc_out 0 {vdd}
-vddl    vddl    0 {vddl}
-iref    vcc     iref 100u
-
-* clock, reset and enable with 1 ns edges through 100 ohm
-vclk  clk_s 0 pulse(0 {vddl} 25n 1n 1n {period/2-1n} {period})
-vrst  rst_s 0 pwl(0 0 {release} 0 {release+1n} {vddl})
-ven   en_s  0 pwl(0 {vddl} 1 {vddl})
-rclk  clk_s clk   100
-rrst  rst_s rst_n 100
-ren   en_s  en    100
+.include power_up.inc
 
 * RF ports terminated, no drive
 rin_p  rf_inp  0 50
@@ -53,6 +24,11 @@ ccode0 code0 0 10f
 
 .control
 set num_threads=1
+* ngspice cuts the truncation-error tolerance trtol from 7 to 1 when a deck
+* holds XSPICE devices, as the logic's co-simulation is. The calibration
+* carries no tone, and at 7, the default of the analog benches, it gives the
+* same code, currents and power in 18 % less time (design notes, section 7.7).
+set xtrtol=7
 save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vcc) i(vdrv) i(vout) i(vddl) v(vddl) v(vcc)
 * A 5 ns step limit gives the same code, current and power as 1 ns at

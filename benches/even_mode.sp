@@ -3,17 +3,8 @@ dhatu-drive even-mode ringing at the centre taps
 * even_mode.sp  common-mode kick into each stage, decay at the taps
 * ---------------------------------------------------------------------------
 
-.include ../build/xschem/coil_t1.spice
-.include ../build/xschem/coil_t2.spice
-.include ../build/xschem/coil_t3.spice
-.include ../build/xschem/driver_stage.spice
-.include ../build/xschem/adaptive_bias.spice
-.include ../build/xschem/output_core.spice
-.include ../build/xschem/current_dac.spice
-.include ../build/xschem/comparator.spice
-.include ../spice/dhatu_analog.spice
-
 .param vdd=2.5 vddl=1.2
+.include analog.inc
 
 * ---------------------------------------------------------------------------
 * Supplies and ground through estimated on-chip leads
@@ -47,13 +38,6 @@ iref    vcc_s   iref    100u
 ven     en      0       {vddl}
 vclk    cmp_clk 0       0
 
-* trim code, set by the search below
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
-
 * ---------------------------------------------------------------------------
 * Amplifier with ground-referenced 2 x 50 ohm ports
 * ---------------------------------------------------------------------------
@@ -80,27 +64,10 @@ ikout gnd vcc_out pulse(0 {kick} {kick_out} 3p 3p 5p 1)
 * against the capacitors' feed inductance after each kick edge.
 .options method=gear
 
+.include trim.inc
+
 .control
 set num_threads=1
-
-* trim search on operating points, bit 4 first, as the logic does it
-op
-let level = v(vddl)
-set high = "$&level"
-set code = 0
-foreach bit 4 3 2 1 0
-  alter vc$bit dc = $high
-  op
-  if v(xdut.vsense) < v(xdut.vref)
-    alter vc$bit dc = 0
-  else
-    let sum = $code + 2^$bit
-    set code = "$&sum"
-  end
-end
-op
-let trim_code = $code
-print trim_code
 
 * kicks; the step is held at 0.5 ps to follow ringing up to 150 GHz
 save v(vcc_drv) v(vcc_out)

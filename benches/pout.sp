@@ -3,17 +3,8 @@ dhatu-drive 60 GHz stepped-drive compression against small-signal S21
 * pout.sp  transducer gain against output power at 60 GHz
 * ---------------------------------------------------------------------------
 
-.include ../build/xschem/coil_t1.spice
-.include ../build/xschem/coil_t2.spice
-.include ../build/xschem/coil_t3.spice
-.include ../build/xschem/driver_stage.spice
-.include ../build/xschem/adaptive_bias.spice
-.include ../build/xschem/output_core.spice
-.include ../build/xschem/current_dac.spice
-.include ../build/xschem/comparator.spice
-.include ../spice/dhatu_analog.spice
-
 .param vdd=2.5 vddl=1.2
+.include analog.inc
 * The trapezoidal rule at a fixed step h answers a tone at f as the circuit
 * answers tan(pi f h) / (pi h), 0.72 GHz high at 1 ps, which read the lowest
 * step 0.33 dB under S21 at slow. The tone is set low by that warp so that
@@ -34,13 +25,6 @@ vddl    vddl    0 {vddl}
 iref    vcc     iref 100u
 ven     en      0 {vddl}
 vclk    cmp_clk 0 0
-
-* trim code, set by the search below
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
 
 * drive steps relative to the level for 5 dBm output at S21
 *   dB       -30  -15  -8  -5  -3  -2  -1   0  +1  +2  +4  +6
@@ -84,26 +68,10 @@ bcb1 vce_cb1 0 v = max(v(xdut.c1p) - v(xdut.xdriver.mp), v(xdut.c1n) - v(xdut.xd
 bce2 vce_ce2 0 v = max(v(xdut.xcore.xquad_mp), v(xdut.xcore.xquad_mn))
 bcb2 vce_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad_mp), v(xdut.c2n) - v(xdut.xcore.xquad_mn))
 
+.include trim.inc
+
 .control
 set num_threads=1
-
-* trim search on operating points, bit 4 first, as the logic does it
-op
-let level = v(vddl)
-set high = "$&level"
-set code = 0
-foreach bit 4 3 2 1 0
-  alter vc$bit dc = $high
-  op
-  if v(xdut.vsense) < v(xdut.vref)
-    alter vc$bit dc = 0
-  else
-    let sum = $code + 2^$bit
-    set code = "$&sum"
-  end
-end
-let trim_code = $code
-print trim_code
 
 * small-signal transducer gain at the trimmed code
 save v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)

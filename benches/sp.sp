@@ -3,17 +3,8 @@ dhatu-drive small-signal S-parameters, 1 to 150 GHz
 * sp.sp  S21, mu and bandwidth after an operating-point trim
 * ---------------------------------------------------------------------------
 
-.include ../build/xschem/coil_t1.spice
-.include ../build/xschem/coil_t2.spice
-.include ../build/xschem/coil_t3.spice
-.include ../build/xschem/driver_stage.spice
-.include ../build/xschem/adaptive_bias.spice
-.include ../build/xschem/output_core.spice
-.include ../build/xschem/current_dac.spice
-.include ../build/xschem/comparator.spice
-.include ../spice/dhatu_analog.spice
-
 .param vdd=2.5 vddl=1.2
+.include analog.inc
 
 * supplies, each with its own probe
 vcc     vcc     0 {vdd}
@@ -25,15 +16,8 @@ irefg   vcc     iref_g 100u
 ven     en      0 {vddl}
 vclk    cmp_clk 0 0
 
-* trim code, set by the search below
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
-
 * floating terminations: 100 ohm differential ports 1 and 2
-xfloat fin_p fin_n fout_p fout_n iref_f en code4 code3 code2 code1 code0 cmp_clk cmpf
+xdut fin_p fin_n fout_p fout_n iref_f en code4 code3 code2 code1 code0 cmp_clk cmpf
 + vcc_drv vcc_out vcc vddl 0 dhatu_analog
 rfi1 fin_p  0 1g
 rfi2 fin_n  0 1g
@@ -50,28 +34,14 @@ vp4 gin_n  0 dc 0 ac 1 portnum 4 z0 50
 vp5 gout_p 0 dc 0 ac 1 portnum 5 z0 50
 vp6 gout_n 0 dc 0 ac 1 portnum 6 z0 50
 
+.include trim.inc
+
 .control
 set num_threads=1
 
-* trim search on operating points, bit 4 first, as the logic does it
+* output-stage current at the code found, per amplifier
 op
-let level = v(vddl)
-set high = "$&level"
-set code = 0
-foreach bit 4 3 2 1 0
-  alter vc$bit dc = $high
-  op
-  if v(xfloat.vsense) < v(xfloat.vref)
-    alter vc$bit dc = 0
-  else
-    let sum = $code + 2^$bit
-    set code = "$&sum"
-  end
-end
-op
-let trim_code = $code
-print trim_code
-let iq_ma = -1000*i(vout)/2
+let iq_ma = -1000 * i(vout) / 2
 print iq_ma
 
 * both terminations in one sweep, 1 GHz steps
@@ -86,8 +56,8 @@ alter vp4 ac = 0
 alter vp5 ac = 0
 alter vp6 ac = 0
 ac lin 1 60e9 60e9
-let ripple_driver = db(mag(v(xfloat.xdriver.cbp)) / mag(v(xfloat.c1p)))
-let ripple_output = db(mag(v(xfloat.xcore.xquad_cbp)) / mag(v(xfloat.c2p)))
+let ripple_driver = db(mag(v(xdut.xdriver.cbp)) / mag(v(xdut.c1p)))
+let ripple_output = db(mag(v(xdut.xcore.xquad_cbp)) / mag(v(xdut.c2p)))
 let cb_ripple_db = ripple_driver
 if ripple_output > ripple_driver
   let cb_ripple_db = ripple_output

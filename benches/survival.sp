@@ -3,17 +3,8 @@ dhatu-drive survival of a -2 dBm 60 GHz overdrive
 * survival.sp  overdrive, junction peaks and quiescent recovery
 * ---------------------------------------------------------------------------
 
-.include ../build/xschem/coil_t1.spice
-.include ../build/xschem/coil_t2.spice
-.include ../build/xschem/coil_t3.spice
-.include ../build/xschem/driver_stage.spice
-.include ../build/xschem/adaptive_bias.spice
-.include ../build/xschem/output_core.spice
-.include ../build/xschem/current_dac.spice
-.include ../build/xschem/comparator.spice
-.include ../spice/dhatu_analog.spice
-
 .param vdd=2.5 vddl=1.2
+.include analog.inc
 
 * drive: available power, on from 1 to 6 ns
 .param pavail_dbm=-2 freq=60e9
@@ -28,13 +19,6 @@ vddl    vddl    0 {vddl}
 iref    vcc     iref 100u
 ven     en      0 {vddl}
 vclk    cmp_clk 0 0
-
-* trim code, set by the search below
-vc4 code4 0 0
-vc3 code3 0 0
-vc2 code2 0 0
-vc1 code1 0 0
-vc0 code0 0 0
 
 * 100 ohm source, 2 x 50 ohm to ground
 venv    envelope 0 pwl(0 0 1n 0 1.1n {vpeak} 6n {vpeak} 6.1n 0)
@@ -60,26 +44,10 @@ bcb2 vce_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad_mp), v(xdut.c2n) - v(xdu
 bvcb1 vcb_cb1 0 v = max(v(xdut.c1p) - v(xdut.xdriver.cbp), v(xdut.c1n) - v(xdut.xdriver.cbn))
 bvcb2 vcb_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad_cbp), v(xdut.c2n) - v(xdut.xcore.xquad_cbn))
 
+.include trim.inc
+
 .control
 set num_threads=1
-
-* trim search on operating points, bit 4 first, as the logic does it
-op
-let level = v(vddl)
-set high = "$&level"
-set code = 0
-foreach bit 4 3 2 1 0
-  alter vc$bit dc = $high
-  op
-  if v(xdut.vsense) < v(xdut.vref)
-    alter vc$bit dc = 0
-  else
-    let sum = $code + 2^$bit
-    set code = "$&sum"
-  end
-end
-let trim_code = $code
-print trim_code
 
 * Gear integration damps the ringing that stopped trapezoidal runs under
 * hard drive; no figure here needs the trapezoidal rule's phase accuracy.

@@ -2,36 +2,7 @@
 * system_common.inc  whole-circuit netlist and measurements of the system benches
 * ---------------------------------------------------------------------------
 
-.include ../build/xschem/coil_t1.spice
-.include ../build/xschem/coil_t2.spice
-.include ../build/xschem/coil_t3.spice
-.include ../build/xschem/driver_stage.spice
-.include ../build/xschem/adaptive_bias.spice
-.include ../build/xschem/output_core.spice
-.include ../build/xschem/current_dac.spice
-.include ../build/xschem/comparator.spice
-.include ../spice/dhatu_analog.spice
-.include ../spice/dhatu_drive.spice
-
-.model sar_cal_cosim d_cosim(simulation="$ROOT/build/cosim/sar_cal_cosim.so")
-
-.param vdd=2.5 vddl=1.2
-.param period=50n release=210n
-
-* supplies, each with its own probe
-vcc     vcc     0 {vdd}
-vdrv    vcc_drv 0 {vdd}
-vout    vcc_out 0 {vdd}
-vddl    vddl    0 {vddl}
-iref    vcc     iref 100u
-
-* clock, reset and enable with 1 ns edges through 100 ohm
-vclk  clk_s 0 pulse(0 {vddl} 25n 1n 1n {period/2-1n} {period})
-vrst  rst_s 0 pwl(0 0 {release} 0 {release+1n} {vddl})
-ven   en_s  0 pwl(0 {vddl} 1 {vddl})
-rclk  clk_s clk   100
-rrst  rst_s rst_n 100
-ren   en_s  en    100
+.include power_up.inc
 
 * 60 GHz tones from 2 x 50 ohm
 * Clock edge 1 after reset release is at 225 ns and done rises at edge 41,
@@ -98,8 +69,20 @@ bdiode     diode     0 v = max(max(v(xdut.xanalog.xcore.xbias_mid), v(xdut.xanal
 +                              max(v(xdut.xanalog.idac2) - v(xdut.xanalog.xcore.xbias_mid),
 +                                  v(xdut.xanalog.idac1) - v(xdut.xanalog.xbias1.mid)))
 
+* KLU takes about 22 % less time than the default solver over this long
+* transient (384 against 492 s at typical). The benches with trim searches
+* keep the default, which converges in fewer iterations and more often
+* (design notes, section 7.7).
+.options klu
+
 .control
 set num_threads=1
+* ngspice cuts the truncation-error tolerance trtol from 7 to 1 when a deck
+* holds XSPICE devices, as the logic's co-simulation is. At 2 the small
+* tone's gain reads as at 1 (22.349 against 22.345 dB at typical) in half
+* the time; at 3 it reads 0.05 dB low and at 7 0.43 dB low (design notes,
+* section 7.7).
+set xtrtol=2
 save v(clk) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(rf_outp) v(rf_outn) v(vb) v(quad_ce) v(quad_cb) v(driver_ce) v(driver_cb)
 + v(follower) v(replica) v(diode)

@@ -169,9 +169,12 @@ design notes.
      - Smaller ballast so that the follower sees the base swing, and a
        follower sink set by the DAC.
      - Scratch pout runs at slow, bias adaptive against held: OP1dB 6.66
-       against 5.51 dBm, a lift of 1.15 dB (target 1.5 dB, not met). The
-       drawn vbp net first shorted the swing (3.1 mV climb) and was redrawn
-       (design notes 6.5)
+       against 5.51 dBm, a lift of 1.15 dB, and 1.34 dB after the T3 change
+       (target 1.5 dB, not met). A degenerated follower sink (1.86 dB) and
+       a 47 ohm ballast (1.89 dB) reach it, but the first moves the trim
+       code out of range at fast and the second leaves pout's top step
+       unsettled at fast, so neither is kept. The drawn vbp net first
+       shorted the swing (3.1 mV climb) and was redrawn (design notes 6.5)
    * - D6
      - Common mode was never excited, and every supply and ground was ideal.
      - high

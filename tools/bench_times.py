@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # bench_times.py  prints each bench run's ngspice time
 # ---------------------------------------------------------------------------
-"""Print the time that ngspice logged for every bench run of a sign-off folder.
+"""Print the time that ngspice logged for every bench run of a sign-off folder,
+the reruns of its planted faults included.
 
 A deck logs it with rusage, as analysis or elapsed seconds.
 
@@ -19,21 +20,26 @@ PATTERN = re.compile(r"Total (?:elapsed|analysis) time \(seconds\) = ([\d.eE+-]+
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
-    folder = Path(sys.argv[1], "spec")
+    root = Path(sys.argv[1])
+    folder = root / "spec"
     logs = sorted(folder.glob("*/*/run.log"))
     if not logs:
         sys.exit(f"no bench run logs under {folder}")
+    # a fault's copy keeps its runs under faults/NAME/run/spec
+    logs += sorted(root.glob("faults/*/run/spec/*/*/run.log"))
     missing = 0
     total = 0.0
     for log in logs:
         times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
         bench, point = log.parent.parent.name, log.parent.name
+        if log.is_relative_to(root / "faults"):
+            point = f"{point}, fault {log.parts[-6]}"
         if times:
             total += times[-1]
-            print(f"  {bench:13s} {point:32s} {times[-1]:8.1f} s")
+            print(f"  {bench:13s} {point:36s} {times[-1]:8.1f} s")
         else:
             missing += 1
-            print(f"  {bench:13s} {point:32s}   no time logged")
+            print(f"  {bench:13s} {point:36s}   no time logged")
     print(f"  {len(logs)} runs, {total / 60:.1f} CPU-minutes in ngspice")
     return 1 if missing else 0
 
