@@ -565,6 +565,16 @@ unless named) showed three causes and their mends.
    sp, pout, even_mode, drift and survival share, with the code set through
    one source (``benches/analog.inc``).
 
+The clean-clone CI run at commit 9e5f98d took 21 minutes and 137.6
+CPU-minutes, the faults' reruns included: cal 45.7, system and
+system_ground 39.1, pout 28.7, the faults' sp reruns 8.2, even_mode 6.0,
+comparator and dac 6.7, sp 3.1 and drift 0.2; the drawn core's own
+configuration took 0.2 more. Every row's figure was
+unchanged but the system gain, whose small tone now reads within 0.07 dB of
+S21 at typical and within 0.33 dB at the other corners (15.66 against 15.99
+dB at slow), where trtol 1 held it within 0.16 dB. All 120 calibration
+samples found their operating points.
+
 8. Even mode
 ============
 

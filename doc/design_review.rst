@@ -96,7 +96,9 @@ schematics where it has one.
      - medium
      - Bias tau at most 1 ns, cal runs end 100 ns after done, the model at
        8 minutes a corner, the long sweeps as make targets.
-     - Each bench prints its run time; ``.ci/run`` prints them
+     - Each bench prints its run time; ``.ci/run`` prints them with the
+       faults' reruns and the total: 137.6 CPU-minutes and 21 minutes on 8
+       cores (clean-clone CI run at 9e5f98d; design notes, section 7.7)
    * - R9
      - The OP1dB target was stated at the collectors, not at rf_out.
      - low
@@ -153,7 +155,8 @@ design notes.
      - medium
      - Transducer gain from the source's open-circuit amplitude.
      - system benches: 22.763 dB against S21 of 22.751 dB (typical, first
-       cut netlists)
+       cut netlists); 22.35 against 22.28 dB at typical and within 0.33 dB
+       of S21 at every corner (extracted core, trtol 2, CI run at 9e5f98d)
    * - D4
      - No wire loads, compression with no margin, mu 1.020.
      - high
@@ -231,8 +234,9 @@ design notes.
        between the bursts. The review asked for the large tone through
        both edges; a code step under it stops the transient (design notes,
        section 7.2).
-     - system benches 8 to 15 minutes a corner (design notes, section
-       7.4); system_ground runs at typical only
+     - system benches 6 to 11 minutes a corner at trtol 2 (CI run at
+       9e5f98d; design notes, sections 7.4 and 7.7); system_ground runs at
+       typical only
    * - E5
      - Follower resting Vce 1.75 V at fast, not printed.
      - low

@@ -30,9 +30,9 @@ Every item that is not met or not built is listed in `signoff/pending`.
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-ded5415 on 2026-12-21 with an empty HOME, unless a row names another run. It
+9e5f98d on 2026-12-21 with an empty HOME, unless a row names another run. It
 ended SIGNOFF OPEN (everything that failed is on the pending list) with exit
-status 0, after 29 minutes on 8 cores. The output core is simulated from its
+status 0, after 21 minutes on 8 cores. The output core is simulated from its
 extraction in every row, and the other blocks from their schematics with
 estimated wire loads. Each figure is the worst over the corners that its row
 names.
@@ -45,16 +45,16 @@ names.
 | OP1dB against S21, pout bench | reported | 6.23 dBm | slow | 7.30 dBm at slow_cold, 8.43 dBm at typical, 9.67 dBm at fast |
 | Least mu, 1 to 150 GHz | above 1 | 1.134 | fast, at 150 GHz | met |
 | Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.6 dB | slow | met |
-| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.66 % | fast, sample 6 | missed, pending (11 of 119 above 8 %, 1 run without an operating point) |
+| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.66 % | fast, sample 6 | missed, pending (11 of 120 above 8 %) |
 | Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.83 % | slow_cold | met |
 | Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.72 % | slow | met |
 | Calibration cycles from reset release | at most 64 | 41 | every corner | met |
 | Quiescent power after calibration | at most 150 mW | 132.1 mW | typical | met |
 | Even-mode ringing, second peak over first (project row) | at most 0.3 | 0.137 | slow | met |
-| System transducer gain after its own calibration | at least 10 dB | 15.83 dB | slow | met (22.34, 19.83 and 27.93 dB at typical, slow_cold and fast) |
-| Same, grounded ports (project row) | at least 10 dB | 22.34 dB | typical | met |
+| System transducer gain after its own calibration | at least 10 dB | 15.66 dB | slow | met (22.35, 19.72 and 28.03 dB at typical, slow_cold and fast) |
+| Same, grounded ports (project row) | at least 10 dB | 22.35 dB | typical | met |
 | Code changes while RF runs, two clock edges | 0 | 0 | every corner | met |
-| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.35 mV | slow | met (35.1 mV at fast) |
+| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.33 mV | slow | met (35.0 mV at fast) |
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
 | OP1dB (model), model against transistors, adaptive-bias lift | | | | model not built yet |
@@ -73,11 +73,15 @@ ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
 its extraction carries 10.8 fF on each input, 16.7 fF on each output and
 19.0 fF on each bias net.
 
-The run spent 175 CPU-minutes in ngspice. That is over the aim of 150
-CPU-minutes. The calibration bench (120 samples for the iq_trim row and one
-nominal run a corner) takes 75 of them, the system benches 51, pout 28 and
-the rest 21. Each system run takes 8 to 15 minutes, because the RF runs in
-two bursts, one at each clock edge (design notes, section 7.4).
+The run spent 137.6 CPU-minutes in ngspice, the faults' reruns included,
+within the 150 that CI may take. The calibration bench (120 samples for the
+iq_trim row and two nominal runs a corner) took 45.7 of them, the system
+benches 39.1, pout 28.7, the sp reruns of the two faults 8.2 and the rest
+15.9. Each system run took 6 to 11 minutes (design notes, sections 7.4 and
+7.7). The system benches run with ngspice's truncation-error tolerance at 2
+in place of the 1 that co-simulation sets: their small-tone gain reads
+within 0.07 dB of S21 at typical and within 0.33 dB at the other corners
+(0.16 dB at 1).
 
 Runs recorded outside CI gave the figures in the following table. Each
 names its make target, and the design notes give the rest.
