@@ -383,6 +383,10 @@ collector-base voltage of 3.28 V on the output common-base devices (2.31 V
 on the driver's), below the kit's vbc_max of 5.1 V. The output stage's
 supply current was 4.1 % above its quiescent value 25 ns after the drive
 stopped and within 0.001 % of it 200 ns after, so the row survival is met.
+Both records were run again at commit f800cbe, with the default solver and
+the shared trim search of 7.7: the overdrive figures above were the same,
+and survival read 8.70 dBm out, peaks of 4.25 V (Vce) and 3.27 V
+(collector-base), +4.14 % at 25 ns and 0.0002 % at 200 ns.
 No kit limit judges the common-base devices' Vce of 3 to 4 V with their
 bases at RF ground.
 
@@ -614,7 +618,9 @@ Each block's shortest bench was run once at three crossed corners
 (``make crossings`` at commit 44933c0, configuration
 ``signoff/records.toml`` with the 100 Gohm node shunt of 7.5, extracted
 output core, the other blocks on schematics with wire loads). Every figure
-met its limit, as the following table gives.
+met its limit, as the following table gives. A second run at commit
+f800cbe, with the default solver and the shared trim search of 7.7, gave
+the same figures.
 
 =====================  ============  ===================  ===================
 Figure                 fast_hot_low  slow_fast_passives   fast_slow_passives

@@ -84,14 +84,17 @@ within 0.07 dB of S21 at typical and within 0.33 dB at the other corners
 (0.16 dB at 1).
 
 Runs recorded outside CI gave the figures in the following table. Each
-names its make target, and the design notes give the rest.
+names its make target, and the design notes give the rest. All four were
+run first at commit 44933c0 and again at commit f800cbe, whose decks are
+those of the CI run, with the same figures, except survival's
+collector-base peak, 3.27 V at f800cbe.
 
 | Run | Result |
 |---|---|
-| `make overdrive`, commit 44933c0 | 3 dB compression at 10.60 dBm out (fast) and 8.28 dBm (slow); output common-base peak Vce 3.01 V and 2.45 V there |
-| `make survival`, commit 44933c0 | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current 4.1 % high 25 ns after the drive and back 200 ns after; met |
-| `make crossings`, commit 44933c0 | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
-| `make keep-searching`, commit 44933c0 | code_moves 2 with the test patch |
+| `make overdrive`, commits 44933c0 and f800cbe | 3 dB compression at 10.60 dBm out (fast) and 8.28 dBm (slow); output common-base peak Vce 3.01 V and 2.45 V there |
+| `make survival`, commits 44933c0 and f800cbe | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current 4.1 % high 25 ns after the drive and back 200 ns after; met |
+| `make crossings`, commits 44933c0 and f800cbe | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
+| `make keep-searching`, commits 44933c0 and f800cbe | code_moves 2 with the test patch |
 
 The main curves of the CI run are below: S21 and mu at the four corners,
 the gain against output power at the slow corner, and the drawn core. The
