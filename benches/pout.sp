@@ -26,20 +26,20 @@ iref    vcc     iref 100u
 ven     en      0 {vddl}
 vclk    cmp_clk 0 0
 
-* drive steps relative to the level for 5 dBm output at S21
+* drive steps relative to the level for 5 dBm output at S21, 1.5 ns each
 *   dB       -30  -15  -8  -5  -3  -2  -1   0  +1  +2  +4  +6
-*   ns       1.5  1.5 1.5   2   2   2   2   2   2   2   2   2
 * The bias node settles within 0.11 ns and the output within 0.61 ns of a
-* step at slow, so 2 ns leaves at least 1.3 ns (80 periods) to measure.
+* step at slow, so 1.5 ns leaves at least 0.8 ns (50 periods) to measure;
+* the post still refuses a step that has not settled with 20 periods left.
 * Each step opens with a 100 ps ramp, and the drive falls to zero after the
 * last step so that the post can tell a finished step from a cut one. The
 * control section scales the envelope through vscale, whose value is the
 * differential open-circuit peak of the 0 dB step.
 venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.031623 2n 0.031623 2.1n 0.177828
-+ 3.5n 0.177828 3.6n 0.398107 5n 0.398107 5.1n 0.562341 7n 0.562341 7.1n 0.707946
-+ 9n 0.707946 9.1n 0.794328 11n 0.794328 11.1n 0.891251 13n 0.891251 13.1n 1 15n 1
-+ 15.1n 1.122018 17n 1.122018 17.1n 1.258925 19n 1.258925 19.1n 1.584893
-+ 21n 1.584893 21.1n 1.995262 23n 1.995262 23.1n 0)
++ 3.5n 0.177828 3.6n 0.398107 5n 0.398107 5.1n 0.562341 6.5n 0.562341 6.6n 0.707946
++ 8n 0.707946 8.1n 0.794328 9.5n 0.794328 9.6n 0.891251 11n 0.891251 11.1n 1 12.5n 1
++ 12.6n 1.122018 14n 1.122018 14.1n 1.258925 15.5n 1.258925 15.6n 1.584893
++ 17n 1.584893 17.1n 1.995262 18.5n 1.995262 18.6n 0)
 vscale  scale    0 0
 bdrive  drive    0 v = v(scale) * v(envelope)
 
@@ -87,7 +87,7 @@ alter vscale dc = $&drive_0db
 
 * The step is held at tstep. Limits of 2 and 5 ps let the step control
 * read the lowest step 0.4 and 0.6 dB under S21 at typical.
-tran 0.1p 23.1n 0 $&tstep
+tran 0.1p 18.6n 0 $&tstep
 write pout.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
 + v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 rusage time

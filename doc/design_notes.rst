@@ -544,9 +544,9 @@ unless named) showed three causes and their mends.
    run at 2.
 2. Each operating point took a gmin stepping of about 2000 iterations with
    KLU, and a trim search takes six of them: about 110 of the 127 s of an
-   sp run at typical went to its nine operating points. The default solver (Sparse
-   1.3) found the same points in about 600 iterations (1.8 s against 5.1 s
-   for one point of a calibration run), and the sp run then took 53 s at
+   sp run at typical went to its nine operating points. The default solver
+   (Sparse 1.3) found the same points in about 600 iterations (1.8 s against
+   5.1 s for one point of a calibration run), and the sp run then took 53 s at
    typical, 39 s at slow_cold and 44 s at fast with the same figures. Over
    long transients KLU stays faster: even_mode took 46 s with KLU and 85 s
    without, pout 340 and 366 s, the system bench 384 and 492 s, and a
@@ -573,11 +573,11 @@ The clean-clone CI run at commit 9e5f98d took 21 minutes and 137.6
 CPU-minutes, the faults' reruns included: cal 45.7, system and
 system_ground 39.1, pout 28.7, the faults' sp reruns 8.2, even_mode 6.0,
 comparator and dac 6.7, sp 3.1 and drift 0.2; the drawn core's own
-configuration took 0.2 more. Every row's figure was
-unchanged but the system gain, whose small tone now reads within 0.07 dB of
-S21 at typical and within 0.33 dB at the other corners (15.66 against 15.99
-dB at slow), where trtol 1 held it within 0.16 dB. All 120 calibration
-samples found their operating points.
+configuration took 0.2 more. Every row's figure was unchanged but the
+system gain, whose small tone now reads within 0.07 dB of S21 at typical
+and within 0.33 dB at the other corners (15.66 against 15.99 dB at slow),
+where trtol 1 held it within 0.16 dB. All 120 calibration samples found
+their operating points.
 
 8. Even mode
 ============
