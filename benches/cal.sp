@@ -33,7 +33,7 @@ save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vcc) i(vdrv) i(vout) i(vddl) v(vddl) v(vcc)
 * A 5 ns step limit gives the same code, current and power as 1 ns at
 * typical and takes 38 s against 51 s; the clock edges set most time points.
-tran 0.1n 2.2u 0 5n
+tran 0.1n 2.35u 0 5n
 
 * cycles from reset release to done
 meas tran t_release when v(rst_n)=0.6 rise=1

@@ -10,9 +10,7 @@
 .model sar_cal_cosim d_cosim(simulation="$ROOT/build/cosim/sar_cal_cosim.so")
 
 .param vdd=2.5 vddl=1.2
-* The operating point is taken in reset, and the logic waits eight cycles
-* at mid-scale before its first decision, so 60 ns of reset suffice.
-.param period=50n release=60n
+.param period=50n release=210n
 
 * supplies, each with its own probe
 vcc     vcc     0 {vdd}

@@ -5,13 +5,13 @@
 .include power_up.inc
 
 * 60 GHz tones from 2 x 50 ohm
-* Clock edge 1 after reset release is at 75 ns and done rises at edge 41,
-* near 2078 ns after the logic bridges. RF is on at the next two rising
-* edges, 42 (2125 ns) and 43 (2175 ns), in two bursts:
-*   2121 to 2130 ns  small tone (-30 dBm available) across edge 42
-*   2130 to 2135 ns  large tone (-12 dBm), the bias climb
-*   2135 to 2172 ns  no RF
-*   2172 to 2179 ns  small tone across edge 43
+* Clock edge 1 after reset release is at 225 ns and done rises at edge 41,
+* near 2228 ns after the logic bridges. RF is on at the next two rising
+* edges, 42 (2275 ns) and 43 (2325 ns), in two bursts:
+*   2271 to 2280 ns  small tone (-30 dBm available) across edge 42
+*   2280 to 2285 ns  large tone (-12 dBm), the bias climb
+*   2285 to 2322 ns  no RF
+*   2322 to 2329 ns  small tone across edge 43
 * Under the large tone the step control takes about 0.23 ps and a
 * nanosecond costs about a minute at typical (0.7 ps and 17 s under the
 * small tone), so the tone is off between the bursts; the bias node settles
@@ -21,7 +21,7 @@
 * The source and load midpoints go to ground through mid_r, which the
 * including deck sets.
 .param freq=60e9 small=28.28m large=0.2245
-.param rf_start=2121n rf_large=2130n rf_off=2135n rf_on2=2172n rf_stop=2179n
+.param rf_start=2271n rf_large=2280n rf_off=2285n rf_on2=2322n rf_stop=2329n
 .csparam rf_start={rf_start} rf_large={rf_large} rf_off={rf_off} rf_on2={rf_on2}
 .csparam rf_stop={rf_stop} small={small} freq={freq}
 venv envelope 0 pwl(0 0 {rf_start} 0 {rf_start+0.1n} {small} {rf_large} {small}

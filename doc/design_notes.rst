@@ -474,7 +474,8 @@ holding one rising edge after done under the small tone, and the large tone
 for 5 ns after the first edge (the bias node settles within 0.11 ns of a
 drive step in pout). The calibration runs with a 5 ns step limit in place of
 1 ns, which gave the same code, current and power at typical and took 38 s
-against 51 s. The pout steps above -5 dB are 2 ns long in place of 3 ns. A
+against 51 s. The pout steps above -5 dB are 2 ns long in place of 3 ns
+(1.5 ns since 7.7). A
 smooth clock source without breakpoints took 35 % fewer time points, but the
 step control then placed no points on the clock edges, so the logic saw each
 edge up to a step late, and the pulse source was kept.
@@ -578,6 +579,27 @@ system gain, whose small tone now reads within 0.07 dB of S21 at typical
 and within 0.33 dB at the other corners (15.66 against 15.99 dB at slow),
 where trtol 1 held it within 0.16 dB. All 120 calibration samples found
 their operating points.
+
+That run's total was 137.6 CPU-minutes, and a second clean-clone run of the
+same decks (commit 26383ac) took 146.0, the calibration bench alone 57.0
+against 45.7: its 128 runs time differently as they share the cores with
+the long benches. Two cuts were tried for margin (commit 5784aba):
+
+- The pout drive steps are all 1.5 ns long, in place of 2 ns above -5 dB,
+  which leaves at least 50 periods after the output settles. The gain drop
+  at 5 dBm moved by at most 0.007 dB: 0.593 against 0.586 dB at slow (OP1dB
+  6.21 against 6.23 dBm), 0.295 against 0.293 dB at slow_cold, 0.097
+  against 0.091 dB at typical and 0.027 against 0.034 dB at fast, and every
+  step passed the post's settling test (clean-clone CI run at 5784aba). pout
+  took 21.7 CPU-minutes there, against 29.0. This cut is kept.
+- The reset before calibration was cut from 210 to 60 ns, with the system
+  bench's RF bursts moved 150 ns earlier. At slow the calibration gave the
+  same code, error and power, and the system bench the same figures at
+  typical and fast (``signoff sim``), but in the clean-clone CI run at
+  5784aba one calibration sample (fast, sample 4) stopped at 1.73 us with
+  "timestep too small" in the driver, where the runs at ded5415, 9e5f98d
+  and 26383ac had found every sample, and the calibration bench took 56.5
+  CPU-minutes against 57.0. The 210 ns reset was restored.
 
 8. Even mode
 ============
