@@ -601,6 +601,22 @@ the long benches. Two cuts were tried for margin (commit 5784aba):
   and 26383ac had found every sample, and the calibration bench took 56.5
   CPU-minutes against 57.0. The 210 ns reset was restored.
 
+The clean-clone CI run at commit 148b48e, with the 210 ns reset and the
+1.5 ns pout steps, found every calibration sample and gave the figures of
+the run at 9e5f98d, but for pout's, above. It took 24 minutes and 160.3
+CPU-minutes: cal 65.9, system and system_ground 40.1, pout 26.4, the
+faults' sp reruns 9.4, even_mode 6.6, comparator and dac 7.0, sp 4.7 and
+drift 0.3. The four clean-clone runs of these decks therefore took 137.6,
+146.0, 137.2 and 160.3 CPU-minutes, and the calibration bench's 128 runs
+45.7 to 65.9, with the same time points in each. ngspice counts processor
+time, which grows with the load on this machine's cores: the same
+calibration run took 23.2 s in one scratch run and 29.4 s in another,
+started beside two other runs. The total is therefore
+within 150 in three of the four runs and not in the last, and the margin
+that the aim asks for is not there yet. The next step is the calibration
+bench's own cost; a 10 ns step limit in place of 5 ns changed its code
+(11 against 14, scratch run at typical) and was not taken.
+
 8. Even mode
 ============
 

@@ -97,8 +97,10 @@ schematics where it has one.
      - Bias tau at most 1 ns, cal runs end 100 ns after done, the model at
        8 minutes a corner, the long sweeps as make targets.
      - Each bench prints its run time; ``.ci/run`` prints them with the
-       faults' reruns and the total: 137.6 CPU-minutes and 21 minutes on 8
-       cores (clean-clone CI run at 9e5f98d; design notes, section 7.7)
+       faults' reruns and the total: 137.6, 146.0, 137.2 and 160.3
+       CPU-minutes in four clean-clone CI runs (9e5f98d to 148b48e), 21 to
+       24 minutes on 8 cores; not yet within 150 with margin (design notes,
+       section 7.7)
    * - R9
      - The OP1dB target was stated at the collectors, not at rf_out.
      - low

@@ -30,9 +30,9 @@ Every item that is not met or not built is listed in `signoff/pending`.
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-9e5f98d on 2026-12-21 with an empty HOME, unless a row names another run. It
+148b48e on 2026-12-21 with an empty HOME, unless a row names another run. It
 ended SIGNOFF OPEN (everything that failed is on the pending list) with exit
-status 0, after 21 minutes on 8 cores. The output core is simulated from its
+status 0, after 24 minutes on 8 cores. The output core is simulated from its
 extraction in every row, and the other blocks from their schematics with
 estimated wire loads. Each figure is the worst over the corners that its row
 names.
@@ -41,8 +41,8 @@ names.
 |---|---|---|---|---|
 | S21 at 60 GHz | at least 10 dB | 15.99 dB | slow | met (22.28, 19.92 and 27.81 dB at typical, slow_cold and fast) |
 | Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.59 dB | slow | met |
-| Same, other corners (project row) | within 1 dB | 0.29 dB | slow_cold | met |
-| OP1dB against S21, pout bench | reported | 6.23 dBm | slow | 7.30 dBm at slow_cold, 8.43 dBm at typical, 9.67 dBm at fast |
+| Same, other corners (project row) | within 1 dB | 0.30 dB | slow_cold | met |
+| OP1dB against S21, pout bench | reported | 6.21 dBm | slow | 7.29 dBm at slow_cold, 8.41 dBm at typical, 9.66 dBm at fast |
 | Least mu, 1 to 150 GHz | above 1 | 1.134 | fast, at 150 GHz | met |
 | Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.6 dB | slow | met |
 | Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.66 % | fast, sample 6 | missed, pending (11 of 120 above 8 %) |
@@ -73,12 +73,15 @@ ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
 its extraction carries 10.8 fF on each input, 16.7 fF on each output and
 19.0 fF on each bias net.
 
-The run spent 137.6 CPU-minutes in ngspice, the faults' reruns included,
-within the 150 that CI may take. The calibration bench (120 samples for the
-iq_trim row and two nominal runs a corner) took 45.7 of them, the system
-benches 39.1, pout 28.7, the sp reruns of the two faults 8.2 and the rest
-15.9. Each system run took 6 to 11 minutes (design notes, sections 7.4 and
-7.7). The system benches run with ngspice's truncation-error tolerance at 2
+The run spent 160.3 CPU-minutes in ngspice, the faults' reruns included,
+over the 150 that CI may take. The calibration bench (120 samples for the
+iq_trim row and two nominal runs a corner) took 65.9 of them, the system
+benches 40.1, pout 26.4, the sp reruns of the two faults 9.4 and the rest
+18.5. Each system run took 6 to 11 minutes. The same benches vary from run
+to run with the load on this machine's cores: the clean-clone runs at
+9e5f98d, 26383ac and 5784aba, with the same calibration and system decks,
+took 137.6, 146.0 and 137.2 CPU-minutes, and the calibration bench alone
+45.7 to 65.9 (design notes, sections 7.4 and 7.7). The system benches run with ngspice's truncation-error tolerance at 2
 in place of the 1 that co-simulation sets: their small-tone gain reads
 within 0.07 dB of S21 at typical and within 0.33 dB at the other corners
 (0.16 dB at 1).
