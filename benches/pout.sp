@@ -29,7 +29,8 @@ vclk    cmp_clk 0 0
 * drive steps relative to the level for 5 dBm output at S21, 1.5 ns each
 *   dB       -30  -15  -8  -5  -3  -2  -1   0  +1  +2  +4  +6
 * The bias node settles within 0.11 ns and the output within 0.61 ns of a
-* step at slow, so 1.5 ns leaves at least 0.8 ns (50 periods) to measure;
+* step at slow, so 1.5 ns, less its 100 ps ramp, leaves at least 0.79 ns
+* (46 periods of the tone) to measure;
 * the post still refuses a step that has not settled with 20 periods left.
 * Each step opens with a 100 ps ramp, and the drive falls to zero after the
 * last step so that the post can tell a finished step from a cut one. The

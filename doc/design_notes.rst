@@ -586,7 +586,7 @@ against 45.7: its 128 runs time differently as they share the cores with
 the long benches. Two cuts were tried for margin (commit 5784aba):
 
 - The pout drive steps are all 1.5 ns long, in place of 2 ns above -5 dB,
-  which leaves at least 50 periods after the output settles. The gain drop
+  which leaves at least 46 periods after the output settles. The gain drop
   at 5 dBm moved by at most 0.007 dB: 0.593 against 0.586 dB at slow (OP1dB
   6.21 against 6.23 dBm), 0.295 against 0.293 dB at slow_cold, 0.097
   against 0.091 dB at typical and 0.027 against 0.034 dB at fast, and every
