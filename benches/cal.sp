@@ -33,7 +33,10 @@ save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vcc) i(vdrv) i(vout) i(vddl) v(vddl) v(vcc)
 * A 5 ns step limit gives the same code, current and power as 1 ns at
 * typical and takes 38 s against 51 s; the clock edges set most time points.
-tran 0.1n 2.35u 0 5n
+* Done rises at 2.228 us at every corner, and the run ends 72 ns later: the
+* current after done is read from 20 to 50 ns after it, which gives the
+* currents and power that 20 to 100 ns gave (design notes, section 7.8).
+tran 0.1n 2.3u 0 5n
 
 * cycles from reset release to done
 meas tran t_release when v(rst_n)=0.6 rise=1
@@ -46,8 +49,8 @@ print cal_cycles
 let raw_from = t_first + 200n
 let raw_to = t_first + 450n
 let trim_from = t_done + 20n
-let trim_to = t_done + 100n
-let code_at = t_done + 50n
+let trim_to = t_done + 50n
+let code_at = t_done + 30n
 meas tran iq_raw avg i(vout) from=$&raw_from to=$&raw_to
 meas tran iq_trim avg i(vout) from=$&trim_from to=$&trim_to
 let target = 192 * 100u

@@ -27,7 +27,8 @@ ven     en      0 {vddl}
 vclk    cmp_clk 0 0
 
 * drive steps relative to the level for 5 dBm output at S21, 1.5 ns each
-*   dB       -30  -15  -8  -5  -3  -2  -1   0  +1  +2  +4  +6
+*   dB       -30  -5  -3  -2  -1   0  +1  +2  +4  +6
+* No figure reads the flat range between -30 and -5 dB, so it holds no step.
 * The bias node settles within 0.11 ns and the output within 0.61 ns of a
 * step at slow, so 1.5 ns, less its 100 ps ramp, leaves at least 0.79 ns
 * (46 periods of the tone) to measure;
@@ -36,11 +37,11 @@ vclk    cmp_clk 0 0
 * last step so that the post can tell a finished step from a cut one. The
 * control section scales the envelope through vscale, whose value is the
 * differential open-circuit peak of the 0 dB step.
-venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.031623 2n 0.031623 2.1n 0.177828
-+ 3.5n 0.177828 3.6n 0.398107 5n 0.398107 5.1n 0.562341 6.5n 0.562341 6.6n 0.707946
-+ 8n 0.707946 8.1n 0.794328 9.5n 0.794328 9.6n 0.891251 11n 0.891251 11.1n 1 12.5n 1
-+ 12.6n 1.122018 14n 1.122018 14.1n 1.258925 15.5n 1.258925 15.6n 1.584893
-+ 17n 1.584893 17.1n 1.995262 18.5n 1.995262 18.6n 0)
+venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.031623 2n 0.031623 2.1n 0.562341
++ 3.5n 0.562341 3.6n 0.707946 5n 0.707946 5.1n 0.794328 6.5n 0.794328
++ 6.6n 0.891251 8n 0.891251 8.1n 1 9.5n 1 9.6n 1.122018 11n 1.122018
++ 11.1n 1.258925 12.5n 1.258925 12.6n 1.584893 14n 1.584893 14.1n 1.995262
++ 15.5n 1.995262 15.6n 0)
 vscale  scale    0 0
 bdrive  drive    0 v = v(scale) * v(envelope)
 
@@ -88,7 +89,7 @@ alter vscale dc = $&drive_0db
 
 * The step is held at tstep. Limits of 2 and 5 ps let the step control
 * read the lowest step 0.4 and 0.6 dB under S21 at typical.
-tran 0.1p 18.6n 0 $&tstep
+tran 0.1p 15.6n 0 $&tstep
 write pout.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
 + v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 rusage time

@@ -39,11 +39,6 @@ vp6 gout_n 0 dc 0 ac 1 portnum 6 z0 50
 .control
 set num_threads=1
 
-* output-stage current at the code found, per amplifier
-op
-let iq_ma = -1000 * i(vout) / 2
-print iq_ma
-
 * both terminations in one sweep, 1 GHz steps
 sp lin 150 1e9 150e9
 write sp_float.raw frequency s_1_1 s_1_2 s_2_1 s_2_2

@@ -9,6 +9,14 @@
 * trim_code; the deck runs its own operating point at that code if it needs
 * one.
 
+* Every operating point of this circuit fails its plain Newton attempt and
+* goes on to gmin stepping. noopiter skips that attempt, and stepping from a
+* factor of 100 in place of 10 takes fewer iterations: the seven operating
+* points of an sp run at typical took 4149 in place of 4987, and the run 38 s
+* in place of 59 s beside it, with the same code and figures (design notes,
+* section 7.8). The calibration and system benches keep the default.
+.options gminfactor=100 noopiter
+
 .control
 set num_threads=1
 set code = 0
