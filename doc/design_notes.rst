@@ -387,6 +387,15 @@ Both records were run again at commit f800cbe, with the default solver and
 the shared trim search of 7.7: the overdrive figures above were the same,
 and survival read 8.70 dBm out, peaks of 4.25 V (Vce) and 3.27 V
 (collector-base), +4.14 % at 25 ns and 0.0002 % at 200 ns.
+They were run a third time at commit 190bec1, with the ten pout steps and
+the trim search's options of 7.8. Fast gave the figures of the table. Slow
+reached 3 dB compression at 8.24 dBm out (-4.75 dBm available), with peaks
+of 1.03, 1.82, 1.06 and 2.43 V. With the drive 8 dB harder no step now lies
+between 22 dB below and 3 dB above the 5 dBm drive, so this record's own
+OP1dB and gain-drop prints at slow (0.86 dBm, 1.23 dB) interpolate across
+that gap and are not figures of the amplifier. The pout bench of CI keeps
+its steps around OP1dB. Survival read 8.72 dBm out, peaks of 4.26 V and 3.27 V, +4.15 % at
+25 ns and 0.0003 % at 200 ns.
 No kit limit judges the common-base devices' Vce of 3 to 4 V with their
 bases at RF ground.
 
@@ -617,6 +626,106 @@ that the aim asks for is not there yet. The next step is the calibration
 bench's own cost; a 10 ns step limit in place of 5 ns changed its code
 (11 against 14, scratch run at typical) and was not taken.
 
+7.8 Bench cost, and solver settings that lose runs
+--------------------------------------------------
+
+Scratch runs on the decks that ``signoff sim`` wrote at commit 31d9799 (one
+ngspice run each, typical unless named) showed where the time of each bench
+goes.
+
+- A calibration run placed 1604 time points, 1100 of them within 4 ns after
+  a clock edge: each edge is a breakpoint at both ends of its 1 ns ramp, and
+  after each the step doubles six times from 0.08 ns back to 5 ns. Its
+  operating point took 2.6 of 38 s. A profile (perf) put 19 % of the time in
+  the PSP model of the DAC and comparator devices and 10 % in the maths
+  library.
+- An sp run spent about 80 % of its time in its seven operating points. Each
+  fails its plain Newton attempt, which does not converge even in 1000
+  iterations, and then takes a gmin stepping of 630 to 770 iterations.
+- The comparator bench's 20 ps print step also set its step limit, so it
+  placed 50,354 time points over 1 us.
+
+Changes kept (commit 190bec1):
+
+1. The trim search's operating points skip the plain Newton attempt
+   (``noopiter``) and start gmin stepping at a factor of 100 in place of 10.
+   The seven operating points of an sp run took 4149 iterations in place of
+   4987, and the run 38 s in place of 59 s beside it, with the same code and
+   figures. Factors of 30 and 300 took 686 and 663 iterations for one
+   operating point against 450 at 100. Source stepping alone took 35,653.
+   The options sit in ``benches/trim.inc``, so they apply to sp, pout,
+   even_mode, drift and survival and not to the calibration and system
+   benches (item 4 below).
+2. sp no longer runs an operating point of its own before the S-parameter
+   sweep, which computes the same point again.
+3. The comparator bench takes a 200 ps step limit: 5784 time points and
+   5.8 s in place of 56 s, decision time 1.5585 against 1.5583 ns and
+   kickback 0.0800 against 0.0799 mV. The DAC bench takes 5 ns in place of
+   the 1 ns that its print step set: 28 s in place of 54 s, DNL 0.00042 LSB
+   either way and the other figures the same to five digits (20 ns read a
+   DNL of 0.00072 LSB and was not taken).
+4. pout drops its -15 and -8 dB steps, which no figure reads, and ends at
+   15.6 ns in place of 18.6 ns. In a sign-off run in the working tree the
+   gain drop at slow read 0.5936 dB against 0.5929 dB.
+5. The calibration reads its current 20 to 50 ns after done in place of 20
+   to 100 ns and ends at 2.30 us in place of 2.35 us. ``signoff sim`` at the
+   four corners without mismatch gave the same trimmed error, code and
+   power as the CI run at 148b48e (1.0245 %, code 19 and 127.1 mW at slow).
+
+Tried and not kept:
+
+- **KLU with the same operating-point options.** One operating point took
+  380 iterations and 3.0 s in place of 9.8 s. A sign-off run in the
+  working tree with KLU in every bench took 123.5 CPU-minutes, but pout at
+  slow lost its trim search's fourth operating point in every fallback
+  (gmin, true gmin and source stepping, transient), and one calibration
+  sample (fast, sample 4) stopped with "timestep too small" at 1.879 us.
+- **The operating-point options in every bench.** In a second sign-off run
+  in the working tree every bench ran, but calibration sample 16 at fast
+  stopped with "timestep too small" at 2.128 us, the rising edge of the
+  comparator strobe for bit 0, where no node of the analog circuit moved.
+  With the default operating point it runs through, as in every CI run. The
+  stops seen so far (fast sample 4 at 1.879 us with KLU and at 1.73 us with
+  the 60 ns reset of 7.7, fast sample 16 at 2.128 us) all fall on a strobe
+  edge or on the comparator's answer that follows it, the times at which
+  the logic's co-simulation exchanges events with the circuit. The gear
+  method and a 2 ns step limit each ran sample 16 through; gear took about
+  9 % longer than the trapezoidal rule over eight calibration runs side by
+  side. The calibration and system benches therefore keep ngspice's
+  defaults, under which all 128 calibration runs completed in the CI runs
+  at 9e5f98d, 26383ac and 148b48e.
+- **A second transient with gear when the first stops.** It gave sample 4
+  its code (10) and error (0.462 %), but the sign-off voids every run whose
+  log holds an ngspice error, so a run saved that way would still count as
+  lost.
+- **Truncation-error tolerance 3 in the system benches.** The small-tone
+  gain read 22.300, 15.448, 19.574 and 28.131 dB at typical, slow,
+  slow_cold and fast against S21 of 22.277, 15.993, 19.920 and 27.810 dB:
+  0.55 dB low at slow, where 2 reads 0.33 dB low. The benches stay at 2.
+
+The clean-clone CI run at commit 190bec1 took 19 minutes and 123.1
+CPU-minutes, the faults' reruns included, against 160.3 at 148b48e: cal
+54.3 (65.9), system and system_ground 33.4 (40.1), pout 19.1 (26.4), the
+faults' sp reruns 6.3 (9.4), even_mode 4.3 (6.6), sp 3.4 (4.7), comparator
+and dac 2.0 (7.0) and drift 0.4 (0.3). All 128 calibration runs completed.
+Every figure was that of the run at 148b48e but for these: the gain drop
+at slow read 0.5936 against 0.5929 dB, the comparator's decision time and
+kickback moved by at most 0.002 ns and 0.002 mV, the DAC's DNL by at most
+0.0008 LSB, and four of the 120 trimmed errors by at most 0.0002 %, each
+with the same code.
+
+ngspice's count of processor time depends on the machine's load. One
+calibration deck took 14.9 s alone and 19.4 to 20.8 s with eight runs side
+by side; another took 38 s alone at 13:20 and 24.9 s alone at 15:05 on the
+same day. The cal and system benches, whose decks did not change but for
+the calibration's shorter tail, took 18 % and 17 % less than at 148b48e.
+Totals of the same decks therefore differ from one CI run to the next: the
+four runs before the cuts read 137.2 to 160.3. The cuts above remove about a
+tenth of the work (about a quarter of sp's and the faults' reruns', a fifth
+of pout's, seven tenths of the comparator and DAC benches' and 2 % of the
+calibration's), so on the slowest of those days these decks would
+read about 144 CPU-minutes, still within 150 but with little margin.
+
 8. Even mode
 ============
 
@@ -658,7 +767,8 @@ Each block's shortest bench was run once at three crossed corners
 output core, the other blocks on schematics with wire loads). Every figure
 met its limit, as the following table gives. A second run at commit
 f800cbe, with the default solver and the shared trim search of 7.7, gave
-the same figures.
+the same figures, and so did a third at commit 190bec1, with the cuts of
+7.8, but for the comparator decision at slow_fast_passives (2.59 ns).
 
 =====================  ============  ===================  ===================
 Figure                 fast_hot_low  slow_fast_passives   fast_slow_passives
@@ -682,3 +792,44 @@ range, because fast HBTs at 2.3 V need the least DAC current. With fast
 transistors and slow passives the 3 dB bandwidth narrows to 19.9 GHz. The
 bandwidth row is stated at typical only, and this case was not studied
 further.
+
+11. Logic sign-off
+==================
+
+The logic testbench (``benches/logic_bench.sv``, Icarus) wraps sar_cal in
+a model of the analog loop. The replica current follows the DAC's line from
+0.527 to 1.505 of its code-15 value with a 30 ns time constant, and the
+comparator answers each strobe 3 ns later and goes unknown 2 ns after the
+strobe falls, so that a read at any edge but the decision edge spoils the
+code. The bench checks the following, 660 checks in all:
+
+- the final code against the ideal for every target code from below code 0
+  to above code 31, with a comparator offset of -0.3 and +0.3 LSB;
+- done at the 41st rising edge after reset release in every search;
+- code, done and the strobe frozen for 60 cycles after done while the
+  comparator toggles;
+- no restart when en falls after done;
+- a restart when en falls before done, at every cycle from 1 to 38, with
+  the right code 41 edges after en rises (en falling after edge 38 is seen
+  only after done), and a late en after reset release;
+- reset asserted in every cycle from 0 to 45, with the reset values at once
+  and a whole search after it.
+
+It reads 0 failures. With the decision's polarity inverted (the planted
+fault decision_polarity) it reads 152, and with a 300 ns time constant,
+too slow for the five-cycle wait, 112. The reset test
+(``benches/logic_reset.sv``) starts with every input unknown, asserts reset
+before the clock runs, and samples every output after every edge for 4
+cycles under reset and 120 after it; it reads 0 unknown outputs, and 5 with
+the reset of the code removed.
+
+``flow/logic_flow.sh`` takes sar_cal through the platform's stock flow at
+20 MHz (Yosys with the slang front end, then OpenROAD to detailed route, one
+thread) and times the routed design with its extracted parasitics at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate.
+It ended with 0 route violations, 92 cells and 1903 um2 of core at 22 %
+utilisation, a worst setup slack of 39.21 ns (slow, at the outputs with
+their 10 ns output delay) and a worst hold slack of 0.11 ns (fast, between
+the synchroniser stages); ``signoff sim`` at the working tree after commit
+190bec1.
+

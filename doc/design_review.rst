@@ -98,9 +98,9 @@ schematics where it has one.
        8 minutes a corner, the long sweeps as make targets.
      - Each bench prints its run time; ``.ci/run`` prints them with the
        faults' reruns and the total: 137.6, 146.0, 137.2 and 160.3
-       CPU-minutes in four clean-clone CI runs (9e5f98d to 148b48e), 21 to
-       24 minutes on 8 cores; not yet within 150 with margin (design notes,
-       section 7.7)
+       CPU-minutes in four clean-clone CI runs (9e5f98d to 148b48e), and
+       123.1 CPU-minutes in 19 minutes on 8 cores after the cuts of design
+       notes section 7.8 (clean-clone CI run at 190bec1)
    * - R9
      - The OP1dB target was stated at the collectors, not at rf_out.
      - low

@@ -24,15 +24,15 @@ reset.
 The output core (the output quad, its adaptive-bias cell and the replica) is
 drawn in Magic and every bench simulates it from its extraction. The other
 analog blocks are xschem schematics with estimated wire loads. The Verilog-A
-model, the logic's own testbench and its OpenROAD flow are still to come.
+model is still to come.
 Every item that is not met or not built is listed in `signoff/pending`.
 
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-148b48e on 2026-12-21 with an empty HOME, unless a row names another run. It
+190bec1 on 2026-12-21 with an empty HOME, unless a row names another run. It
 ended SIGNOFF OPEN (everything that failed is on the pending list) with exit
-status 0, after 24 minutes on 8 cores. The output core is simulated from its
+status 0, after 19 minutes on 8 cores. The output core is simulated from its
 extraction in every row, and the other blocks from their schematics with
 estimated wire loads. Each figure is the worst over the corners that its row
 names.
@@ -58,14 +58,19 @@ names.
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
 | OP1dB (model), model against transistors, adaptive-bias lift | | | | model not built yet |
-| Logic testbench, reset test and flow | | | | not built yet |
+| Logic testbench failures (Icarus, 660 checks) | 0 | 0 | no corner | met |
+| Unknown logic outputs after reset (Icarus) | 0 | 0 | no corner | met |
+| Route violations of the logic, stock OpenROAD flow | 0 | 0 | no corner | met |
+| Logic setup slack, 20 MHz, 5 % derate | at least 0 ns | 39.21 ns | slow | met |
+| Logic hold slack, 5 % derate | at least 0 ns | 0.11 ns | fast | met |
 | Iq error before trim | reported | up to 24.8 % | fast | reported |
 | 3-dB bandwidth (stretch) | at least 10 GHz | 47.9 GHz | typical | met |
 
-Of the two planted faults in this configuration, bypass_units_base (the
-driver's cascode-base bypass typed 100 times too small) is caught by the
-cascode-base row. The same patch planted against mu is not caught, and
-stays listed.
+Of the three planted faults in this configuration, decision_polarity
+(sar_cal keeping a bit when cmp is high) is caught by the logic testbench,
+and bypass_units_base (the driver's cascode-base bypass typed 100 times too
+small) is caught by the cascode-base row. The same patch planted against mu
+is not caught, and stays listed.
 
 The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
 PASS in the same run): KLayout DRC clean, LVS matched on 135 devices and 9
@@ -73,30 +78,33 @@ ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
 its extraction carries 10.8 fF on each input, 16.7 fF on each output and
 19.0 fF on each bias net.
 
-The run spent 160.3 CPU-minutes in ngspice, the faults' reruns included,
-over the 150 that CI may take. The calibration bench (120 samples for the
-iq_trim row and two nominal runs a corner) took 65.9 of them, the system
-benches 40.1, pout 26.4, the sp reruns of the two faults 9.4 and the rest
-18.5. Each system run took 6 to 11 minutes. The same benches vary from run
-to run with the load on this machine's cores: the clean-clone runs at
-9e5f98d, 26383ac and 5784aba, with the same calibration and system decks,
-took 137.6, 146.0 and 137.2 CPU-minutes, and the calibration bench alone
-45.7 to 65.9 (design notes, sections 7.4 and 7.7). The system benches run with ngspice's truncation-error tolerance at 2
-in place of the 1 that co-simulation sets: their small-tone gain reads
-within 0.07 dB of S21 at typical and within 0.33 dB at the other corners
-(0.16 dB at 1).
+The run spent 123.1 CPU-minutes in ngspice, the faults' reruns included, and
+the drawn core's own configuration 0.2 more, within the 150 that CI may
+take. The calibration bench (120 samples for the iq_trim row and two nominal
+runs a corner) took 54.3 of them, the system benches 33.4, pout 19.1, the sp
+reruns of the two faults 6.3 and the rest 10.0. Each system run took 5 to 9
+minutes. The last clean-clone run before the cuts of design notes section
+7.8 (commit 148b48e) took 160.3 CPU-minutes, and the three before it 137.2
+to 146.0: the same decks vary by about a quarter from run to run with the
+load on this machine and its host (design notes, sections 7.4, 7.7 and 7.8).
+
+The system benches run with ngspice's truncation-error tolerance at 2 in
+place of the 1 that co-simulation sets: their small-tone gain reads within
+0.07 dB of S21 at typical and within 0.33 dB at the other corners (0.16 dB
+at 1).
 
 Runs recorded outside CI gave the figures in the following table. Each
 names its make target, and the design notes give the rest. All four were
-run first at commit 44933c0 and again at commit f800cbe, whose decks are
-those of the CI run, with the same figures, except survival's
-collector-base peak, 3.27 V at f800cbe.
+run first at commit 44933c0 and again at commit f800cbe. Overdrive,
+survival and crossings were run a third time at commit 190bec1, whose
+decks are those of the CI run, with the same figures but those the table
+names. keep-searching uses only decks that 190bec1 left unchanged.
 
 | Run | Result |
 |---|---|
-| `make overdrive`, commits 44933c0 and f800cbe | 3 dB compression at 10.60 dBm out (fast) and 8.28 dBm (slow); output common-base peak Vce 3.01 V and 2.45 V there |
-| `make survival`, commits 44933c0 and f800cbe | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current 4.1 % high 25 ns after the drive and back 200 ns after; met |
-| `make crossings`, commits 44933c0 and f800cbe | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
+| `make overdrive`, commits 44933c0, f800cbe and 190bec1 | 3 dB compression at 10.60 dBm out (fast) and 8.28 dBm (slow; 8.24 dBm at 190bec1); output common-base peak Vce 3.01 V and 2.45 V there (2.43 V at 190bec1) |
+| `make survival`, commits 44933c0, f800cbe and 190bec1 | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current 4.1 % high 25 ns after the drive and back 200 ns after; met |
+| `make crossings`, commits 44933c0, f800cbe and 190bec1 | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
 | `make keep-searching`, commits 44933c0 and f800cbe | code_moves 2 with the test patch |
 
 The main curves of the CI run are below: S21 and mu at the four corners,
@@ -130,9 +138,10 @@ specification, with the core simulated from its extraction). Only a run
 whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list. The tools used besides
 `signoff` are ngspice 45, xschem, Magic, KLayout's Python module (through
-`$PYTHON_EXE`), Verilator (through ngspice's vlnggen), Python 3 with numpy,
-scipy, scikit-rf and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
-`.ci/run` installs the Python packages and runs `make check`.
+`$PYTHON_EXE`), Verilator (through ngspice's vlnggen), Icarus Verilog, Yosys
+and OpenROAD through the OpenROAD flow scripts under `$FLOW_HOME`, Python 3
+with numpy, scipy, scikit-rf and pytest, and the IHP SG13G2 kit under
+`$PDK_ROOT`. `.ci/run` installs the Python packages and runs `make check`.
 
 Recorded runs, outside CI:
 
@@ -155,7 +164,8 @@ Recorded runs, outside CI:
 | spice/ | the levels above the leaves, ending in the top cell `dhatu_drive` |
 | layout/ | `output_core.tcl` (Magic), the kit PCell writer and the plot script |
 | rtl/ | `sar_cal.sv`, its d_cosim wrapper and the make rules that build it |
-| benches/ | ngspice testbenches run by the sign-off |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow, the script that runs it and times the result |
+| benches/ | ngspice testbenches and the logic's Icarus benches, run by the sign-off |
 | dhatu/ | Python measurement: raw reader, S-parameter reduction, stepped drive, ringing decay |
 | tests/ | pytest cases, their inputs, and the planted faults and test patches |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
