@@ -5,7 +5,9 @@
 """Print the time that ngspice logged for every bench run of a sign-off folder,
 the reruns of its planted faults included.
 
-A deck logs it with rusage, as analysis or elapsed seconds.
+A deck logs it with rusage, as analysis or elapsed seconds. A command bench
+that runs ngspice (the model bench) logs the sum over its runs; one that
+runs none (the logic benches) is listed as such.
 
 usage: bench_times.py build/signoff/NAME
 """
@@ -15,6 +17,7 @@ import sys
 from pathlib import Path
 
 PATTERN = re.compile(r"Total (?:elapsed|analysis) time \(seconds\) = ([\d.eE+-]+)")
+COMMAND_PATTERN = re.compile(r"ngspice analysis time of the bench's runs \(seconds\) = ([\d.eE+-]+)")
 
 
 def main():
@@ -22,21 +25,26 @@ def main():
         sys.exit(__doc__)
     root = Path(sys.argv[1])
     folder = root / "spec"
-    logs = sorted(folder.glob("*/*/run.log"))
+    logs = sorted(folder.glob("*/*/run.log")) + sorted(folder.glob("*/*/command.log"))
     if not logs:
         sys.exit(f"no bench run logs under {folder}")
     # a fault's copy keeps its runs under faults/NAME/run/spec
     logs += sorted(root.glob("faults/*/run/spec/*/*/run.log"))
+    logs += sorted(root.glob("faults/*/run/spec/*/*/command.log"))
     missing = 0
     total = 0.0
     for log in logs:
-        times = [float(value) for value in PATTERN.findall(log.read_text(errors="replace"))]
+        text = log.read_text(errors="replace")
+        command = log.name == "command.log"
+        times = [float(value) for value in (COMMAND_PATTERN if command else PATTERN).findall(text)]
         bench, point = log.parent.parent.name, log.parent.name
         if log.is_relative_to(root / "faults"):
             point = f"{point}, fault {log.parts[-6]}"
         if times:
             total += times[-1]
             print(f"  {bench:13s} {point:36s} {times[-1]:8.1f} s")
+        elif command and "ngspice" not in text:
+            print(f"  {bench:13s} {point:36s}   runs no ngspice")
         else:
             missing += 1
             print(f"  {bench:13s} {point:36s}   no time logged")

@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # plots.py  datasheet curves from a sign-off run's raw files
 # ---------------------------------------------------------------------------
-"""Draw S21 and mu against frequency and gain against output power.
+"""Draw S21 and mu against frequency, gain against output power, and the
+quiescent-current error of the mismatch samples before and after trim.
 
 usage: plots.py SIGNOFF_FOLDER OUTPUT_FOLDER RUN_LABEL
 
@@ -10,6 +11,7 @@ SIGNOFF_FOLDER is build/signoff/NAME of a finished run, and RUN_LABEL the
 words that name that run on each plot.
 """
 
+import csv
 import sys
 from pathlib import Path
 
@@ -62,6 +64,33 @@ def compression(folder, output, label):
     figure.savefig(output / "gain_slow.png", dpi=80)
 
 
+def iq_errors(folder, output, label):
+    errors = {}
+    with open(folder / "spec" / "values.csv") as table:
+        for row in csv.DictReader(table):
+            if row["row"] in ("iq_trim", "iq_untrimmed") and "sample" in row["where"]:
+                corner = row["where"].split()[0]
+                errors.setdefault((row["row"], corner), []).append(float(row["value"]))
+    corners = ("typical", "slow", "slow_cold", "fast")
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for place, corner in enumerate(corners):
+        for name, offset, marker in (("iq_untrimmed", -0.15, "x"), ("iq_trim", 0.15, "o")):
+            values = errors.get((name, corner), [])
+            if len(values) != 30:
+                raise SystemExit(f"{name} at {corner}: {len(values)} samples, not 30")
+            axis.plot(np.full(len(values), place + offset), values, marker, color="C0" if
+                      name == "iq_trim" else "C1", markersize=4, linestyle="none",
+                      label=("after trim" if name == "iq_trim" else "before trim")
+                      if place == 0 else None)
+    axis.axhline(8, color="grey", linestyle=":")
+    axis.set_xticks(range(len(corners)), corners)
+    axis.set_ylabel("Iq error, magnitude (%)")
+    axis.legend(fontsize=8)
+    axis.set_title(f"cal bench, 30 mismatch samples a corner at 2.3 V, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output / "iq_samples.png", dpi=80)
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
@@ -69,6 +98,7 @@ def main():
     output.mkdir(parents=True, exist_ok=True)
     s_parameters(folder, output, label)
     compression(folder, output, label)
+    iq_errors(folder, output, label)
 
 
 if __name__ == "__main__":
