@@ -833,3 +833,45 @@ their 10 ns output delay) and a worst hold slack of 0.11 ns (fast, between
 the synchroniser stages); ``signoff sim`` at the working tree after commit
 190bec1.
 
+
+12. Behavioural model
+=====================
+
+``model/dhatu_drive.va`` is a differential two-port with 100 ohm input and
+output resistance. Its gain is a second-order band-pass of peak gain_db at
+centre_hz and loaded Q q_loaded, and the open-circuit output is limited
+smoothly at a level that rises with the envelope of the linear output,
+held by a first-order filter of time constant bias_tau (0.1 ns, the
+settling of the bias node in pout). With adaptive set to 0 the limit stays
+at held_limit, the same stages at their trimmed current.
+
+The model bench (``python3 -m dhatu.model``, a command bench) fits the model
+at each corner to the transistor chain, simulated from the corner's cells
+(extracted output core) at the code of the trim search:
+
+1. S21 from 40 to 80 GHz in 1 GHz steps, and a stepped 60 GHz drive of five
+   1.5 ns steps at -10, 0, +2, +4 and +6 dB against the drive that gives
+   5 dBm at S21.
+2. The band fit takes centre_hz and q_loaded from 45 to 75 GHz, with gain_db
+   set so that the model's gain at 60 GHz equals the chain's S21.
+3. The limit fit takes held_limit, knee and bias_lift from the compression
+   of the five steps, through the limiter's describing function.
+4. The compiled model is swept at 60 GHz from -20 to +10 dB in 1 dB steps,
+   adaptive and held, and the step analysis of the pout post reads both
+   curves.
+
+It prints op1db_dbm (adaptive), op1db_held_dbm, op1db_lift_db and
+gain_err_db, the model's gain against the chain's at the 0 dB step, the
+drive that gives 5 dBm at S21.
+
+A scratch run at slow (working tree after commit cac47c3) fitted the five
+steps within 0.014 dB rms and read an OP1dB of 6.25 dBm (pout: 6.21 dBm)
+and a gain error of 0.067 dB at 4.48 dBm out. The fit found no lift: the
+five adaptive steps are matched as well by a fixed limit with a sharper
+knee, because nothing in them separates the bias's climb from the shape of
+the limit. The ab_lift stretch row therefore reads the lift of the fit, not
+the 1.34 dB of the held and adaptive transistor runs of 6.5, which would
+need a held chain run in the bench. With T3's couplings typed as 0.4 (the
+planted fault coupling_typo) the chain's S21 fell to 8.96 dB at slow and
+the model's OP1dB to -0.97 dBm, below the specification's 5 dBm. Each corner
+takes about 3.7 minutes, nearly all in the chain's transient.

@@ -23,9 +23,11 @@ reset.
 
 The output core (the output quad, its adaptive-bias cell and the replica) is
 drawn in Magic and every bench simulates it from its extraction. The other
-analog blocks are xschem schematics with estimated wire loads. The Verilog-A
-model is still to come.
-Every item that is not met or not built is listed in `signoff/pending`.
+analog blocks are xschem schematics with estimated wire loads. A Verilog-A
+model, fitted to the transistor chain at each corner, carries the
+specification's model rows, and the logic is checked in Icarus and taken
+through the stock OpenROAD flow. Every item that is not met or not built is
+listed in `signoff/pending`.
 
 ## 1. Results
 
@@ -164,6 +166,7 @@ Recorded runs, outside CI:
 | spice/ | the levels above the leaves, ending in the top cell `dhatu_drive` |
 | layout/ | `output_core.tcl` (Magic), the kit PCell writer and the plot script |
 | rtl/ | `sar_cal.sv`, its d_cosim wrapper and the make rules that build it |
+| model/ | `dhatu_drive.va`, the behavioural model (band-pass gain, output limit raised by the adaptive bias's envelope), fitted at each corner by the model bench (`dhatu/model.py`) |
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow, the script that runs it and times the result |
 | benches/ | ngspice testbenches and the logic's Icarus benches, run by the sign-off |
 | dhatu/ | Python measurement: raw reader, S-parameter reduction, stepped drive, ringing decay |
