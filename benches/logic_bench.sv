@@ -33,15 +33,7 @@ module logic_bench;
   logic [4:0] code;
   logic       done;
 
-  sar_cal dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .en     (en),
-      .cmp    (cmp),
-      .cmp_clk(cmp_clk),
-      .code   (code),
-      .done   (done)
-  );
+  sar_cal dut (.*);
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
 

@@ -19,15 +19,7 @@ module logic_reset;
   logic [4:0] code;
   logic       done;
 
-  sar_cal dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .en     (en),
-      .cmp    (cmp),
-      .cmp_clk(cmp_clk),
-      .code   (code),
-      .done   (done)
-  );
+  sar_cal dut (.*);
 
   logic [6:0] outputs;
   logic [6:0] unknown = 7'b0;
