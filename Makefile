@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive survival layout signoff-core clean
+.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive model survival layout signoff-core clean
 
 all: netlists cosim layout
 
@@ -86,6 +86,15 @@ overdrive: all
 	for corner in fast slow; do \
 	    signoff sim signoff/records.toml pout_overdrive --corner $$corner --at offset_db=8 -j 1 \
 	        --out build/overdrive/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# the behavioural model fitted to the chain at slow and fast, outside CI
+model: all
+	status=0; \
+	for corner in slow fast; do \
+	    signoff sim signoff/records.toml model --corner $$corner -j 1 \
+	        --out build/model/$$corner || status=1; \
 	done; \
 	exit $$status
 
