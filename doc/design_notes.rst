@@ -726,6 +726,13 @@ of pout's, seven tenths of the comparator and DAC benches' and 2 % of the
 calibration's), so on the slowest of those days these decks would
 read about 144 CPU-minutes, still within 150 but with little margin.
 
+Two later clean-clone CI runs of the same analog decks, with the logic
+benches and the stock flow beside them (commits cac47c3 and f47e714), read
+148.4 and 151.8 CPU-minutes, every figure unchanged. The first shared the
+machine with scratch runs of the model bench; in the second the
+calibration bench alone took 64.5 against 54.3 at 190bec1. The total is
+therefore not held within 150 from run to run.
+
 8. Even mode
 ============
 
@@ -827,11 +834,12 @@ the reset of the code removed.
 20 MHz (Yosys with the slang front end, then OpenROAD to detailed route, one
 thread) and times the routed design with its extracted parasitics at the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5 % derate.
-It ended with 0 route violations, 92 cells and 1903 um2 of core at 22 %
+It ended with 0 route violations, 92 cells after synthesis and 1903 um2 of
+core at 22 %
 utilisation, a worst setup slack of 39.21 ns (slow, at the outputs with
 their 10 ns output delay) and a worst hold slack of 0.11 ns (fast, between
-the synchroniser stages); ``signoff sim`` at the working tree after commit
-190bec1.
+the synchroniser stages), in ``signoff sim`` before commit dcd7f07 and
+again in the clean-clone CI run at f47e714.
 
 
 12. Behavioural model
@@ -875,3 +883,31 @@ need a held chain run in the bench. With T3's couplings typed as 0.4 (the
 planted fault coupling_typo) the chain's S21 fell to 8.96 dB at slow and
 the model's OP1dB to -0.97 dBm, below the specification's 5 dBm. Each corner
 takes about 3.7 minutes, nearly all in the chain's transient.
+
+The clean-clone CI run at commit 2d1bd24 ran the bench at every corner.
+The following table gives its figures (OP1dB of the pout bench beside
+them).
+
+===========================  =======  =======  =========  =======
+Figure                       typical  slow     slow_cold  fast
+===========================  =======  =======  =========  =======
+Trim code                    11       19       20         7
+OP1dB, model, dBm            8.47     6.25     7.39       9.64
+OP1dB, pout bench, dBm       8.41     6.21     7.29       9.66
+OP1dB, model held, dBm       7.63     6.25     7.39       6.40
+Gain error at 0 dB step, dB  0.043    0.067    0.089      0.011
+Fit residual, dB rms         0.019    0.014    0.032      0.008
+===========================  =======  =======  =========  =======
+
+The lift of the fit (0.84, 0, 0 and 3.24 dB) shows that five adaptive
+steps cannot fix it: at fast the knee ran to its bound of 20. That run
+failed, for two reasons. With the coupling typo the output did not settle
+within 0.05 dB in a drive step at three corners (the chain's steps at
+typical and fast, and a step of the model's sweep at slow_cold), so three
+of the four fault runs gave no value and the fault was not caught, although
+slow read -0.97 dBm. And the bench took 3.3 to 4.9 CPU-minutes a corner,
+and 4.9 to 8.6 under the fault, which brought the run to 186.5
+CPU-minutes, over the 180 that CI may take. The bench therefore runs outside CI (``make
+model``, records configuration, slow and fast) and the model rows stay
+pending, until the chain run is cheaper (fewer or shorter steps, or block
+runs of the output stage alone) and settles under the fault.

@@ -99,8 +99,9 @@ schematics where it has one.
      - Each bench prints its run time; ``.ci/run`` prints them with the
        faults' reruns and the total: 137.6, 146.0, 137.2 and 160.3
        CPU-minutes in four clean-clone CI runs (9e5f98d to 148b48e), and
-       123.1 CPU-minutes in 19 minutes on 8 cores after the cuts of design
-       notes section 7.8 (clean-clone CI run at 190bec1)
+       123.1, 148.4 and 151.8 CPU-minutes after the cuts of design notes
+       section 7.8 (clean-clone CI runs at 190bec1, cac47c3 and f47e714,
+       19 to 26 minutes on 8 cores); not yet within 150 from run to run
    * - R9
      - The OP1dB target was stated at the collectors, not at rf_out.
      - low

@@ -24,17 +24,18 @@ reset.
 The output core (the output quad, its adaptive-bias cell and the replica) is
 drawn in Magic and every bench simulates it from its extraction. The other
 analog blocks are xschem schematics with estimated wire loads. A Verilog-A
-model, fitted to the transistor chain at each corner, carries the
-specification's model rows, and the logic is checked in Icarus and taken
-through the stock OpenROAD flow. Every item that is not met or not built is
-listed in `signoff/pending`.
+model is fitted to the transistor chain at each corner by a bench that still
+runs outside CI, and the logic is checked in Icarus and taken through the
+stock OpenROAD flow. Every item that is not met or not built is listed in
+`signoff/pending`.
 
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-190bec1 on 2026-12-21 with an empty HOME, unless a row names another run. It
+f47e714 on 2026-12-21 with an empty HOME, unless a row names another run. It
 ended SIGNOFF OPEN (everything that failed is on the pending list) with exit
-status 0, after 19 minutes on 8 cores. The output core is simulated from its
+status 0, after 26 minutes on 8 cores. Every analog figure was the same as
+in the clean-clone run at 190bec1. The output core is simulated from its
 extraction in every row, and the other blocks from their schematics with
 estimated wire loads. Each figure is the worst over the corners that its row
 names.
@@ -59,7 +60,9 @@ names.
 | Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.33 mV | slow | met (35.0 mV at fast) |
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
-| OP1dB (model), model against transistors, adaptive-bias lift | | | | model not built yet |
+| OP1dB, model fitted to the chain at each corner (CI run at 2d1bd24) | at least 5 dBm | 6.25 dBm | slow | met there, pending while the bench runs outside CI (8.47, 7.39 and 9.64 dBm at typical, slow_cold and fast) |
+| Model against transistors, gain at the drive for 5 dBm at S21 (CI run at 2d1bd24) | within 0.7 dB | 0.089 dB | slow_cold | met there, pending as above |
+| OP1dB lift of the adaptive bias, model (stretch, CI run at 2d1bd24) | at least 1.5 dB | 0 dB | slow and slow_cold | reported; the fit finds no lift at slow and slow_cold, 0.84 dB at typical and 3.24 dB at fast |
 | Logic testbench failures (Icarus, 660 checks) | 0 | 0 | no corner | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | no corner | met |
 | Route violations of the logic, stock OpenROAD flow | 0 | 0 | no corner | met |
@@ -80,15 +83,17 @@ ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
 its extraction carries 10.8 fF on each input, 16.7 fF on each output and
 19.0 fF on each bias net.
 
-The run spent 123.1 CPU-minutes in ngspice, the faults' reruns included, and
-the drawn core's own configuration 0.2 more, within the 150 that CI may
-take. The calibration bench (120 samples for the iq_trim row and two nominal
-runs a corner) took 54.3 of them, the system benches 33.4, pout 19.1, the sp
-reruns of the two faults 6.3 and the rest 10.0. Each system run took 5 to 9
-minutes. The last clean-clone run before the cuts of design notes section
-7.8 (commit 148b48e) took 160.3 CPU-minutes, and the three before it 137.2
-to 146.0: the same decks vary by about a quarter from run to run with the
-load on this machine and its host (design notes, sections 7.4, 7.7 and 7.8).
+The run spent 151.8 CPU-minutes in ngspice, the faults' reruns included, and
+the drawn core's own configuration 0.2 more, over the 150 that CI may take.
+The calibration bench (120 samples for the iq_trim row and two nominal runs
+a corner) took 64.5 of them, the system benches 41.9, pout 23.8, the sp
+reruns of the faults 7.4 and the rest 14.2. The logic benches and the flow
+run no ngspice. The same analog decks took 123.1 CPU-minutes in the
+clean-clone run at 190bec1 and 148.4 at cac47c3, which shared the machine
+with scratch runs, and the decks before the cuts of design notes section 7.8
+took 137.2 to 160.3: the count varies by about a quarter from run to run
+with the load on this machine and its host, so the total is not yet within
+150 with margin (design notes, sections 7.4, 7.7 and 7.8).
 
 The system benches run with ngspice's truncation-error tolerance at 2 in
 place of the 1 that co-simulation sets: their small-tone gain reads within
@@ -110,11 +115,13 @@ names. keep-searching uses only decks that 190bec1 left unchanged.
 | `make keep-searching`, commits 44933c0 and f800cbe | code_moves 2 with the test patch |
 
 The main curves of the CI run are below: S21 and mu at the four corners,
-the gain against output power at the slow corner, and the drawn core. The
-first two were drawn from that run's raw files by `tools/plots.py`.
+the gain against output power at the slow corner, the Iq error of the 120
+mismatch samples before and after trim, and the drawn core. The first three
+were drawn from that run's files by `tools/plots.py`.
 
 ![S21 and mu](doc/plots/sp_corners.png)
 ![Gain against output power](doc/plots/gain_slow.png)
+![Iq error of the mismatch samples](doc/plots/iq_samples.png)
 ![Drawn output core](doc/plots/output_core.png)
 
 ## 2. Commands
@@ -154,6 +161,7 @@ Recorded runs, outside CI:
 | `make npn-spread` | current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch |
 | `make crossings` | each block's shortest bench at fast transistors hot at 2.3 V, and with the passives against the transistors (`signoff/records.toml`) |
 | `make overdrive` | pout driven 8 dB harder at fast and slow, with the peak collector-emitter voltages at 3 dB compression |
+| `make model` | the model bench at slow and fast (`signoff/records.toml`): the chain's S21 and five drive steps, the fit, and the model's OP1dB adaptive and held |
 | `make survival` | -2 dBm available at fast for 5 ns, the peak collector-base voltage against the kit's 5.1 V, and the quiescent current 25 and 200 ns later |
 | `make doc/plots/output_core.png` | the plot of the drawn core |
 | `PYTHONPATH=. python3 tools/plots.py build/signoff/dhatu_drive doc/plots LABEL` | S21, mu and the gain curve from a finished sign-off run (needs matplotlib) |
