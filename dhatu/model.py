@@ -21,7 +21,8 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize
 
-from dhatu import MeasurementError, cli, drive, raw
+from dhatu import MeasurementError, cli, drive
+from dhatu.pout import only_plot
 
 PROGRAM = "dhatu.model"
 FREQUENCY = 60e9
@@ -64,13 +65,6 @@ def fill(template, folder, root):
     text = template.read_text().replace("$ROOT", str(root))
     (folder / template.name).write_text(text)
     return template.name
-
-
-def only_plot(path, names):
-    plots = [plot for plot in raw.read(path) if all(name in plot for name in names)]
-    if len(plots) != 1:
-        raise MeasurementError(f"{path.name}: {len(plots)} plots hold {', '.join(names)}")
-    return plots[0]
 
 
 def stepped(path, tone):
@@ -121,10 +115,14 @@ def compression_db(amplitude, held_limit, bias_lift, knee):
     return 20 * math.log10(fundamental / amplitude)
 
 
+def open_circuit_peak(pavail_dbm):
+    """Source open-circuit peak for an available power, Vs^2 / 8R."""
+    return math.sqrt(8 * SOURCE * 1e-3 * 10 ** (pavail_dbm / 10))
+
+
 def linear_amplitude(pavail_dbm, gain_db):
     """Peak of the linear open-circuit output for an available power."""
-    open_circuit = math.sqrt(8 * SOURCE * 1e-3 * 10 ** (pavail_dbm / 10))
-    return 10 ** (gain_db / 20) * open_circuit
+    return 10 ** (gain_db / 20) * open_circuit_peak(pavail_dbm)
 
 
 # ---------------------------------------------------------------------------
@@ -238,7 +236,7 @@ def measure(notes):
     chain = stepped(folder / "model_chain.raw", tone)
     if len(chain) != CHAIN_STEPS:
         raise MeasurementError(f"the chain run holds {len(chain)} steps, not {CHAIN_STEPS}")
-    drive_0db = math.sqrt(8 * SOURCE * 1e-3 * 10 ** ((5 - s21) / 10))
+    drive_0db = open_circuit_peak(5 - s21)
 
     # fit
     gain_db, centre_hz, q_loaded = fit_band(frequency, gain, s21)
