@@ -8,73 +8,72 @@
 # Sizes, as in the schematics
 # ---------------------------------------------------------------------------
 set quad_units          8       ;# npn13G2 units per side, common emitter and common base each
-set replica_units       4       ;# replica common-emitter units per side, as many common base above
-set bias_stack          8       ;# diode-connected units in each of the two stacks
-set follower_units      8       ;# emitter followers per side
-set resistor_dummies    1       ;# dummy rppd units at each end of the Rs and Rr row
+set replica_units       4       ;# replica common-emitter units per side, as many common base below
+set upper_stack         5       ;# diode-connected units idac to mid, 3 on the p side and 2 on the n side
+set lower_stack         16      ;# diode-connected units mid to gnd, 8 a side
+set follower_units      10      ;# emitter followers per side
+set sink_units          2       ;# follower sink units per side
 
 # Each resistor is a count of identical units: parallel branches of units
 # in series. LVS merges them back into the schematic's value. The ballast
 # units are drawn 1.865 um long, not 1.867 um, to keep the body on the 5 nm
 # grid, which LVS accepts because it holds sizes to 1%.
 # resistors                w       l       series  parallel
-set quad_ballast        {  2       1.865   1       4  }   ;# per side, outer end of each half
-set replica_ballast     {  2       1.865   1       2  }   ;# per replica side, at its block's outer end
+set quad_ballast        {  2       1.865   1       4  }   ;# per side, under the quad's outer half
+set replica_ballast     {  2       1.865   1       2  }   ;# per side, at the replica row's end
 set divider_top         {  2       3.73    1       1  }
 set divider_bottom      {  1       7.47    1       1  }
-set cascode_feed        {  2       1.27    1       1  }   ;# per side, outer end of each half
-set replica_feed        {  1       1.28    1       1  }   ;# on the symmetry line
+set cascode_feed        {  2       1.27    1       1  }   ;# per side, at the cascode base strap's end
+set replica_feed        {  1       1.28    1       1  }
 set follower_load       {  1       5       1       1  }   ;# per side
-set rs                  {  2       1.665   1       8  }
+set rs                  {  2       1.665   1       8  }   ;# one unit under each replica common base
 set rr                  {  2       1.665   12      1  }
-set bias_filter         {  0.5     24      6       1  }   ;# rsil, folded
+set bias_filter         {  0.5     12      12      1  }   ;# rsil, folded
 
 # capacitors               columns rows    side    device
 set bypass              {  3       2       10.5    rfcmim }   ;# per side, over its own half
 set filter              {  1       1       18.2    cmim   }
 
-# The replica sits at the quad's centroid. Its units continue the quad's
-# two rows in a centre block between the mirrored halves, p units left of
-# the symmetry line and n units right of it, with its feed resistor on the
-# line itself and each side's ballast branches in columns at the block's
-# outer end, nearest the quad's ballast. Its nets leave downward between
-# the input lanes, which flank the block, so that none of them runs under
-# an RF lane; only its ballast feeds cross under the lanes, on Metal5.
-
-# The followers and their sinks stand at the quad's outer ends, beside the
-# ballast resistors, so that vbp and vbn are short local straps. Only their
-# DC feeds, to the replica's ballast and the follower bases, run far.
-
 # ---------------------------------------------------------------------------
-# Drawing rules
+# Floorplan
 # ---------------------------------------------------------------------------
-set npn_pitch           6.7     ;# pSD rings abut
-set element_gap         1.0
-set row_floor           2.0     ;# room under a row for the stacks down to Metal4
-set row_roof            0.6
-set track_width         0.4
-set track_pitch         0.8
-set spine_width         0.6
-set spine_pitch         1.4
-set replica_core        3.7     ;# symmetry line to the first replica unit
-set replica_column      2.0     ;# last replica unit's edge to the inner replica ballast
-set replica_sense       0.85    ;# symmetry line to the vsense drop, p side
-set quad_gap            3.0     ;# replica block to each half of the quad
-set lane_inset          2.0     ;# replica block to the centre of each RF lane
+# The symmetry line is x = 0, the p half at x < 0. The quad's common
+# emitter row (y = 0) and common base row stand with their halves side by
+# side. The replica's cascode hangs below the quad, flipped, its units under
+# the quad's inner units, so that its emitters share the quad's ground
+# plate and its centroid is the quad's. Rs stands under the replica, one
+# unit under each common base, so that each unit's current runs straight
+# down and none crosses the sense strap. Followers, sinks and reference
+# stacks stand in blocks beyond the ground columns, the ballasts, divider
+# and filter under the quad's outer units.
+set pitch               6.7     ;# npn13G2 unit, pSD rings abut
+set row_pitch           7.11    ;# upright rows abut
+set flip_pitch          6.66    ;# upright row over a flipped one
+set y_quad              0.0
+set y_cascode           [expr {$y_quad + $row_pitch}]
+set y_replica           [expr {$y_quad - $flip_pitch}]
+set y_replica_cascode   [expr {$y_replica - $row_pitch}]
+
+set lane_x              2.5     ;# output lane centres, a coupled pair
 set lane_width          3.0     ;# TopMetal2
+set input_x             26.8    ;# input lanes tap each half's base bus at its centre
 set lane_clearance      4.0     ;# output lane to the bypass rings
 set bus_width           2.5     ;# TopMetal2 collector bus
-set riser_width         2.0     ;# Metal5 bypass and return risers
+set riser_width         1.2     ;# Metal5 bypass and return risers
 set ring                5.63    ;# rfcmim substrate ring beyond the plate
 set ring_side           2.0
-set cap_gap             1.0     ;# between neighbouring rings
+set cap_gap             1.0
 set feed_level          6.0     ;# cascode base bypass via, over the common-base row
 set bus_level           7.2     ;# bypass buses, over the lower rings
-set quad_to_bias        4.0
-set follower_gap        1.5     ;# substrate tap to the first follower
-set feed_rise           0.6     ;# row base to the Metal5 feed of the replica's ballast
-set feed_width          0.2     ;# that feed, at Metal5's minimum width
-set rsil_pitch          1.6
+
+set plate_x             61.5    ;# ground plate and the outer edge of each ground column
+set column_x            55.0    ;# inner edge of each ground column
+set side_x              67.0    ;# first column of the side blocks
+set track_fb            -34.0   ;# Metal5 tracks between the side blocks
+set track_mid           -35.2
+set track_idac          -36.4
+set ground_bar          {-44.0 -38.0}
+set supply_bar          {-47.0 -45.0}
 set library             build/layout/output_core_devices.gds
 
 # ---------------------------------------------------------------------------
@@ -127,31 +126,69 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A via tile of 0.2 um gets one 0.19 um cut with a 5 nm border.
+proc clear {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    erase $layer
+}
+
+proc label_at {net layer x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    label $net c $layer
+}
+
+# A via tile gets as many cuts as fit (Via1 to Via4: 0.19 um at 0.41 um,
+# 5 nm inside the tile); its metals overlap it by 0.1 um.
 proc via {level x y} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Metal1 to Metal5 at (x, y), 2 by 2 cuts on every level, with pads.
-proc stack_wide {x y top} {
-    rect metal1 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
-    for {set level 1} {$level < $top} {incr level} {
-        rect metal[expr {$level + 1}] [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
-        rect via$level [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+# Metals from..to over a box, with a via tile 0.1 um inside it between
+# each pair, up to Metal5.
+proc column {x1 y1 x2 y2 from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+        if {$level < $to} {
+            rect via$level [expr {min($x1, $x2) + 0.1}] [expr {min($y1, $y2) + 0.1}] \
+                           [expr {max($x1, $x2) - 0.1}] [expr {max($y1, $y2) - 0.1}]
+        }
     }
 }
 
-# Metal5 up to TopMetal2, centred at (x, y).
+# Metal1 to Metal5 at (x, y), 2 by 2 cuts on every level, with pads.
+proc stack_wide {x y top} {
+    column [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}] 1 $top
+}
+
+# Metal5 up to TopMetal2, centred at (x, y): one TopVia1, one TopVia2.
 proc stack_top {x y} {
     rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    rect metal6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
-    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+}
+
+# Metal5 to TopMetal1 over a box: TopVia1 cuts of 0.42 um at 0.84 um, and
+# TopMetal1 0.42 um beyond them.
+proc top_via {x1 y1 x2 y2} {
+    rect metal5 $x1 $y1 $x2 $y2
+    rect via5 $x1 $y1 $x2 $y2
+    rect metal6 [expr {min($x1, $x2) - 0.32}] [expr {min($y1, $y2) - 0.32}] \
+                [expr {max($x1, $x2) + 0.32}] [expr {max($y1, $y2) + 0.32}]
 }
 
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+}
+
+proc place_mirrored {cell x y} {
+    box 0 0 0 0
+    getcell $cell h child 0 0 parent [grid $x]um [grid $y]um
 }
 
 proc repeat {count element} {
@@ -163,766 +200,657 @@ proc repeat {count element} {
 }
 
 # ---------------------------------------------------------------------------
-# Elements of the bias rows
+# Device pieces
 # ---------------------------------------------------------------------------
-# Each element proc draws its device and local vias at (x, y), the lower
-# left of its box, and returns its width, height and pins. A pin is
-# {net x y up|down}: an up pin continues as a Metal2 stub from y upward, a
-# down pin as a Metal4 stub from y downward.
-
-# From a via tile whose top edge is y, down to a Metal4 stub.
-proc stack_down {x y} {
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 1.0}] [expr {$x + 0.2}] $y
-    via 1 $x [expr {$y - 0.1}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 1.7}] [expr {$x + 0.2}] [expr {$y - 0.6}]
-    via 2 $x [expr {$y - 0.8}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 1.7}] [expr {$x + 0.2}] [expr {$y - 1.3}]
-    via 3 $x [expr {$y - 1.5}]
-    return [list $x [expr {$y - 1.5}]]
+# An npn13G2 unit's collector and base are Metal1 bars 1.1 um above and
+# below its emitter, whose Metal2 pad is 1.85 by 1.55 um. A flipped unit
+# has its collector below.
+proc unit {x y flipped} {
+    place [expr {$flipped ? "npn_flipped" : "npn_unit"}] $x $y
 }
 
-# An npn13G2 unit, upright (collector on top) or flipped about x. Its upper
-# pin goes up, its lower pin down, and its emitter either way.
-proc npn {x y draw flip emitter_way collector base emitter} {
-    global npn_pitch
-    set cx [expr {$x + $npn_pitch / 2.0}]
-    set cy [expr {$y + ($flip ? 3.78 : 3.33)}]
-    lassign [expr {$flip ? [list $base $collector] : [list $collector $base]}] upper lower
-    if {$draw} {
-        place [expr {$flip ? "npn_flipped" : "npn_unit"}] $cx $cy
-        rect metal1 [expr {$cx + 0.9}] [expr {$cy + 1.02}] [expr {$cx + 1.65}] [expr {$cy + 1.25}]
-        rect metal2 [expr {$cx + 1.25}] [expr {$cy + 1.03}] [expr {$cx + 1.65}] [expr {$cy + 1.4}]
-        via 1 [expr {$cx + 1.45}] [expr {$cy + 1.13}]
-        stack_down $cx [expr {$cy - 1.04}]
-        if {$emitter_way eq "up"} {
-            rect metal2 [expr {$cx - 0.2}] [expr {$cy + 0.5}] [expr {$cx + 0.2}] [expr {$cy + 1.4}]
-        } else {
-            rect metal3 [expr {$cx - 1.65}] [expr {$cy - 0.2}] [expr {$cx + 0.2}] [expr {$cy + 0.2}]
-            via 2 $cx $cy
-            rect metal4 [expr {$cx - 1.65}] [expr {$cy - 0.2}] [expr {$cx - 1.25}] [expr {$cy + 0.2}]
-            via 3 [expr {$cx - 1.45}] $cy
-        }
-    }
-    set pins [list [list $upper [expr {$cx + 1.45}] [expr {$cy + 1.2}] up] \
-                   [list $lower $cx [expr {$cy - 2.54}] down]]
-    if {$emitter_way eq "up"} {
-        lappend pins [list $emitter $cx [expr {$cy + 1.2}] up]
-    } else {
-        lappend pins [list $emitter [expr {$cx - 1.45}] $cy down]
-    }
-    return [list $npn_pitch 7.11 $pins]
+# Collector bar to Metal2: four Via1 cuts, enough for 1.6 mA.
+proc collector_via {x y flipped} {
+    set yc [expr {$flipped ? $y - 1.13 : $y + 1.13}]
+    rect via1 [expr {$x - 0.8}] [expr {$yc - 0.1}] [expr {$x + 0.8}] [expr {$yc + 0.1}]
+    return $yc
 }
 
-# A resistor unit with its top pin up and its bottom pin down. A dummy has
-# both ends on one net and is shorted by Metal1, so the match drops it.
-proc rppd {x y draw size top bottom} {
+# Emitter to the ground plate: six cuts on Via2 to Via4 (2.4 mA), one
+# TopVia1 (1.4 mA) into TopMetal1.
+proc emitter_to_plate {x y} {
+    rect via2 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+    rect via3 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+    rect via4 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# Diode connection: Metal1 from the base bar to the collector bar, clear
+# of the emitter's Metal1.
+proc diode_jumper {x y} {
+    rect metal1 [expr {$x + 0.62}] [expr {$y - 1.26}] [expr {$x + 0.9}] [expr {$y + 1.25}]
+}
+
+# An rppd unit standing upright with its body centred on x from y to
+# y + l; returns the y of its bottom and top head vias.
+proc resistor {x y size} {
     lassign $size width length
-    set ox [expr {$x + 0.2}]
-    set oy [expr {$y + 0.61}]
-    set mid [expr {$ox + $width / 2.0}]
-    if {$draw} {
-        place [size_name rppd $size] $ox $oy
-        rect metal2 [expr {$mid - 0.2}] [expr {$oy + $length + 0.18}] [expr {$mid + 0.2}] [expr {$oy + $length + 0.6}]
-        via 1 $mid [expr {$oy + $length + 0.28}]
-        if {$top eq $bottom} {
-            rect metal1 [expr {$ox + 0.02}] [expr {$oy - 0.43}] [expr {$ox + $width - 0.02}] [expr {$oy + $length + 0.43}]
-        } else {
-            stack_down $mid [expr {$oy - 0.18}]
-        }
-    }
-    set pins [list [list $top $mid [expr {$oy + $length + 0.4}] up]]
-    if {$top ne $bottom} {
-        lappend pins [list $bottom $mid [expr {$oy - 1.68}] down]
-    }
-    return [list [expr {$width + 0.4}] [expr {$length + 1.275}] $pins]
+    place [size_name rppd $size] [expr {$x - $width / 2.0}] $y
+    return [list [expr {$y - 0.28}] [expr {$y + $length + 0.28}]]
 }
 
-# Straight rsil segments side by side, joined at alternate ends in Metal1.
-proc rsil {x y draw size left right} {
-    global rsil_pitch
-    lassign $size width length count
-    set oy [expr {$y + 0.6}]
-    set pins {}
-    for {set i 0} {$i < $count} {incr i} {
-        set ox [expr {$x + 0.18 + $i * $rsil_pitch}]
-        set mid [expr {$ox + $width / 2.0}]
-        if {$draw} {
-            place [size_name rsil $size] $ox $oy
-            if {$i < $count - 1} {
-                set band [expr {$i % 2 ? [list [expr {$oy - 0.33}] [expr {$oy - 0.07}]] \
-                                       : [list [expr {$oy + $length + 0.07}] [expr {$oy + $length + 0.33}]]}]
-                rect metal1 [expr {$ox + 0.02}] [lindex $band 0] [expr {$ox + $rsil_pitch + $width - 0.02}] [lindex $band 1]
-            }
-        }
-        if {$i == 0} {
-            if {$draw} {
-                stack_down $mid [expr {$oy - 0.1}]
-            }
-            lappend pins [list $left $mid [expr {$oy - 1.6}] down]
-        }
-        if {$i == $count - 1 && $count % 2 == 0} {
-            if {$draw} {
-                stack_down $mid [expr {$oy - 0.1}]
-            }
-            lappend pins [list $right $mid [expr {$oy - 1.6}] down]
-        } elseif {$i == $count - 1} {
-            if {$draw} {
-                rect metal2 [expr {$mid - 0.2}] [expr {$oy + $length + 0.1}] [expr {$mid + 0.2}] [expr {$oy + $length + 0.6}]
-                via 1 $mid [expr {$oy + $length + 0.2}]
-            }
-            lappend pins [list $right $mid [expr {$oy + $length + 0.4}] up]
-        }
-    }
-    return [list [expr {$count * $rsil_pitch}] [expr {$length + 1.2}] $pins]
+# Head to Metal2, with as many cuts as the head is wide.
+proc head_via {x y width} {
+    set half [expr {$width / 2.0 - 0.15}]
+    rect via1 [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - $half - 0.1}] [expr {$y - 0.15}] [expr {$x + $half + 0.1}] [expr {$y + 0.15}]
 }
 
-# A MIM capacitor: top plate up through TopVia1, bottom plate down.
-proc cmim {x y draw side top bottom} {
-    set ox [expr {$x + 0.6}]
-    set oy [expr {$y + 0.6}]
-    set mid [expr {$ox + $side / 2.0}]
-    set up [expr {$oy + $side}]
-    if {$draw} {
-        place [cap_name cmim $side] $ox $oy
-        rect metal6 [expr {$mid - 0.9}] [expr {$up - 1.0}] [expr {$mid + 0.9}] [expr {$up + 2.8}]
-        rect metal5 [expr {$mid - 0.45}] [expr {$up + 1.3}] [expr {$mid + 0.45}] [expr {$up + 3.0}]
-        rect via5 [expr {$mid - 0.31}] [expr {$up + 1.4}] [expr {$mid + 0.31}] [expr {$up + 2.02}]
-        rect metal4 [expr {$mid - 0.2}] [expr {$up + 2.4}] [expr {$mid + 0.2}] [expr {$up + 3.7}]
-        via 4 $mid [expr {$up + 2.7}]
-        rect metal3 [expr {$mid - 0.2}] [expr {$up + 3.2}] [expr {$mid + 0.2}] [expr {$up + 4.4}]
-        via 3 $mid [expr {$up + 3.4}]
-        rect metal2 [expr {$mid - 0.2}] [expr {$up + 4.0}] [expr {$mid + 0.2}] [expr {$up + 4.6}]
-        via 2 $mid [expr {$up + 4.2}]
-        rect metal5 [expr {$mid - 0.3}] [expr {$oy - 1.6}] [expr {$mid + 0.3}] $oy
-        rect metal4 [expr {$mid - 0.2}] [expr {$oy - 1.6}] [expr {$mid + 0.2}] [expr {$oy - 1.1}]
-        via 4 $mid [expr {$oy - 1.35}]
-    }
-    return [list [expr {$side + 1.2}] [expr {$side + 5.2}] [list \
-        [list $top $mid [expr {$up + 4.4}] up] [list $bottom $mid [expr {$oy - 1.35}] down]]]
-}
-
-proc ptap {x y draw net} {
-    set x [expr {$x + 0.5}]
-    if {$draw} {
-        place ptap_unit $x $y
-        rect metal2 [expr {$x + 0.3}] [expr {$y + 0.4}] [expr {$x + 0.7}] [expr {$y + 1.2}]
-        via 1 [expr {$x + 0.5}] [expr {$y + 0.5}]
-    }
-    return [list 1.5 1.0 [list [list $net [expr {$x + 0.5}] [expr {$y + 1.0}] up]]]
-}
-
-# A resistor value as rppd units: each parallel branch is its own series
-# chain, whose units turn at alternate ends so that its inner nodes
-# alternate between the channels above and below the row.
-proc network {spec from to name} {
-    lassign $spec width length series parallel
-    set elements {}
-    for {set branch 0} {$branch < $parallel} {incr branch} {
-        set chain [list $from]
-        for {set i 1} {$i < $series} {incr i} {
-            lappend chain ${name}_${branch}_$i
-        }
-        lappend chain $to
-        for {set i 0} {$i < $series} {incr i} {
-            set a [lindex $chain $i]
-            set b [lindex $chain [expr {$i + 1}]]
-            lappend elements [list rppd [list $width $length] {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]]
-        }
-    }
-    return $elements
-}
-
-# Spread the shorter list evenly through the longer one.
-proc interleave {long short} {
-    set result {}
-    set placed 0
-    set spacing [expr {[llength $long] / ([llength $short] + 1.0)}]
-    for {set i 0} {$i < [llength $long]} {incr i} {
-        if {$placed < [llength $short] && $i >= round(($placed + 1) * $spacing)} {
-            lappend result [lindex $short $placed]
-            incr placed
-        }
-        lappend result [lindex $long $i]
-    }
-    return [concat $result [lrange $short $placed end]]
+# Metal1 strap to a Metal3 line at (x, y), through a Metal2 pad.
+proc m1_to_m3 {x y} {
+    rect via1 [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.4}] [expr {$y - 0.15}] [expr {$x + 0.4}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
 }
 
 # ---------------------------------------------------------------------------
-# Quad
+# Quad and replica units
 # ---------------------------------------------------------------------------
-# The two halves mirror about the symmetry line, with the replica block
-# between them. In each half the common-emitter row (bases on the input,
-# emitters on the shared ground strap) lies under the common-base row, and
-# the bypass capacitors lie above it. The ballast and cascode feed
-# resistors stand at the outer end, with the follower block beyond the
-# substrate tap. The ballast ends join the followers' emitters on a local
-# strap, and a Metal5 feed carries their DC to the replica's ballast; only
-# the cascode feed, the ground and the follower block's DC nets reach the
-# channel under the quad.
-
-# Series units of a resistor stacked downward from the via of the top head.
-proc resistor_column {mid top_via spec} {
-    lassign $spec width length series
-    set x [expr {$mid - $width / 2.0}]
-    set via_y $top_via
-    for {set i 0} {$i < $series} {incr i} {
-        set oy [expr {$via_y - 0.28 - $length}]
-        place [size_name rppd [list $width $length]] $x $oy
-        if {$i > 0} {
-            rect metal1 [expr {$x + 0.02}] [expr {$oy + $length + 0.13}] [expr {$x + $width - 0.02}] [expr {$previous - 0.13}]
-        }
-        set previous $oy
-        set via_y [expr {$oy - 0.28 - 0.9}]
-    }
-    lassign [stack_down $mid [expr {$previous - 0.18}]] px py
-    return $py
+proc unit_x {s k} {
+    global pitch
+    return [expr {$s * ($pitch / 2.0 + $k * $pitch)}]
 }
 
-# Distances from the symmetry line: replica block edge, first quad unit,
-# resistor columns, substrate tap and the inner ring edge of each bypass
-# column.
-proc quad_extent {} {
-    global quad_units replica_units npn_pitch replica_core quad_gap quad_ballast cascode_feed
-    global bypass ring cap_gap lane_inset lane_width lane_clearance follower_gap follower_units
-    global replica_ballast
-    lassign $replica_ballast width length series parallel
-    set block [expr {[lindex [replica_drops] 3] + ($parallel - 1) * ($width + 1.4) + $width / 2.0 + 1.0}]
-    set inner [expr {$block + $quad_gap}]
-    set u [expr {$inner + $quad_units * $npn_pitch + 0.8}]
-    set columns {}
-    foreach {spec role} [list $quad_ballast ballast $cascode_feed feed] {
-        set width [lindex $spec 0]
-        for {set branch 0} {$branch < [lindex $spec 3]} {incr branch} {
-            lappend columns $role [expr {$u + 0.2 + $width / 2.0}]
-            set u [expr {$u + $width + 1.4}]
-        }
-    }
-    set tap [expr {$u + 0.5}]
-    set followers [expr {$tap + $follower_gap}]
-    lassign $bypass count rows side
-    set footprint [expr {$side + 2 * $ring}]
-    set near [expr {$block + $lane_inset + $lane_width / 2.0 + $lane_clearance}]
-    set plates {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend plates [expr {$near + $i * ($footprint + $cap_gap)}]
-    }
-    set reach [expr {$followers + ($follower_units + 1) * $npn_pitch + 0.5}]
-    set half [expr {max($reach, [lindex $plates end] + $footprint + 1.0)}]
-    return [list $half $columns $tap $plates $block $inner $followers]
-}
-
-# Units of one side's follower block, inner to outer, as role and distance
-# of the centre from the symmetry line. The sink's collector faces the
-# followers on both sides: outermost on the p side, innermost on the n side.
-proc follower_sites {s} {
-    global follower_units npn_pitch
-    set start [lindex [quad_extent] 6]
-    set roles [repeat $follower_units follower]
-    set roles [expr {$s < 0 ? [concat $roles sink] : [concat sink $roles]}]
-    set sites {}
-    for {set k 0} {$k < [llength $roles]} {incr k} {
-        lappend sites [lindex $roles $k] [expr {$start + $npn_pitch / 2.0 + $k * $npn_pitch}]
-    }
-    return $sites
-}
-
-# x offsets from the symmetry line: the vcfp or vcfn drop past the last
-# follower, and the vbp or vbn jog down to the ballast strap.
-proc follower_ends {s} {
-    set cx {}
-    foreach {role d} [follower_sites $s] {
-        lappend cx [expr {$s * $d}]
-    }
-    if {$s < 0} {
-        return [list [expr {[lindex $cx end-1] - 2.5}] [expr {[lindex $cx 0] + 2.5}]]
-    }
-    return [list [expr {[lindex $cx end] + 2.5}] [expr {[lindex $cx 0] + 1.45}]]
-}
-
-# Follower block nets that reach the channel, as net and offset.
-proc follower_drops {s collector} {
-    set drops {}
-    foreach {role d} [follower_sites $s] {
-        set cx [expr {$s * $d}]
-        if {$role eq "follower"} {
-            lappend drops fb $cx
-        } else {
-            lappend drops mid $cx gnd [expr {$cx - 1.45}]
-        }
-    }
-    return [concat $drops [list $collector [lindex [follower_ends $s] 0]]]
-}
-
-# Replica nets that drop to the channel under the quad, as net and offset.
-proc replica_drops {} {
-    global replica_core replica_units npn_pitch replica_column replica_sense
-    set ballast [expr {$replica_core + $replica_units * $npn_pitch + $replica_column}]
-    return [list vbp [expr {-$ballast}] vbn $ballast vcasc 0 vsense [expr {-$replica_sense}]]
-}
-
-proc quad {x0 y0} {
-    global quad_units replica_units npn_pitch lane_inset lane_width bus_width riser_width ring ring_side
-    global quad_ballast cascode_feed replica_ballast replica_feed replica_column replica_core
-    global bypass feed_level bus_level cap_gap feed_rise feed_width
-    lassign [quad_extent] half columns tap plates block inner
-    lassign $bypass count rows side device
-    set footprint [expr {$side + 2 * $ring}]
-    set ballast_depth [expr {[lindex $quad_ballast 2] * ([lindex $quad_ballast 1] + 1.46) + 1.9}]
-    set y_ce [expr {$y0 + max(1.14 + $ballast_depth, 3.6)}]
-    set y_cb [expr {$y_ce + 7.11}]
-    set y_feed [expr {$y_cb + $feed_level}]
-    set y_bus [expr {$y_cb + $bus_level}]
-    set y_rings [expr {$y_bus - 0.03}]
-    set top [expr {$y_rings + $rows * $footprint + ($rows - 1) * $cap_gap}]
-    set xc [expr {$x0 + $half}]
-    set first [expr {$inner + $npn_pitch / 2.0}]
-    set last [expr {$first + ($quad_units - 1) * $npn_pitch}]
-    set replica_first [expr {$replica_core + $npn_pitch / 2.0}]
-    set replica_last [expr {$replica_first + ($replica_units - 1) * $npn_pitch}]
-    set pins {}
-
-    # emitter ground of the quad and the replica
-    rect metal2 [expr {$xc - $last - 0.6}] [expr {$y_ce - 0.55}] [expr {$xc + $last + 0.6}] [expr {$y_ce + 0.55}]
-    rect metal3 [expr {$xc - $tap - 0.5}] [expr {$y_ce - 0.8}] [expr {$xc + $tap + 0.5}] [expr {$y_ce + 0.8}]
-
-    # unit pairs, each common-emitter collector joined to the emitter above
-    set centres {}
-    for {set k 0} {$k < $replica_units} {incr k} {
-        lappend centres [expr {$replica_first + $k * $npn_pitch}]
-    }
+foreach s {-1 1} {
     for {set k 0} {$k < $quad_units} {incr k} {
-        lappend centres [expr {$first + $k * $npn_pitch}]
+        set x [unit_x $s $k]
+        unit $x $y_quad 0
+        unit $x $y_cascode 0
+        emitter_to_plate $x $y_quad
+
+        # common-emitter collector to the cascode's emitter, 1.2 mA on 0.8 um
+        collector_via $x $y_quad 0
+        rect metal2 [expr {$x - 0.9}] [expr {$y_quad + 1.0}] [expr {$x + 0.9}] [expr {$y_cascode - 0.5}]
+
+        # cascode collector up to the TopMetal2 bus
+        set yc [collector_via $x $y_cascode 0]
+        column [expr {$x - 0.9}] [expr {$yc - 0.14}] [expr {$x + 0.9}] [expr {$yc + 0.86}] 2 5
+        top_via [expr {$x - 0.31}] [expr {$yc + 0.05}] [expr {$x + 0.31}] [expr {$yc + 0.67}]
+        rect metal6 [expr {$x - 1.0}] [expr {$yc - 0.64}] [expr {$x + 1.0}] [expr {$yc + 1.36}]
+        rect via6 [expr {$x - 1.0}] [expr {$yc - 0.64}] [expr {$x + 1.0}] [expr {$yc + 1.36}]
     }
+    for {set k 0} {$k < $replica_units} {incr k} {
+        set x [unit_x $s $k]
+        unit $x $y_replica 1
+        unit $x $y_replica_cascode 1
+        emitter_to_plate $x $y_replica
+        collector_via $x $y_replica 1
+        rect metal2 [expr {$x - 0.9}] [expr {$y_replica - 1.01}] [expr {$x + 0.9}] [expr {$y_replica_cascode + 0.5}]
+    }
+}
+set y_collector_bus [expr {$y_cascode + 1.13 + 0.36}]
+
+# midpoints: each half's common-emitter collectors on one Metal1 strap, the
+# replica's across both halves
+foreach s {-1 1} {
+    rect metal1 [expr {$s * 2.375}] [expr {$y_quad + 1.01}] [expr {$s * 51.175}] [expr {$y_quad + 1.25}]
+}
+rect metal1 -23.45 [expr {$y_replica - 1.25}] 23.45 [expr {$y_replica - 1.01}]
+
+# ---------------------------------------------------------------------------
+# Ground plate
+# ---------------------------------------------------------------------------
+# Metal3 to TopMetal1 over both common-emitter rows, 0.011 ohm/sq stacked.
+# Each emitter rises straight into it; it leaves at both ends into the
+# ground columns, which carry 16 mA each down to the ground bar (Metal3 to
+# TopMetal1, 6.5 um wide: 2.5 mA/um on Metal3 to Metal5 alone).
+set plate_bottom [expr {$y_replica - 0.9}]
+set plate_top [expr {$y_quad + 0.9}]
+set gnd_top [lindex $ground_bar 1]
+foreach layer {metal3 metal4 metal5 metal6} {
+    rect $layer -$plate_x $plate_bottom $plate_x $plate_top
     foreach s {-1 1} {
-        foreach d $centres {
-            set cx [expr {$xc + $s * $d}]
-            place npn_unit $cx $y_ce
-            place npn_unit $cx $y_cb
-            rect via2 [expr {$cx - 0.31}] [expr {$y_ce - 0.31}] [expr {$cx + 0.31}] [expr {$y_ce + 0.31}]
-            rect via1 [expr {$cx - 0.31}] [expr {$y_ce + 1.03}] [expr {$cx + 0.31}] [expr {$y_ce + 1.23}]
-            rect metal2 [expr {$cx - 0.41}] [expr {$y_ce + 1.03}] [expr {$cx + 0.41}] [expr {$y_cb - 0.5}]
-        }
+        rect $layer [expr {$s * $column_x}] $plate_top [expr {$s * $plate_x}] $gnd_top
     }
+}
+foreach s {-1 1} {
+    set x1 [expr {$s * ($column_x + 0.1)}]
+    set x2 [expr {$s * ($plate_x - 0.1)}]
+    rect via3 $x1 [expr {$gnd_top + 0.1}] $x2 [expr {$plate_top - 0.1}]
+    rect via4 $x1 [expr {$track_fb + 1.0}] $x2 [expr {$plate_top - 0.1}]
+    rect via4 $x1 [expr {$gnd_top + 0.1}] $x2 [expr {$track_idac - 1.0}]
+    top_via [expr {$s * ($column_x + 0.42)}] [expr {$plate_bottom + 0.42}] \
+            [expr {$s * ($plate_x - 0.42)}] [expr {$plate_top - 0.42}]
+    top_via [expr {$s * ($column_x + 0.42)}] [expr {$track_fb + 1.42}] \
+            [expr {$s * ($plate_x - 0.42)}] [expr {$track_fb + 6.0}]
 
-    # replica straps: bases to their ballast, midpoint, cascode base, collectors
-    set reach [expr {$replica_last + 0.975}]
-    set start [expr {$replica_first - 0.975}]
-    lassign $replica_ballast width length series parallel
-    set head [expr {[lindex [replica_drops] 3] + ($parallel - 1) * ($width + 1.4) + $width / 2.0 - 0.02}]
-    rect metal1 [expr {$xc - $head}] [expr {$y_ce - 1.26}] [expr {$xc - $start}] [expr {$y_ce - 1.02}]
-    rect metal1 [expr {$xc + $start}] [expr {$y_ce - 1.26}] [expr {$xc + $head}] [expr {$y_ce - 1.02}]
-    rect metal1 [expr {$xc - $reach}] [expr {$y_ce + 1.01}] [expr {$xc + $reach}] [expr {$y_ce + 1.25}]
-    rect metal1 [expr {$xc - $reach}] [expr {$y_cb - 1.26}] [expr {$xc + $reach}] [expr {$y_cb - 1.02}]
-    rect metal1 [expr {$xc - $reach}] [expr {$y_cb + 1.01}] [expr {$xc + $reach}] [expr {$y_cb + 1.25}]
+    # the Metal5 tracks between the side blocks pass through the column
+    clear metal5 [expr {$s * $column_x}] [expr {$track_idac - 0.9}] [expr {$s * $plate_x}] [expr {$track_fb + 0.9}]
+    clear metal6 [expr {$s * $column_x}] $gnd_top [expr {$s * $plate_x}] [expr {$track_fb + 1.0}]
 
-    # replica feed on the symmetry line, ballasts outward, drops to the channel
-    array set drop [replica_drops]
-    foreach {net s spec level} [list vbp -1 $replica_ballast $y_ce vbn 1 $replica_ballast $y_ce vcasc 1 $replica_feed $y_cb] {
-        set heads($net) {}
-        for {set branch 0} {$branch < [lindex $spec 3]} {incr branch} {
-            set x [expr {$xc + $drop($net) + $s * $branch * ([lindex $spec 0] + 1.4)}]
-            set end($net) [resistor_column $x [expr {$level - 1.14}] $spec]
-            lappend heads($net) $x
-        }
-        if {$net eq "vcasc"} {
-            lappend pins [list $net [lindex $heads($net) 0] $end($net) down]
-        }
+    # substrate ties in each column
+    foreach y {-12.0 -18.0 -24.0 -30.0} {
+        set x [expr {$s * ($column_x + $plate_x) / 2.0}]
+        place ptap_unit [expr {$x - 0.5}] [expr {$y - 0.5}]
+        column [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}] 1 3
     }
+}
 
-    # Metal5 feeds from each ballast strap to the replica's ballast, low
-    # over the substrate and clear of the channel's tracks
-    set y_line [expr {$y0 + $feed_rise}]
-    foreach {s net} {-1 vbp 1 vbn} {
-        set inner_ballast [lindex $columns 1]
-        foreach x [concat $heads($net) [list [expr {$xc + $s * $inner_ballast}]]] {
-            rect metal4 [expr {$x - 0.2}] [expr {$y_line - 0.2}] [expr {$x + 0.2}] $end($net)
-            via 4 $x $y_line
-        }
-        rect metal5 [expr {$xc + $drop($net) - $s * 0.2}] [expr {$y_line - $feed_width / 2.0}] \
-                    [expr {$xc + $s * ($inner_ballast + 0.2)}] [expr {$y_line + $feed_width / 2.0}]
+# input taps: holes in the plate around the stack down to the base bus
+foreach s {-1 1} {
+    set x [expr {$s * $input_x}]
+    set y -1.8
+    foreach layer {metal3 metal4 metal5} {
+        clear $layer [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
     }
-    set x [expr {$xc + $drop(vsense)}]
-    stack_wide $x [expr {$y_cb + 1.13}] 4
-    lappend pins [list vsense $x [expr {$y_cb + 1.13}] down]
-
-    foreach {s in mid out base bias} {-1 inp mp outp cbp vbp 1 inn mn outn cbn vbn} {
-        # collector stacks up to the bus
-        for {set k 0} {$k < $quad_units} {incr k} {
-            set cx [expr {$xc + $s * ($first + $k * $npn_pitch)}]
-            set yc [expr {$y_cb + 1.13}]
-            for {set level 1} {$level <= 4} {incr level} {
-                rect metal[expr {$level + 1}] [expr {$cx - 0.41}] [expr {$yc - 0.1}] [expr {$cx + 0.41}] [expr {$yc + 0.15}]
-                rect via$level [expr {$cx - 0.31}] [expr {$yc - 0.1}] [expr {$cx + 0.31}] [expr {$yc + 0.1}]
-            }
-            stack_top $cx $yc
-        }
-        set near_edge [expr {$xc + $s * ($first - 0.975)}]
-        set far_edge [expr {$xc + $s * ($last + 0.975)}]
-
-        # collector bus and output lane
-        set lane [expr {$xc + $s * ($block + $lane_inset)}]
-        set yc [expr {$y_cb + 1.13}]
-        rect metal7 [expr {$xc + $s * ($last + 0.95)}] [expr {$yc - $bus_width / 2.0}] \
-                    [expr {$lane - $s * $lane_width / 2.0}] [expr {$yc + $bus_width / 2.0}]
-        rect metal7 [expr {$lane - $lane_width / 2.0}] [expr {$yc - $bus_width / 2.0}] \
-                    [expr {$lane + $lane_width / 2.0}] $top
-        box [grid [expr {$lane - $lane_width / 2.0}]]um [grid [expr {$top - 1.0}]]um \
-            [grid [expr {$lane + $lane_width / 2.0}]]um [grid $top]um
-        label $out c metal7
-
-        # midpoint strap over the common-emitter collectors
-        rect metal1 $near_edge [expr {$y_ce + 1.01}] $far_edge [expr {$y_ce + 1.25}]
-
-        # base strap, input stack and input lane
-        set far $far_edge
-        foreach {role column} $columns {
-            if {$role eq "ballast"} {
-                set far [expr {$xc + $s * ($column + [lindex $quad_ballast 0] / 2.0 - 0.02)}]
-            }
-        }
-        rect metal1 [expr {$lane - $s * 0.2}] [expr {$y_ce - 1.26}] $far [expr {$y_ce - 1.02}]
-        rect metal1 [expr {$lane - 0.2}] [expr {$y_ce - 2.71}] [expr {$lane + 0.2}] [expr {$y_ce - 1.02}]
-        stack_wide $lane [expr {$y_ce - 2.3}] 5
-        stack_top $lane [expr {$y_ce - 2.3}]
-        rect metal7 [expr {$lane - $lane_width / 2.0}] 0 [expr {$lane + $lane_width / 2.0}] [expr {$y_ce - 1.35}]
-        box [grid [expr {$lane - $lane_width / 2.0}]]um 0um [grid [expr {$lane + $lane_width / 2.0}]]um 1um
-        label $in c metal7
-
-        # cascode base strap
-        set far $far_edge
-        foreach {role column} $columns {
-            if {$role eq "feed"} {
-                set far [expr {$xc + $s * ($column + [lindex $cascode_feed 0] / 2.0 - 0.02)}]
-            }
-        }
-        rect metal1 $near_edge [expr {$y_cb - 1.26}] $far [expr {$y_cb - 1.02}]
-
-        # ballast and feed resistors
-        foreach {role column} $columns {
-            set x [expr {$xc + $s * $column}]
-            if {$role eq "ballast"} {
-                set y_strap [resistor_column $x [expr {$y_ce - 1.14}] $quad_ballast]
-            } else {
-                lappend pins [list vcasc $x [resistor_column $x [expr {$y_cb - 1.14}] $cascode_feed] down]
-            }
-        }
-
-        # substrate tap and ground to the channel
-        set x [expr {$xc + $s * $tap}]
-        place ptap_unit [expr {$x - 0.5}] [expr {$y_ce - 0.5}]
-        rect metal2 [expr {$x - 0.3}] [expr {$y_ce - 0.3}] [expr {$x + 0.3}] [expr {$y_ce + 0.3}]
-        via 1 $x $y_ce
-        via 2 $x $y_ce
-        rect metal4 [expr {$x - 0.3}] [expr {$y_ce - 0.3}] [expr {$x + 0.3}] [expr {$y_ce + 0.3}]
-        via 3 $x $y_ce
-        lappend pins [list gnd $x $y_ce down]
-
-        # Follower block: emitters and the sink's collector on a Metal3
-        # strap, which drops to a Metal3 strap over the ballast ends, and
-        # collectors on a Metal2 strap to one drop. Bases reach the channel.
-        set collector [expr {$s < 0 ? "vcfp" : "vcfn"}]
-        lassign [follower_ends $s] drop_at jog_at
-        set x_drop [expr {$xc + $drop_at}]
-        set x_jog [expr {$xc + $jog_at}]
-        set emitter_ends [list [expr {$x_jog - 0.2}] [expr {$x_jog + 0.2}]]
-        set collector_ends [list [expr {$x_drop - 0.2}] [expr {$x_drop + 0.2}]]
-        foreach {role d} [follower_sites $s] {
-            set cx [expr {$xc + $s * $d}]
-            if {$role eq "follower"} {
-                npn [expr {$cx - $npn_pitch / 2.0}] [expr {$y_ce - 3.33}] 1 0 down $collector fb $bias
-                lappend pins [list fb $cx [expr {$y_ce - 2.54}] down]
-                lappend emitter_ends [expr {$cx - 1.65}] [expr {$cx + 0.2}]
-                lappend collector_ends [expr {$cx + 1.25}] [expr {$cx + 1.65}]
-            } else {
-                npn [expr {$cx - $npn_pitch / 2.0}] [expr {$y_ce - 3.33}] 1 0 down $bias mid gnd
-                lappend pins [list mid $cx [expr {$y_ce - 2.54}] down] [list gnd [expr {$cx - 1.45}] $y_ce down]
-                lappend emitter_ends [expr {$cx + 1.25}] [expr {$cx + 1.65}]
-                rect metal3 [expr {$cx + 1.25}] [expr {$y_ce - 0.2}] [expr {$cx + 1.65}] [expr {$y_ce + 1.4}]
-                via 2 [expr {$cx + 1.45}] [expr {$y_ce + 1.2}]
-            }
-        }
-        rect metal3 [tcl::mathfunc::min {*}$emitter_ends] [expr {$y_ce - 0.2}] \
-                    [tcl::mathfunc::max {*}$emitter_ends] [expr {$y_ce + 0.2}]
-        rect metal4 [expr {$x_jog - 0.2}] [expr {$y_strap - 0.2}] [expr {$x_jog + 0.2}] [expr {$y_ce + 0.2}]
-        via 3 $x_jog $y_ce
-        via 3 $x_jog $y_strap
-        set inner_ballast [expr {$xc + $s * [lindex $columns 1]}]
-        rect metal3 [expr {$inner_ballast - $s * 0.2}] [expr {$y_strap - 0.2}] \
-                    [expr {$x_jog + $s * 0.2}] [expr {$y_strap + 0.2}]
-        set y_drop [expr {$y_ce + 1.55}]
-        rect metal2 [tcl::mathfunc::min {*}$collector_ends] [expr {$y_drop - 0.2}] \
-                    [tcl::mathfunc::max {*}$collector_ends] [expr {$y_drop + 0.2}]
-        rect metal3 [expr {$x_drop - 0.2}] [expr {$y_drop - 0.2}] [expr {$x_drop + 0.2}] [expr {$y_drop + 0.2}]
-        rect metal4 [expr {$x_drop - 0.2}] [expr {$y_drop - 0.2}] [expr {$x_drop + 0.2}] [expr {$y_drop + 0.2}]
-        via 2 $x_drop $y_drop
-        via 3 $x_drop $y_drop
-        lappend pins [list $collector $x_drop $y_drop down]
-
-        # Risers between the unit columns alternate: even ones feed the
-        # cascode base up to TopMetal1, odd ones return the emitter ground
-        # on Metal5. Both end in buses under the capacitors.
-        set half_riser [expr {$riser_width / 2.0}]
-        for {set k 1} {$k < $quad_units} {incr k} {
-            set x [expr {$xc + $s * ($inner + $k * $npn_pitch)}]
-            if {$k % 2 == 0} {
-                stack_wide $x [expr {$y_cb - 1.14}] 5
-                rect metal5 [expr {$x - $half_riser}] [expr {$y_cb - 1.55}] [expr {$x + $half_riser}] [expr {$y_feed + 0.73}]
-                rect via5 [expr {$x - 0.73}] [expr {$y_feed - 0.73}] [expr {$x + 0.73}] [expr {$y_feed + 0.73}]
-                rect metal6 [expr {$x - 1.15}] [expr {$y_feed - 1.15}] [expr {$x + 1.15}] [expr {$y_bus + $riser_width}]
-            } else {
-                rect metal4 [expr {$x - 0.41}] [expr {$y_ce - 0.41}] [expr {$x + 0.41}] [expr {$y_ce + 0.41}]
-                rect via3 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
-                rect via4 [expr {$x - 0.31}] [expr {$y_ce - 0.31}] [expr {$x + 0.31}] [expr {$y_ce + 0.31}]
-                rect metal5 [expr {$x - $half_riser}] [expr {$y_ce - 0.41}] [expr {$x + $half_riser}] [expr {$y_bus + $riser_width}]
-            }
-        }
-        set low [expr {$xc + $s * ([lindex $plates 0] + 0.03)}]
-        set high [expr {$xc + $s * ([lindex $plates end] + $footprint - 0.03)}]
-        rect metal5 $low $y_bus $high [expr {$y_bus + $riser_width}]
-        rect metal6 $low $y_bus $high [expr {$y_bus + $riser_width}]
-
-        # Bypass capacitors, mirrored on the n side so that every feed
-        # faces outward. The ground spine runs over the inner side of each
-        # ring and the feed spine over the outer side, where the pins are.
-        set offset [expr {$side + $ring}]
-        foreach d0 $plates {
-            for {set r 0} {$r < $rows} {incr r} {
-                set y_ring [expr {$y_rings + $r * ($footprint + $cap_gap)}]
-                set x [expr {$xc + $s * ($d0 + $offset)}]
-                if {$s < 0} {
-                    place [cap_name $device $side] $x [expr {$y_ring + $ring}]
-                } else {
-                    box 0 0 0 0
-                    getcell [cap_name $device $side] h child 0 0 parent [grid $x]um [grid [expr {$y_ring + $ring}]]um
-                }
-                stack_wide [expr {$xc + $s * ($d0 + 0.03 + $ring_side / 2.0)}] [expr {$y_ring + 0.03 + $ring_side / 2.0}] 5
-            }
-            rect metal5 [expr {$xc + $s * ($d0 + 0.03)}] $y_bus \
-                        [expr {$xc + $s * ($d0 + 0.03 + $ring_side)}] [expr {$top - 0.03}]
-            rect metal6 [expr {$xc + $s * ($d0 + $footprint - 0.03 - $ring_side)}] $y_bus \
-                        [expr {$xc + $s * ($d0 + $footprint - 0.03)}] [expr {$top - 0.03}]
-        }
-    }
-    return [list [expr {2 * $half}] [expr {$top - $y0}] $pins]
+    clear metal6 [expr {$x - 2.65}] [expr {$y - 2.65}] [expr {$x + 2.65}] [expr {$plate_top + 0.1}]
+    column [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}] 2 5
+    stack_top $x $y
+    rect metal7 [expr {$x - $lane_width / 2.0}] [lindex $supply_bar 0] [expr {$x + $lane_width / 2.0}] [expr {$y + 1.0}]
+    label_at [expr {$s < 0 ? "inp" : "inn"}] metal7 [expr {$x - $lane_width / 2.0}] [lindex $supply_bar 0] \
+        [expr {$x + $lane_width / 2.0}] [expr {[lindex $supply_bar 0] + 1.0}]
 }
 
 # ---------------------------------------------------------------------------
-# Bias rows beside the quad, bottom to top
+# Base buses and ballasts
 # ---------------------------------------------------------------------------
-set rows {}
+# Each half's bases on Metal1 and Metal2, 1.2 um, tapped at the centre by
+# its input lane, so that no base is more than four units from the tap.
+foreach s {-1 1} {
+    set inner [expr {$s * 2.0}]
+    set outer [expr {$s * 53.4}]
+    rect metal1 $inner [expr {$y_quad - 2.4}] $outer [expr {$y_quad - 1.02}]
+    rect metal2 $inner [expr {$y_quad - 2.4}] $outer [expr {$y_quad - 1.2}]
+    rect via1 [expr {$inner + $s * 0.1}] [expr {$y_quad - 2.3}] [expr {$outer - $s * 0.1}] [expr {$y_quad - 1.3}]
 
-# lower diode stack, then the upper stack; the followers and their sinks
-# stand in the quad
-lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up mid mid gnd]] [list ptap gnd]]
-lappend rows [list [list ptap gnd] {*}[repeat $bias_stack [list npn 0 up idac idac mid]] [list ptap gnd]]
-
-# Rs and Rr interleaved between dummies
-set dummies [repeat $resistor_dummies [list rppd [lrange $rr 0 1] gnd gnd]]
-lappend rows [list [list ptap gnd] {*}$dummies \
-                   {*}[interleave [network $rr vcc vref rr] [network $rs vcc vsense rs]] \
-                   {*}$dummies [list ptap gnd]]
-
-# cascode-base divider and follower loads
-lappend rows [list [list ptap gnd] \
-    {*}[network $divider_top vcc vcasc top] {*}[network $divider_bottom vcasc gnd bottom] \
-    {*}[network $follower_load vcc vcfp loadp] {*}[network $follower_load vcc vcfn loadn] \
-    [list ptap gnd]]
-
-# bias filter
-set row [list [list ptap gnd] [list rsil $bias_filter idac fb]]
-for {set i 0} {$i < [lindex $filter 0] * [lindex $filter 1]} {incr i} {
-    lappend row [list cmim [lindex $filter 2] fb gnd]
+    # replica bases, flipped: the bus lies above the row
+    set inner [expr {$s * 0.3}]
+    set outer [expr {$s * 33.0}]
+    rect metal1 $inner [expr {$y_replica + 1.02}] $outer [expr {$y_replica + 2.4}]
+    rect metal2 $inner [expr {$y_replica + 1.2}] $outer [expr {$y_replica + 2.4}]
+    rect via1 [expr {$inner + $s * 0.1}] [expr {$y_replica + 1.3}] [expr {$outer - $s * 0.1}] [expr {$y_replica + 2.3}]
 }
-lappend rows [concat $row [list [list ptap gnd]]]
 
-set ports {idac vsense vref vcc gnd}
+# Quad ballast, four 280 ohm units a side from vb to the base bus; replica
+# ballast, two units from vb to the replica bus. Their vb ends join on a
+# Metal2 and Metal3 strap under the plate.
+set y_vb_strap {-9.4 -8.4}
+foreach s {-1 1} {
+    foreach i {0 1 2 3} {
+        set x [expr {$s * (36.0 + 3.0 * $i)}]
+        lassign [resistor $x -6.2 $quad_ballast] low high
+        head_via $x $high 2
+        rect metal2 [expr {$x - 0.95}] $high [expr {$x + 0.95}] [expr {$y_quad - 2.3}]
+        head_via $x $low 2
+        rect metal2 [expr {$x - 0.95}] $low [expr {$x + 0.95}] [lindex $y_vb_strap 1]
+    }
+    foreach i {0 1} {
+        set x [expr {$s * (29.0 + 3.0 * $i)}]
+        lassign [resistor $x -8.195 $replica_ballast] low high
+        head_via $x $high 2
+        rect metal2 [expr {$x - 0.95}] $high [expr {$x + 0.95}] [expr {$y_replica + 1.3}]
+        head_via $x $low 2
+        rect metal2 [expr {$x - 0.95}] $low [expr {$x + 0.95}] [lindex $y_vb_strap 1]
+    }
+    set x1 [expr {$s * 27.8}]
+    set x2 [expr {$s * 53.0}]
+    rect metal2 $x1 [lindex $y_vb_strap 0] $x2 [lindex $y_vb_strap 1]
+    rect metal3 $x1 [lindex $y_vb_strap 0] $x2 [lindex $y_vb_strap 1]
+    rect via2 [expr {$x1 + $s * 0.1}] [expr {[lindex $y_vb_strap 0] + 0.1}] [expr {$x2 - $s * 0.1}] [expr {[lindex $y_vb_strap 1] - 0.1}]
+}
 
 # ---------------------------------------------------------------------------
-# Pins in x, and the tracks of each channel
+# Cascode bases, bypass capacitors and outputs
 # ---------------------------------------------------------------------------
-# Channel r lies under row r; the last one lies over the top row. The quad
-# stands left of the rows on the base of row 0 and reaches channel 0 only.
-proc element_call {element x y draw} {
-    set kind [lindex $element 0]
-    return [$kind $x $y $draw {*}[lrange $element 1 end]]
+# The cascode bases join on Metal1 and Metal3 under the common-base row.
+# Risers between the unit columns alternate: even ones carry the cascode
+# base up to TopMetal1, odd ones return the plate's ground on Metal5. Both
+# end in buses under the capacitors, which stand in two rows of three
+# above each half, their feeds facing outward.
+lassign $bypass count rows side device
+set footprint [expr {$side + 2 * $ring}]
+set near [expr {$lane_x + $lane_width / 2.0 + $lane_clearance}]
+set plates {}
+for {set i 0} {$i < $count} {incr i} {
+    lappend plates [expr {$near + $i * ($footprint + $cap_gap)}]
 }
+set y_feed [expr {$y_cascode + $feed_level}]
+set y_bus [expr {$y_cascode + $bus_level}]
+set y_rings [expr {$y_bus - 0.03}]
+set top [expr {$y_rings + $rows * $footprint + ($rows - 1) * $cap_gap}]
+set half_riser [expr {$riser_width / 2.0}]
+set y_cb_strap [list [expr {$y_cascode - 2.11}] [expr {$y_cascode - 1.02}]]
 
-set quad_width [expr {2 * [lindex [quad_extent] 0]}]
-set rows_left [expr {$quad_width + $quad_to_bias}]
+foreach s {-1 1} {
+    set inner [expr {$s * 0.3}]
+    set outer [expr {$s * 57.6}]
+    rect metal1 $inner [lindex $y_cb_strap 0] $outer [lindex $y_cb_strap 1]
+    rect metal3 $inner [lindex $y_cb_strap 0] $outer [lindex $y_cb_strap 1]
 
-set widest 0
-set row_height {}
-set row_pins {}
-for {set r 0} {$r < [llength $rows]} {incr r} {
-    set x $rows_left
-    set height 0
-    set pins {}
-    foreach element [lindex $rows $r] {
-        lassign [element_call $element $x 0 0] width tall found
-        lappend pins {*}$found
-        set x [expr {$x + $width + ([lindex $element 0] eq "npn" ? 0 : $element_gap)}]
-        set height [expr {max($height, $tall)}]
-    }
-    set widest [expr {max($widest, $x)}]
-    lappend row_height $height
-    lappend row_pins $pins
-}
-
-# the quad's pins in x, for the tracks of channel 0
-lassign [quad_extent] half columns tap
-set quad_pins {}
-foreach {s collector} {-1 vcfp 1 vcfn} {
-    foreach {role column} $columns {
-        if {$role eq "feed"} {
-            lappend quad_pins [list vcasc [expr {$half + $s * $column}] 0 down]
-        }
-    }
-    lappend quad_pins [list gnd [expr {$half + $s * $tap}] 0 down]
-    foreach {net offset} [follower_drops $s $collector] {
-        lappend quad_pins [list $net [expr {$half + $offset}] 0 down]
-    }
-}
-# vbp and vbn stay inside the quad
-foreach {net offset} [replica_drops] {
-    if {$net ni {vbp vbn}} {
-        lappend quad_pins [list $net [expr {$half + $offset}] 0 down]
-    }
-}
-lset row_pins 0 [concat [lindex $row_pins 0] $quad_pins]
-
-# nets in more than one channel, and ports, get a Metal4 spine
-array set channels_of {}
-for {set r 0} {$r < [llength $rows]} {incr r} {
-    foreach pin [lindex $row_pins $r] {
-        lassign $pin net px py direction
-        set channel [expr {$direction eq "up" ? $r + 1 : $r}]
-        lappend channels_of($net) $channel
-    }
-}
-set spine_x [expr {$widest + 3.0}]
-array set spine {}
-foreach net [lsort [array names channels_of]] {
-    if {[llength [lsort -unique $channels_of($net)]] > 1 || $net in $ports} {
-        set spine($net) $spine_x
-        set spine_x [expr {$spine_x + $spine_pitch}]
-    }
-}
-
-# left-edge track assignment in each channel
-array set track {}
-array set span {}
-set channel_tracks {}
-for {set c 0} {$c <= [llength $rows]} {incr c} {
-    array unset left
-    array unset right
-    foreach r [list [expr {$c - 1}] $c] {
-        if {$r < 0 || $r >= [llength $rows]} continue
-        foreach pin [lindex $row_pins $r] {
-            lassign $pin net px py direction
-            if {($direction eq "up") != ($r == $c - 1)} continue
-            set low [expr {$px - 0.4}]
-            set high [expr {[info exists spine($net)] ? $spine($net) + 0.4 : $px + 0.4}]
-            set left($net) [expr {[info exists left($net)] ? min($left($net), $low) : $low}]
-            set right($net) [expr {[info exists right($net)] ? max($right($net), $high) : $high}]
-        }
-    }
-    set ends {}
-    foreach net [lsort -command {apply {{a b} {upvar left left; expr {$left($a) < $left($b) ? -1 : $left($a) > $left($b)}}}} [array names left]] {
-        for {set t 0} {$t < [llength $ends] && [lindex $ends $t] > $left($net) - 0.6} {incr t} {}
-        if {$t == [llength $ends]} {
-            lappend ends $right($net)
+    for {set k 1} {$k < $quad_units} {incr k} {
+        set x [expr {$s * $k * $pitch}]
+        stack_wide $x [expr {$y_cascode - 1.565}] [expr {$k % 2 ? 3 : 5}]
+        if {$k % 2 == 0} {
+            rect metal5 [expr {$x - $half_riser}] [expr {$y_cascode - 1.975}] [expr {$x + $half_riser}] $y_feed
+            top_via [expr {$x - 0.73}] [expr {$y_feed - 0.73}] [expr {$x + 0.73}] [expr {$y_feed + 0.73}]
+            rect metal6 [expr {$x - 1.15}] [expr {$y_feed - 1.15}] [expr {$x + 1.15}] [expr {$y_bus + 2.0}]
         } else {
-            lset ends $t $right($net)
+            rect metal5 [expr {$x - $half_riser}] [expr {$plate_top - 0.5}] [expr {$x + $half_riser}] [expr {$y_bus + 2.0}]
         }
-        set track($c,$net) $t
-        set span($c,$net) [list $left($net) $right($net)]
     }
-    lappend channel_tracks [llength $ends]
+    set low [expr {$s * 6.7 - $s * $half_riser}]
+    set high [expr {$s * ([lindex $plates end] + $footprint - 0.03)}]
+    rect metal5 $low $y_bus $high [expr {$y_bus + 2.0}]
+    rect metal6 [expr {$s * 5.3}] $y_bus $high [expr {$y_bus + 2.0}]
+
+    # bypass capacitors: the ground spine over the inner side of each ring,
+    # the feed spine over the outer side
+    set offset [expr {$side + $ring}]
+    foreach d0 $plates {
+        for {set r 0} {$r < $rows} {incr r} {
+            set y_ring [expr {$y_rings + $r * ($footprint + $cap_gap)}]
+            set x [expr {$s * ($d0 + $offset)}]
+            if {$s < 0} {
+                place [cap_name $device $side] $x [expr {$y_ring + $ring}]
+            } else {
+                place_mirrored [cap_name $device $side] $x [expr {$y_ring + $ring}]
+            }
+            stack_wide [expr {$s * ($d0 + 0.03 + $ring_side / 2.0)}] [expr {$y_ring + 0.03 + $ring_side / 2.0}] 5
+        }
+        rect metal5 [expr {$s * ($d0 + 0.03)}] $y_bus [expr {$s * ($d0 + 0.03 + $ring_side)}] [expr {$top - 0.03}]
+        rect metal6 [expr {$s * ($d0 + $footprint - 0.03 - $ring_side)}] $y_bus \
+                    [expr {$s * ($d0 + $footprint - 0.03)}] [expr {$top - 0.03}]
+    }
+
+    # collector bus, 9.6 mA on TopMetal2 2.5 um wide, and the output lane
+    set lane [expr {$s * $lane_x}]
+    rect metal7 [expr {$s * ($pitch * ($quad_units - 0.5) + 1.0)}] [expr {$y_collector_bus - $bus_width / 2.0}] \
+                $lane [expr {$y_collector_bus + $bus_width / 2.0}]
+    rect metal7 [expr {$lane - $lane_width / 2.0}] [expr {$y_collector_bus - $bus_width / 2.0}] \
+                [expr {$lane + $lane_width / 2.0}] $top
+    label_at [expr {$s < 0 ? "outp" : "outn"}] metal7 [expr {$lane - $lane_width / 2.0}] [expr {$top - 1.0}] \
+        [expr {$lane + $lane_width / 2.0}] $top
 }
 
 # ---------------------------------------------------------------------------
-# Rows and channels in y, then drawing
+# Replica sense: Rs under the replica, Rr beside it
 # ---------------------------------------------------------------------------
-set y 0.0
-set row_base {}
-set channel_base {}
-for {set c 0} {$c <= [llength $rows]} {incr c} {
-    lappend channel_base [expr {$y + 0.6}]
-    set y [expr {$y + 0.6 + [lindex $channel_tracks $c] * $track_pitch + 0.4}]
-    if {$c < [llength $rows]} {
-        set y [expr {$y + $row_floor}]
-        lappend row_base $y
-        set y [expr {$y + [lindex $row_height $c] + $row_roof}]
+# Each replica common-base collector runs straight down on Metal2 (1.2 mA
+# on 1.8 um) to its own Rs unit, so no current crosses the Metal3 strap
+# that joins the units' upper ends, and vsense is taken from that strap on
+# its own track. Rs's lower ends join a Metal2 to Metal4 strap fed at its
+# centre from one TopMetal1 via, where Rr's upper end also lands (Kelvin).
+set y_rs -20.2
+set y_sense_strap {-17.0 -15.6}
+set y_supply_strap {-22.7 -20.4}
+
+# replica cascode bases on Metal1, 0.45 um, fed at the p end
+rect metal1 -27.2 [expr {$y_replica_cascode + 1.02}] 27.2 [expr {$y_replica_cascode + 1.47}]
+
+foreach s {-1 1} {
+    for {set k 0} {$k < $replica_units} {incr k} {
+        set x [unit_x $s $k]
+        set yc [collector_via $x $y_replica_cascode 1]
+        lassign [resistor $x $y_rs $rs] low high
+        head_via $x $high 2
+        head_via $x $low 2
+        rect metal2 [expr {$x - 0.9}] [expr {$high - 0.15}] [expr {$x + 0.9}] [expr {$yc + 0.1}]
+        rect via2 [expr {$x - 0.8}] [expr {[lindex $y_sense_strap 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $y_sense_strap 1] - 0.1}]
     }
 }
+rect metal3 -24.35 [lindex $y_sense_strap 0] 24.35 [lindex $y_sense_strap 1]
+column -25.3 [lindex $y_supply_strap 0] 25.3 [lindex $y_supply_strap 1] 2 4
 
-proc track_y {c net} {
-    global channel_base track track_pitch
-    return [expr {[lindex $channel_base $c] + $track($c,$net) * $track_pitch + $track_pitch / 2.0}]
+# supply via: 9.7 mA through eight TopVia1 cuts and 40 Via4 cuts
+top_via -1.9 [lindex $y_supply_strap 0] 1.9 [lindex $y_supply_strap 1]
+rect via4 -1.8 [expr {[lindex $y_supply_strap 0] + 0.1}] 1.8 [expr {[lindex $y_supply_strap 1] - 0.1}]
+rect metal6 -1.5 [lindex $supply_bar 0] 1.5 [lindex $y_supply_strap 1]
+
+# vsense on its own track: Metal5 past the supply strap, Metal3 to the edge
+set x_sense -4.0
+column [expr {$x_sense - 0.4}] -16.7 [expr {$x_sense + 0.4}] -15.9 3 5
+rect metal5 [expr {$x_sense - 0.3}] -30.0 [expr {$x_sense + 0.3}] -15.9
+column [expr {$x_sense - 0.4}] -30.4 [expr {$x_sense + 0.4}] -29.6 3 5
+rect metal3 [expr {$x_sense - 0.3}] [lindex $supply_bar 0] [expr {$x_sense + 0.3}] -29.6
+label_at vsense metal3 [expr {$x_sense - 0.3}] [lindex $supply_bar 0] [expr {$x_sense + 0.3}] [expr {[lindex $supply_bar 0] + 1.0}]
+
+# Rr: units in series under the supply strap, in twelve slots. The chain
+# starts at the slot left of centre, whose upper head reaches the supply
+# via on Metal2, runs out to the left end, crosses to the right end on
+# Metal3 and comes back in to vref.
+set y_rr -26.395
+set rr_x {}
+for {set i 0} {$i < 12} {incr i} {
+    lappend rr_x [expr {-18.7 + 3.4 * $i}]
 }
-
-proc pin_stub {pin r} {
-    lassign $pin net px py direction
-    if {$direction eq "up"} {
-        set ty [track_y [expr {$r + 1}] $net]
-        rect metal2 [expr {$px - 0.2}] $py [expr {$px + 0.2}] [expr {$ty + 0.2}]
-        via 2 $px $ty
+set chain [lrange {5 4 3 2 1 0 11 10 9 8 7 6} 0 [expr {[lindex $rr 2] - 1}]]
+foreach i $chain {
+    resistor [lindex $rr_x $i] $y_rr $rr
+}
+set rr_low [expr {$y_rr - 0.28}]
+set rr_high [expr {$y_rr + [lindex $rr 1] + 0.28}]
+set y_crossing -23.5
+for {set k 0} {$k < [llength $chain] - 1} {incr k} {
+    set a [lindex $rr_x [lindex $chain $k]]
+    set b [lindex $rr_x [lindex $chain [expr {$k + 1}]]]
+    set y [expr {$k % 2 ? $rr_high : $rr_low}]
+    if {abs($b - $a) > 4.0} {
+        foreach x [list $a $b] {
+            head_via $x $y 2
+            rect metal2 [expr {$x - 0.4}] $y [expr {$x + 0.4}] [expr {$y_crossing + 0.2}]
+            rect via2 [expr {$x - 0.3}] [expr {$y_crossing - 0.15}] [expr {$x + 0.3}] [expr {$y_crossing + 0.15}]
+        }
+        rect metal3 [expr {min($a, $b) - 0.4}] [expr {$y_crossing - 0.25}] [expr {max($a, $b) + 0.4}] [expr {$y_crossing + 0.25}]
     } else {
-        set ty [track_y $r $net]
-        rect metal4 [expr {$px - 0.2}] [expr {$ty - 0.2}] [expr {$px + 0.2}] $py
-        via 3 $px $ty
+        rect metal1 [expr {min($a, $b) - 0.98}] [expr {$y - 0.15}] [expr {max($a, $b) + 0.98}] [expr {$y + 0.15}]
     }
 }
+set x_supply [lindex $rr_x [lindex $chain 0]]
+rect metal1 [expr {$x_supply - 0.98}] [expr {$rr_high - 0.15}] 0.3 [expr {$rr_high + 0.15}]
+rect via1 -0.25 [expr {$rr_high - 0.1}] 0.25 [expr {$rr_high + 0.1}]
+rect metal2 -0.35 [expr {$rr_high - 0.15}] 0.35 [lindex $y_supply_strap 0]
 
-lassign [quad 0 [lindex $row_base 0]] width quad_height pins
-foreach pin $pins {
-    pin_stub $pin 0
+# vref from the chain's last head, on Metal3 to the edge
+set x_ref [lindex $rr_x [lindex $chain end]]
+set y_ref [expr {([llength $chain] - 1) % 2 ? $rr_high : $rr_low}]
+head_via $x_ref $y_ref 2
+rect via2 [expr {$x_ref - 0.3}] [expr {$y_ref - 0.1}] [expr {$x_ref + 0.3}] [expr {$y_ref + 0.1}]
+rect metal3 [expr {$x_ref - 0.3}] [lindex $supply_bar 0] [expr {$x_ref + 0.3}] [expr {$y_ref + 0.15}]
+label_at vref metal3 [expr {$x_ref - 0.3}] [lindex $supply_bar 0] [expr {$x_ref + 0.3}] [expr {[lindex $supply_bar 0] + 1.0}]
+
+# ---------------------------------------------------------------------------
+# Side blocks: followers, sinks and reference stacks
+# ---------------------------------------------------------------------------
+# Four columns of upright units beyond each ground column. Roles: F
+# follower (vcf, fb, vb), S sink (vb, mid, gnd), U upper stack diode
+# (idac, mid), L lower stack diode (mid, gnd). In every row the
+# collectors and the bases of neighbours on one net join on Metal1 and the
+# emitters on Metal2; each net then drops to its own Metal3 line at a fixed
+# place: mid between columns 0 and 1, vb and idac between 1 and 2, vcf and
+# fb beyond the outer column, gnd into the ground column.
+set side_rows {
+    7.11   {F F F F}   {F F F F}
+    0.0    {F F F F}   {F F F F}
+    -7.11  {S S F F}   {S S F F}
+    -14.22 {L U U U}   {L L U U}
+    -21.33 {L L L L}   {L L L L}
+    -28.44 {L L L -}   {L L - -}
+}
+array set role_nets {
+    F {vcf fb vb}
+    S {vb mid gnd}
+    U {idac idac mid}
+    L {mid mid gnd}
 }
 
-for {set r 0} {$r < [llength $rows]} {incr r} {
-    set x $rows_left
-    foreach element [lindex $rows $r] {
-        lassign [element_call $element $x [lindex $row_base $r] 1] width tall pins
-        foreach pin $pins {
-            pin_stub $pin $r
+proc side_x {s j} {
+    global side_x pitch
+    return [expr {$s * ($side_x + $j * $pitch)}]
+}
+
+# Runs of neighbouring columns whose terminal (0 collector, 1 base,
+# 2 emitter) is on one net, as {net first last}.
+proc runs {roles terminal} {
+    global role_nets
+    set result {}
+    set current ""
+    for {set j 0} {$j < [llength $roles]} {incr j} {
+        set role [lindex $roles $j]
+        set net [expr {$role eq "-" ? "" : [lindex $role_nets($role) $terminal]}]
+        if {$net ne "" && $net eq $current} {
+            lset result end 2 $j
+        } elseif {$net ne ""} {
+            lappend result [list $net $j $j]
         }
-        set x [expr {$x + $width + ([lindex $element 0] eq "npn" ? 0 : $element_gap)}]
+        set current $net
     }
+    return $result
 }
 
-set half_track [expr {$track_width / 2.0}]
-foreach key [array names track] {
-    lassign [split $key ,] c net
-    lassign $span($key) low high
-    set ty [track_y $c $net]
-    rect metal3 $low [expr {$ty - $half_track}] $high [expr {$ty + $half_track}]
-    if {[info exists spine($net)]} {
-        rect metal4 [expr {$spine($net) - 0.3}] [expr {$ty - 0.3}] [expr {$spine($net) + 0.3}] [expr {$ty + 0.3}]
-        via 3 $spine($net) $ty
-        lappend spine_y($net) $ty
+foreach s {-1 1} {
+    set gap01 [expr {$s * ($side_x + 0.5 * $pitch)}]
+    set gap12 [expr {$s * ($side_x + 1.5 * $pitch)}]
+    set gap23 [expr {$s * ($side_x + 2.5 * $pitch)}]
+    set x_vcf [expr {$s * 91.1}]
+    set x_fb [expr {$s * 92.4}]
+    set x_ground [expr {$s * 58.0}]
+    array unset line_ends
+    foreach {y p_roles n_roles} $side_rows {
+        set roles [expr {$s < 0 ? $p_roles : $n_roles}]
+        for {set j 0} {$j < 4} {incr j} {
+            set role [lindex $roles $j]
+            if {$role eq "-"} continue
+            set x [side_x $s $j]
+            unit $x $y 0
+            if {$role in {U L}} {
+                diode_jumper $x $y
+            }
+        }
+
+        # collectors
+        foreach run [runs $roles 0] {
+            lassign $run net first last
+            if {$net in {idac mid}} continue
+            set a [expr {[side_x $s $first] - $s * 0.925}]
+            set b [expr {[side_x $s $last] + $s * 0.925}]
+            set yc [expr {$y + 1.13}]
+            if {$net eq "vcf"} {
+                set b [expr {$x_vcf + $s * 0.4}]
+                m1_to_m3 $x_vcf $yc
+                lappend line_ends(vcf) $yc
+            } else {
+                set b [expr {$gap12 + $s * 0.4}]
+                m1_to_m3 $gap12 $yc
+                lappend line_ends(vb) $yc
+            }
+            rect metal1 $a [expr {$yc - 0.12}] $b [expr {$yc + 0.12}]
+        }
+
+        # bases
+        foreach run [runs $roles 1] {
+            lassign $run net first last
+            set a [expr {[side_x $s $first] - $s * 0.975}]
+            set b [expr {[side_x $s $last] + $s * 0.975}]
+            set yb [expr {$y - 1.14}]
+            switch $net {
+                fb {
+                    set b [expr {$x_fb + $s * 0.4}]
+                    set x_line $x_fb
+                }
+                mid {
+                    set x_line [expr {$first == 0 ? $gap01 : $gap23}]
+                    if {$first == 0 && $last == 0} {
+                        set b [expr {$gap01 + $s * 0.4}]
+                    }
+                }
+                idac {
+                    set x_line $gap12
+                    if {$first > 1} {
+                        set a [expr {$gap12 - $s * 0.4}]
+                    }
+                }
+            }
+            rect metal1 $a [expr {$yb - 0.12}] $b [expr {$yb + 0.12}]
+            if {$net eq "mid" && $first > 0} continue
+            m1_to_m3 $x_line $yb
+            lappend line_ends($net) $yb
+        }
+
+        # emitters
+        foreach run [runs $roles 2] {
+            lassign $run net first last
+            set a [expr {[side_x $s $first] - $s * 0.925}]
+            set b [expr {[side_x $s $last] + $s * 0.925}]
+            switch $net {
+                vb {
+                    set a [expr {min($s * $a, $s * ($gap12 - $s * 0.4)) * $s}]
+                    rect via2 [expr {$gap12 - 0.3}] [expr {$y - 0.2}] [expr {$gap12 + 0.3}] [expr {$y + 0.2}]
+                    lappend line_ends(vb) $y
+                }
+                mid {
+                    if {$first == 0 || $first == 1} {
+                        set a [expr {$gap01 - $s * 0.4}]
+                        rect via2 [expr {$gap01 - 0.3}] [expr {$y - 0.2}] [expr {$gap01 + 0.3}] [expr {$y + 0.2}]
+                        lappend line_ends(mid) $y
+                    } else {
+                        # upper units beyond two lower ones reach mid
+                        # through the next row's base strap
+                        rect via2 [expr {$gap23 - 0.3}] [expr {$y - 0.2}] [expr {$gap23 + 0.3}] [expr {$y + 0.2}]
+                        rect metal3 [expr {$gap23 - 0.3}] [expr {$y - $row_pitch - 1.29}] [expr {$gap23 + 0.3}] [expr {$y + 0.2}]
+                        m1_to_m3 $gap23 [expr {$y - $row_pitch - 1.14}]
+                    }
+                }
+                gnd {
+                    set a [expr {$x_ground - $s * 2.0}]
+                    rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.2}] [expr {$x_ground + 1.7}] [expr {$y + 0.2}]
+                }
+            }
+            rect metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
+        }
     }
+
+    # Metal3 lines
+    set line_x [list vcf $x_vcf fb $x_fb vb $gap12 mid $gap01 idac $gap12]
+    foreach {net x} $line_x {
+        set ys $line_ends($net)
+        switch $net {
+            fb {lappend ys $track_fb}
+            mid {lappend ys $track_mid}
+            idac {lappend ys $track_idac}
+            vb {lappend ys -9.1}
+            vcf {lappend ys -4.78}
+        }
+        rect metal3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+                    [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    }
+    foreach {x y} [list $x_fb $track_fb $gap01 $track_mid $gap12 $track_idac] {
+        column [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] 3 5
+    }
+
+    # follower load, vcc above and vcf below
+    set x [expr {$s * 95.0}]
+    lassign [resistor $x -4.5 $follower_load] low high
+    head_via $x $low 1
+    rect metal2 $x [expr {$low - 0.2}] $x_vcf [expr {$low + 0.2}]
+    rect via2 [expr {$x_vcf - 0.3}] [expr {$low - 0.1}] [expr {$x_vcf + 0.3}] [expr {$low + 0.1}]
+    head_via $x $high 1
+    column [expr {$x - 0.5}] [expr {$high - 0.15}] [expr {$x + 0.5}] [expr {$high + 0.85}] 2 5
+    top_via [expr {$x - 0.5}] [expr {$high - 0.15}] [expr {$x + 0.5}] [expr {$high + 0.85}]
+    rect metal6 [expr {$x - 1.0}] [lindex $supply_bar 0] [expr {$x + 1.0}] [expr {$high + 1.17}]
+
+    # vb to the ballast strap: Metal2 under the ground column, and on the
+    # p side a Metal1 bridge under the vcasc line
+    set y_vb {-9.4 -8.8}
+    if {$s < 0} {
+        rect metal2 [expr {$gap12 - 0.3}] [lindex $y_vb 0] -54.9 [lindex $y_vb 1]
+        rect via1 -55.5 -9.2 -55.1 -9.0
+        rect metal1 -55.6 [lindex $y_vb 0] -52.5 [lindex $y_vb 1]
+        rect via1 -52.9 -9.2 -52.6 -9.0
+    } else {
+        rect metal2 [expr {$gap12 + 0.3}] [lindex $y_vb 0] 53.0 [lindex $y_vb 1]
+    }
+    rect via2 [expr {$gap12 - 0.3}] [expr {[lindex $y_vb 0] + 0.1}] [expr {$gap12 + 0.3}] [expr {[lindex $y_vb 1] - 0.1}]
 }
 
-set half_spine [expr {$spine_width / 2.0}]
-foreach net [array names spine] {
-    set low [tcl::mathfunc::min {*}$spine_y($net)]
-    set high [tcl::mathfunc::max {*}$spine_y($net)]
-    if {$high - $low < 1.0} {
-        set high [expr {$low + 1.0}]
-    }
-    rect metal4 [expr {$spine($net) - $half_spine}] [expr {$low - 0.3}] [expr {$spine($net) + $half_spine}] [expr {$high + 0.3}]
-    if {$net in $ports} {
-        box [grid [expr {$spine($net) - $half_spine}]]um [grid [expr {$low - 0.3}]]um \
-            [grid [expr {$spine($net) + $half_spine}]]um [grid [expr {$high + 0.3}]]um
-        label $net c metal4
+# ---------------------------------------------------------------------------
+# Cascode divider, feeds and the follower filter
+# ---------------------------------------------------------------------------
+# vcasc runs on Metal2 up the p side past the plate's end, over the
+# cascode row on Metal3 to the n side, and along the p band to the
+# replica's feed.
+set x_vcasc 54.0
+set y_vcasc -16.28
+set y_vcasc_top 12.0
+
+# divider: top 560 ohm from vcc, bottom 2 kohm to the ground column
+lassign [resistor -46.0 -16.0 $divider_top] low high
+head_via -46.0 $low 2
+head_via -46.0 $high 2
+column -46.5 [expr {$high - 0.15}] -45.5 [expr {$high + 0.85}] 2 5
+top_via -46.5 [expr {$high - 0.15}] -45.5 [expr {$high + 0.85}]
+rect metal6 -47.0 [lindex $supply_bar 0] -45.0 [expr {$high + 1.17}]
+lassign [resistor -52.5 -24.0 $divider_bottom] low high
+head_via -52.5 $low 1
+head_via -52.5 $high 1
+rect metal2 -52.5 [expr {$low - 0.2}] -57.0 [expr {$low + 0.2}]
+rect via2 -56.9 [expr {$low - 0.1}] -55.3 [expr {$low + 0.1}]
+
+# replica feed, 400 ohm to the replica's cascode bases
+lassign [resistor -30.0 -14.5 $replica_feed] low high
+head_via -30.0 $low 1
+rect metal1 -30.48 [expr {$high - 0.15}] -27.2 [expr {$y_replica_cascode + 1.47}]
+rect metal2 -30.45 $y_vcasc -29.55 $low
+
+rect metal2 -30.45 [expr {$y_vcasc - 0.2}] [expr {-$x_vcasc - 0.3}] [expr {$y_vcasc + 0.2}]
+foreach s {-1 1} {
+    set x [expr {$s * $x_vcasc}]
+    set bottom [expr {$s < 0 ? $y_vcasc - 0.2 : 1.4}]
+    rect metal2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$y_vcasc_top + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y_vcasc_top - 0.2}] [expr {$x + 0.2}] [expr {$y_vcasc_top + 0.2}]
+
+    # cascode feed, 200 ohm up into the cascode base strap
+    set x [expr {$s * 56.5}]
+    lassign [resistor $x 2.0 $cascode_feed] low high
+    rect metal1 [expr {$x - 0.98}] [expr {$high - 0.15}] [expr {$x + 0.98}] [expr {$y_cascode - 2.0}]
+    head_via $x $low 2
+    rect metal2 $x [expr {$low - 0.2}] [expr {$s * ($x_vcasc - 0.3)}] [expr {$low + 0.2}]
+}
+rect metal3 [expr {-$x_vcasc - 0.3}] [expr {$y_vcasc_top - 0.3}] [expr {$x_vcasc + 0.3}] [expr {$y_vcasc_top + 0.3}]
+
+# filter: rsil folded in twelve segments, idac at its far end, fb at its
+# near end; the 0.5 pF cmim on the n side
+lassign $bias_filter width length count
+set y_filter -33.0
+set filter_x {}
+for {set i 0} {$i < $count} {incr i} {
+    set x [expr {-31.0 - 1.6 * $i}]
+    lappend filter_x $x
+    place [size_name rsil $bias_filter] [expr {$x - $width / 2.0}] $y_filter
+    if {$i < $count - 1} {
+        set y [expr {$i % 2 ? $y_filter - 0.2 : $y_filter + $length + 0.2}]
+        rect metal1 [expr {$x - 1.6 - 0.23}] [expr {$y - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
     }
 }
+foreach {x track} [list [lindex $filter_x 0] $track_fb [lindex $filter_x end] $track_idac] {
+    via 1 $x [expr {$y_filter - 0.2}]
+    rect metal2 [expr {$x - 0.4}] [expr {$track - 0.4}] [expr {$x + 0.4}] [expr {$y_filter - 0.05}]
+    column [expr {$x - 0.4}] [expr {$track - 0.4}] [expr {$x + 0.4}] [expr {$track + 0.4}] 2 5
+}
+
+set x_cap 32.5
+set y_cap -31.5
+lassign $filter columns cap_rows cap_side
+place [cap_name cmim $cap_side] $x_cap $y_cap
+rect metal5 [expr {$x_cap + $cap_side}] -24.0 [expr {$column_x + 0.5}] -20.0
+rect metal6 40.6 [expr {$track_fb - 0.63}] 42.6 [expr {$y_cap + 0.6}]
+top_via 41.29 [expr {$track_fb - 0.31}] 41.91 [expr {$track_fb + 0.31}]
+
+# ---------------------------------------------------------------------------
+# Tracks between the side blocks, bars and pins
+# ---------------------------------------------------------------------------
+foreach y [list $track_fb $track_mid $track_idac] {
+    rect metal5 -92.8 [expr {$y - 0.3}] 92.8 [expr {$y + 0.3}]
+}
+set x_idac -10.0
+column [expr {$x_idac - 0.4}] [expr {$track_idac - 0.4}] [expr {$x_idac + 0.4}] [expr {$track_idac + 0.4}] 3 5
+rect metal3 [expr {$x_idac - 0.3}] [lindex $supply_bar 0] [expr {$x_idac + 0.3}] $track_idac
+label_at idac metal3 [expr {$x_idac - 0.3}] [lindex $supply_bar 0] [expr {$x_idac + 0.3}] [expr {[lindex $supply_bar 0] + 1.0}]
+
+# Ground bar, Metal4 and Metal5, 6 um: each column's 16 mA on 24 mA of
+# rating. Supply bar, TopMetal1 2 um: 12 mA on 30 mA.
+lassign $ground_bar low high
+rect metal4 -96.0 $low 96.0 $high
+rect metal5 -96.0 $low 96.0 $high
+rect via4 -95.9 [expr {$low + 0.1}] 95.9 [expr {$high - 0.1}]
+label_at gnd metal5 -96.0 $low 96.0 $high
+lassign $supply_bar low high
+rect metal6 -96.0 $low 96.0 $high
+label_at vcc metal6 -96.0 $low 96.0 $high
 
 # ---------------------------------------------------------------------------
 # Output
 # ---------------------------------------------------------------------------
 select top cell
 gds write build/layout/output_core.gds
-puts "output_core: quad [format %.1f $quad_width] by [format %.1f $quad_height] um,\
- [llength $rows] bias rows, [array size spine] spines, size [box size]"
+puts "output_core: size [box size]"
 quit -noprompt

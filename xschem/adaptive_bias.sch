@@ -17,7 +17,7 @@ C {lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 120 -170 0 1 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {upper reference diode: 8 units so its mismatch averages down} 160 -160 0 0 0.2 0.2 {}
+T {upper reference diode: 5 units. With 4, at twice the old density, the ohmic drops put fb 4.6 mV high and the DAC current at balance 9 % low} 160 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 -200 0 0 {name=Q2 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l5 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 440 -200 0 0 {name=l6 sig_type=std_logic lab=idac}
@@ -39,26 +39,26 @@ C {lab_pin.sym} 1520 -200 0 0 {name=l18 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 1560 -170 0 1 {name=l19 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1560 -200 0 1 {name=l20 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 1900 -200 0 0 {name=Q6 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 1920 -230 0 1 {name=l21 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 1880 -200 0 0 {name=l22 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 1920 -170 0 1 {name=l23 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1920 -230 0 1 {name=l21 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1880 -200 0 0 {name=l22 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1920 -170 0 1 {name=l23 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1920 -200 0 1 {name=l24 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q7 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 1 {name=l25 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 80 0 0 0 {name=l26 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 120 30 0 1 {name=l27 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 120 -30 0 1 {name=l25 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 80 0 0 0 {name=l26 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 120 30 0 1 {name=l27 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 0 0 1 {name=l28 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 460 0 0 0 {name=Q8 model=npn13G2 Nx=1 spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 1 {name=l29 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 440 0 0 0 {name=l30 sig_type=std_logic lab=idac}
-C {lab_pin.sym} 480 30 0 1 {name=l31 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 480 -30 0 1 {name=l29 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 440 0 0 0 {name=l30 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 480 30 0 1 {name=l31 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 480 0 0 1 {name=l32 sig_type=std_logic lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 820 0 0 0 {name=Q9 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l33 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 800 0 0 0 {name=l34 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 840 30 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 840 0 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {lower reference diode: 8 units, stands for the RF device junction} 880 40 0 0 0.2 0.2 {}
+T {lower reference diode: 16 units with Q6 to Q8 and Q35 to Q39, stands for the RF device junction} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1180 0 0 0 {name=Q10 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l37 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1160 0 0 0 {name=l38 sig_type=std_logic lab=mid}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 120 370 0 1 {name=l69 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 80 400 0 0 {name=l70 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 120 430 0 1 {name=l71 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 400 0 1 {name=l72 sig_type=std_logic lab=gnd}
-T {follower p: 8 units with Q25 to Q28, at 1/8 of the reference density} 160 440 0 0 0.2 0.2 {}
+T {follower p: 10 units with Q25 to Q28, Q40 and Q41, at 1/80 of the DAC current each} 160 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 400 0 0 {name=Q18 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 480 370 0 1 {name=l73 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 440 400 0 0 {name=l74 sig_type=std_logic lab=fb}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 120 1030 0 1 {name=l109 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 80 1060 0 0 {name=l110 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 120 1090 0 1 {name=l111 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 1060 0 1 {name=l112 sig_type=std_logic lab=gnd}
-T {followers p 5 to 8: with 8 units the quad unit runs at the DAC current over 8 times 8/8} 160 1100 0 0 0.2 0.2 {}
+T {followers p 5 to 10: a quad unit runs at the DAC current over 5 times 10/2} 160 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 1060 0 0 {name=Q26 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 480 1030 0 1 {name=l113 sig_type=std_logic lab=vcfp}
 C {lab_pin.sym} 440 1060 0 0 {name=l114 sig_type=std_logic lab=fb}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 120 1230 0 1 {name=l125 sig_type=std_logic lab=vcfn}
 C {lab_pin.sym} 80 1260 0 0 {name=l126 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 120 1290 0 1 {name=l127 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 1260 0 1 {name=l128 sig_type=std_logic lab=gnd}
-T {followers n 5 to 8} 160 1300 0 0 0.2 0.2 {}
+T {followers n 5 to 10 with Q42 and Q43} 160 1300 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 1260 0 0 {name=Q30 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 480 1230 0 1 {name=l129 sig_type=std_logic lab=vcfn}
 C {lab_pin.sym} 440 1260 0 0 {name=l130 sig_type=std_logic lab=fb}
@@ -200,10 +200,66 @@ C {lab_pin.sym} 120 1430 0 1 {name=l141 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 80 1460 0 0 {name=l142 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 120 1490 0 1 {name=l143 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 1460 0 1 {name=l144 sig_type=std_logic lab=gnd}
-T {follower sink p: one unit on the lower reference diode, 1/8 of the DAC current, about five times the base current, so Iq hardly follows beta} 160 1500 0 0 0.2 0.2 {}
+T {follower sink p: 2 units with Q44 on the lower reference diode, 1/8 of the DAC current, about five times the base current, so Iq hardly follows beta. Two units, because the sink's area draw sets the p/n current split, which the trim cannot see} 160 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1180 1460 0 0 {name=Q34 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1430 0 1 {name=l145 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1160 1460 0 0 {name=l146 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1200 1490 0 1 {name=l147 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1200 1460 0 1 {name=l148 sig_type=std_logic lab=gnd}
-T {follower sink n} 1240 1500 0 0 0.2 0.2 {}
+T {follower sink n: 2 units with Q45} 1240 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1540 1060 0 0 {name=Q40 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1030 0 1 {name=l149 sig_type=std_logic lab=vcfp}
+C {lab_pin.sym} 1520 1060 0 0 {name=l150 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1560 1090 0 1 {name=l151 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1560 1060 0 1 {name=l152 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1900 1060 0 0 {name=Q41 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1030 0 1 {name=l153 sig_type=std_logic lab=vcfp}
+C {lab_pin.sym} 1880 1060 0 0 {name=l154 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1920 1090 0 1 {name=l155 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1920 1060 0 1 {name=l156 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1540 1260 0 0 {name=Q42 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1230 0 1 {name=l157 sig_type=std_logic lab=vcfn}
+C {lab_pin.sym} 1520 1260 0 0 {name=l158 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1560 1290 0 1 {name=l159 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1560 1260 0 1 {name=l160 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1900 1260 0 0 {name=Q43 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1920 1230 0 1 {name=l161 sig_type=std_logic lab=vcfn}
+C {lab_pin.sym} 1880 1260 0 0 {name=l162 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 1920 1290 0 1 {name=l163 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1920 1260 0 1 {name=l164 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 460 1460 0 0 {name=Q44 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 480 1430 0 1 {name=l165 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 440 1460 0 0 {name=l166 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 480 1490 0 1 {name=l167 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 480 1460 0 1 {name=l168 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1540 1460 0 0 {name=Q45 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1430 0 1 {name=l169 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 1460 0 0 {name=l170 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1560 1490 0 1 {name=l171 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1560 1460 0 1 {name=l172 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 100 1660 0 0 {name=Q35 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 120 1630 0 1 {name=l173 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 80 1660 0 0 {name=l174 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 120 1690 0 1 {name=l175 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 120 1660 0 1 {name=l176 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 460 1660 0 0 {name=Q36 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 480 1630 0 1 {name=l177 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 440 1660 0 0 {name=l178 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 480 1690 0 1 {name=l179 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 480 1660 0 1 {name=l180 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 820 1660 0 0 {name=Q37 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 840 1630 0 1 {name=l181 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 800 1660 0 0 {name=l182 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 840 1690 0 1 {name=l183 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 840 1660 0 1 {name=l184 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1180 1660 0 0 {name=Q38 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1630 0 1 {name=l185 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1160 1660 0 0 {name=l186 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1200 1690 0 1 {name=l187 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1200 1660 0 1 {name=l188 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1540 1660 0 0 {name=Q39 model=npn13G2 Nx=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1630 0 1 {name=l189 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1520 1660 0 0 {name=l190 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 1560 1690 0 1 {name=l191 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1560 1660 0 1 {name=l192 sig_type=std_logic lab=gnd}
+T {lower reference diode, units 12 to 16} 160 1700 0 0 0.2 0.2 {}
