@@ -68,7 +68,7 @@ bvb vb 0 v = 0.5 * (v(xdut.xcore.vbp) + v(xdut.xcore.vbn))
 bce1 vce_ce1 0 v = max(v(xdut.xdriver.mp), v(xdut.xdriver.mn))
 bcb1 vce_cb1 0 v = max(v(xdut.c1p) - v(xdut.xdriver.mp), v(xdut.c1n) - v(xdut.xdriver.mn))
 bce2 vce_ce2 0 v = max(v(xdut.xcore.xquad_mp), v(xdut.xcore.xquad_mn))
-bcb2 vce_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad_mp), v(xdut.c2n) - v(xdut.xcore.xquad_mn))
+bcb2 vce_cb2 0 v = max(v(xdut.c2cp) - v(xdut.xcore.xquad_mp), v(xdut.c2cn) - v(xdut.xcore.xquad_mn))
 
 .include trim.inc
 

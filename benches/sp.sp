@@ -52,7 +52,7 @@ alter vp5 ac = 0
 alter vp6 ac = 0
 ac lin 1 60e9 60e9
 let ripple_driver = db(mag(v(xdut.xdriver.cbp)) / mag(v(xdut.c1p)))
-let ripple_output = db(mag(v(xdut.xcore.xquad_cbp)) / mag(v(xdut.c2p)))
+let ripple_output = db(mag(v(xdut.xcore.xquad_cbp)) / mag(v(xdut.c2cp)))
 let cb_ripple_db = ripple_driver
 if ripple_output > ripple_driver
   let cb_ripple_db = ripple_output

@@ -38,11 +38,11 @@ rload_n out_n 0 50
 bce1 vce_ce1 0 v = max(v(xdut.xdriver.mp), v(xdut.xdriver.mn))
 bcb1 vce_cb1 0 v = max(v(xdut.c1p) - v(xdut.xdriver.mp), v(xdut.c1n) - v(xdut.xdriver.mn))
 bce2 vce_ce2 0 v = max(v(xdut.xcore.xquad_mp), v(xdut.xcore.xquad_mn))
-bcb2 vce_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad_mp), v(xdut.c2n) - v(xdut.xcore.xquad_mn))
+bcb2 vce_cb2 0 v = max(v(xdut.c2cp) - v(xdut.xcore.xquad_mp), v(xdut.c2cn) - v(xdut.xcore.xquad_mn))
 
 * collector-base voltages of the common-base devices
 bvcb1 vcb_cb1 0 v = max(v(xdut.c1p) - v(xdut.xdriver.cbp), v(xdut.c1n) - v(xdut.xdriver.cbn))
-bvcb2 vcb_cb2 0 v = max(v(xdut.c2p) - v(xdut.xcore.xquad_cbp), v(xdut.c2n) - v(xdut.xcore.xquad_cbn))
+bvcb2 vcb_cb2 0 v = max(v(xdut.c2cp) - v(xdut.xcore.xquad_cbp), v(xdut.c2cn) - v(xdut.xcore.xquad_cbn))
 
 .include trim.inc
 

@@ -54,8 +54,8 @@ bvb vb 0 v = 0.5 * (v(xdut.xanalog.xcore.vbp) + v(xdut.xanalog.xcore.vbn))
 * The output core runs from its extraction, whose inner nets are flat
 * (xquad_mp for xquad/mp).
 bquad_ce   quad_ce   0 v = max(v(xdut.xanalog.xcore.xquad_mp), v(xdut.xanalog.xcore.xquad_mn))
-bquad_cb   quad_cb   0 v = max(v(xdut.xanalog.c2p) - v(xdut.xanalog.xcore.xquad_mp),
-+                              v(xdut.xanalog.c2n) - v(xdut.xanalog.xcore.xquad_mn))
+bquad_cb   quad_cb   0 v = max(v(xdut.xanalog.c2cp) - v(xdut.xanalog.xcore.xquad_mp),
++                              v(xdut.xanalog.c2cn) - v(xdut.xanalog.xcore.xquad_mn))
 bdriver_ce driver_ce 0 v = max(v(xdut.xanalog.xdriver.mp), v(xdut.xanalog.xdriver.mn))
 bdriver_cb driver_cb 0 v = max(v(xdut.xanalog.c1p) - v(xdut.xanalog.xdriver.mp),
 +                              v(xdut.xanalog.c1n) - v(xdut.xanalog.xdriver.mn))

@@ -22,7 +22,7 @@ set sink_units          2       ;# follower sink units per side
 set quad_ballast        {  2       1.865   1       4  }   ;# per side, under the quad's outer half
 set replica_ballast     {  2       1.865   1       2  }   ;# per side, at the replica row's end
 set divider_top         {  2       3.73    1       1  }
-set divider_bottom      {  1       7.47    1       1  }
+set divider_bottom      {  2       14.94   1       1  }   ;# 1.1 mA: 2 um wide for the rppd rating and four head cuts
 set cascode_feed        {  2       1.27    1       1  }   ;# per side, at the cascode base strap's end
 set replica_feed        {  1       1.28    1       1  }
 set follower_load       {  1       5       1       1  }   ;# per side
@@ -54,11 +54,11 @@ set y_cascode           [expr {$y_quad + $row_pitch}]
 set y_replica           [expr {$y_quad - $flip_pitch}]
 set y_replica_cascode   [expr {$y_replica - $row_pitch}]
 
-set lane_x              2.5     ;# output lane centres, a coupled pair
+set lane_x              6.0     ;# output lane centres, 9 um apart to keep their coupling low
 set lane_width          3.0     ;# TopMetal2
 set input_x             26.8    ;# input lanes tap each half's base bus at its centre
-set lane_clearance      4.0     ;# output lane to the bypass rings
-set bus_width           2.5     ;# TopMetal2 collector bus
+set lane_clearance      8.0     ;# output lane to the bypass rings
+set bus_width           2.0     ;# TopMetal2 collector bus, its minimum width
 set riser_width         1.2     ;# Metal5 bypass and return risers
 set ring                5.63    ;# rfcmim substrate ring beyond the plate
 set ring_side           2.0
@@ -71,7 +71,7 @@ set column_x            55.0    ;# inner edge of each ground column
 set side_x              67.0    ;# first column of the side blocks
 set track_fb            -34.0   ;# Metal5 tracks between the side blocks
 set track_mid           -35.2
-set track_idac          -36.4
+set track_idac          -36.6
 set ground_bar          {-44.0 -38.0}
 set supply_bar          {-47.0 -45.0}
 set library             build/layout/output_core_devices.gds
@@ -216,12 +216,13 @@ proc collector_via {x y flipped} {
     return $yc
 }
 
-# Emitter to the ground plate: six cuts on Via2 to Via4 (2.4 mA), one
-# TopVia1 (1.4 mA) into TopMetal1.
+# Emitter to the ground plate: twelve cuts on Via2 to Via4, 0.75 ohm at
+# the kit's 9 ohm a cut, because each cut's resistance degenerates the
+# stage; one TopVia1 (1.4 mA) into TopMetal1.
 proc emitter_to_plate {x y} {
-    rect via2 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
-    rect via3 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
-    rect via4 [expr {$x - 0.6}] [expr {$y - 0.5}] [expr {$x + 0.6}] [expr {$y + 0.5}]
+    rect via2 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
+    rect via3 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
+    rect via4 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
@@ -246,6 +247,12 @@ proc head_via {x y width} {
     rect metal2 [expr {$x - $half - 0.1}] [expr {$y - 0.15}] [expr {$x + $half + 0.1}] [expr {$y + 0.15}]
 }
 
+# Metal2 strap to a Metal3 line at (x, y): three Via2 cuts, 1.2 mA.
+proc drop {x y} {
+    rect via2 [expr {$x - 0.7}] [expr {$y - 0.2}] [expr {$x + 0.7}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.8}] [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}]
+}
+
 # Metal1 strap to a Metal3 line at (x, y), through a Metal2 pad.
 proc m1_to_m3 {x y} {
     rect via1 [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
@@ -268,16 +275,20 @@ foreach s {-1 1} {
         unit $x $y_cascode 0
         emitter_to_plate $x $y_quad
 
-        # common-emitter collector to the cascode's emitter, 1.2 mA on 0.8 um
+        # Common-emitter collector to the cascode's emitter, 1.2 mA on
+        # 0.8 um. The link and the collector stack are kept narrow, because
+        # their capacitance loads the midpoint and the output.
         collector_via $x $y_quad 0
-        rect metal2 [expr {$x - 0.9}] [expr {$y_quad + 1.0}] [expr {$x + 0.9}] [expr {$y_cascode - 0.5}]
+        rect metal2 [expr {$x - 0.9}] [expr {$y_quad + 1.0}] [expr {$x + 0.9}] [expr {$y_quad + 1.4}]
+        rect metal2 [expr {$x - 0.4}] [expr {$y_quad + 1.0}] [expr {$x + 0.4}] [expr {$y_cascode - 0.5}]
 
-        # cascode collector up to the TopMetal2 bus
+        # cascode collector up to the TopMetal2 bus: six cuts on Via2 to Via4
         set yc [collector_via $x $y_cascode 0]
-        column [expr {$x - 0.9}] [expr {$yc - 0.14}] [expr {$x + 0.9}] [expr {$yc + 0.86}] 2 5
-        top_via [expr {$x - 0.31}] [expr {$yc + 0.05}] [expr {$x + 0.31}] [expr {$yc + 0.67}]
-        rect metal6 [expr {$x - 1.0}] [expr {$yc - 0.64}] [expr {$x + 1.0}] [expr {$yc + 1.36}]
-        rect via6 [expr {$x - 1.0}] [expr {$yc - 0.64}] [expr {$x + 1.0}] [expr {$yc + 1.36}]
+        rect metal2 [expr {$x - 0.9}] [expr {$yc - 0.12}] [expr {$x + 0.9}] [expr {$yc + 0.16}]
+        column [expr {$x - 0.45}] [expr {$yc - 0.12}] [expr {$x + 0.45}] [expr {$yc + 1.56}] 2 5
+        top_via [expr {$x - 0.31}] [expr {$yc + 0.94}] [expr {$x + 0.31}] [expr {$yc + 1.56}]
+        rect metal6 [expr {$x - 1.0}] [expr {$yc + 0.25}] [expr {$x + 1.0}] [expr {$yc + 2.25}]
+        rect via6 [expr {$x - 1.0}] [expr {$yc + 0.25}] [expr {$x + 1.0}] [expr {$yc + 2.25}]
     }
     for {set k 0} {$k < $replica_units} {incr k} {
         set x [unit_x $s $k]
@@ -288,7 +299,7 @@ foreach s {-1 1} {
         rect metal2 [expr {$x - 0.9}] [expr {$y_replica - 1.01}] [expr {$x + 0.9}] [expr {$y_replica_cascode + 0.5}]
     }
 }
-set y_collector_bus [expr {$y_cascode + 1.13 + 0.36}]
+set y_collector_bus [expr {$y_cascode + 1.13 + 1.25}]
 
 # midpoints: each half's common-emitter collectors on one Metal1 strap, the
 # replica's across both halves
@@ -333,6 +344,17 @@ foreach s {-1 1} {
         set x [expr {$s * ($column_x + $plate_x) / 2.0}]
         place ptap_unit [expr {$x - 0.5}] [expr {$y - 0.5}]
         column [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}] 1 3
+    }
+}
+
+# Metal3 and Metal4 stay off the base buses and the ballasts, whose
+# capacitance to the plate would load the inputs; Metal5 and TopMetal1
+# carry the plate across them.
+foreach s {-1 1} {
+    foreach layer {metal3 metal4} {
+        clear $layer [expr {$s * 0.0}] [expr {$y_quad - 2.9}] [expr {$s * $column_x}] [expr {$y_quad - 0.8}]
+        clear $layer [expr {$s * 0.0}] [expr {$y_replica + 0.8}] [expr {$s * 34.0}] [expr {$y_replica + 2.9}]
+        clear $layer [expr {$s * 27.5}] $plate_bottom [expr {$s * 53.4}] [expr {$y_quad - 0.8}]
     }
 }
 
@@ -426,6 +448,10 @@ foreach s {-1 1} {
     set outer [expr {$s * 57.6}]
     rect metal1 $inner [lindex $y_cb_strap 0] $outer [lindex $y_cb_strap 1]
     rect metal3 $inner [lindex $y_cb_strap 0] $outer [lindex $y_cb_strap 1]
+    for {set k 0} {$k < $quad_units} {incr k} {
+        set x [unit_x $s $k]
+        clear metal3 [expr {$x - 1.3}] [lindex $y_cb_strap 0] [expr {$x + 1.3}] [lindex $y_cb_strap 1]
+    }
 
     for {set k 1} {$k < $quad_units} {incr k} {
         set x [expr {$s * $k * $pitch}]
@@ -465,7 +491,7 @@ foreach s {-1 1} {
     # collector bus, 9.6 mA on TopMetal2 2.5 um wide, and the output lane
     set lane [expr {$s * $lane_x}]
     rect metal7 [expr {$s * ($pitch * ($quad_units - 0.5) + 1.0)}] [expr {$y_collector_bus - $bus_width / 2.0}] \
-                $lane [expr {$y_collector_bus + $bus_width / 2.0}]
+                [expr {$s * 2.3}] [expr {$y_collector_bus + $bus_width / 2.0}]
     rect metal7 [expr {$lane - $lane_width / 2.0}] [expr {$y_collector_bus - $bus_width / 2.0}] \
                 [expr {$lane + $lane_width / 2.0}] $top
     label_at [expr {$s < 0 ? "outp" : "outn"}] metal7 [expr {$lane - $lane_width / 2.0}] [expr {$top - 1.0}] \
@@ -627,85 +653,91 @@ foreach s {-1 1} {
             }
         }
 
-        # collectors
+        # Collectors. The stack diodes take up to 0.4 mA each, so their
+        # collectors join on a Metal2 strap 0.6 um wide through four Via1
+        # cuts each; the jumper carries only the base current.
         foreach run [runs $roles 0] {
             lassign $run net first last
-            if {$net in {idac mid}} continue
             set a [expr {[side_x $s $first] - $s * 0.925}]
             set b [expr {[side_x $s $last] + $s * 0.925}]
             set yc [expr {$y + 1.13}]
-            if {$net eq "vcf"} {
-                set b [expr {$x_vcf + $s * 0.4}]
-                m1_to_m3 $x_vcf $yc
-                lappend line_ends(vcf) $yc
-            } else {
-                set b [expr {$gap12 + $s * 0.4}]
-                m1_to_m3 $gap12 $yc
-                lappend line_ends(vb) $yc
+            switch $net {
+                vcf {
+                    set b [expr {$x_vcf + $s * 0.4}]
+                    m1_to_m3 $x_vcf $yc
+                    lappend line_ends(vcf) $yc
+                }
+                vb {
+                    set b [expr {$gap12 + $s * 0.4}]
+                    m1_to_m3 $gap12 $yc
+                    lappend line_ends(vb) $yc
+                }
+                default {
+                    set x_line [expr {$net eq "idac" ? $gap12 : $gap01}]
+                    set a [expr {$s * min($s * $a, $s * ($x_line - $s * 0.8))}]
+                    set b [expr {$s * max($s * $b, $s * ($x_line + $s * 0.8))}]
+                    set ym [expr {$y + 1.32}]
+                    rect metal2 $a [expr {$ym - 0.3}] $b [expr {$ym + 0.3}]
+                    for {set j $first} {$j <= $last} {incr j} {
+                        collector_via [side_x $s $j] $y 0
+                    }
+                    drop $x_line $ym
+                    lappend line_ends($net) $ym
+                    continue
+                }
             }
             rect metal1 $a [expr {$yc - 0.12}] $b [expr {$yc + 0.12}]
         }
 
-        # bases
+        # bases; the stack diodes' bases hang on their jumpers
         foreach run [runs $roles 1] {
             lassign $run net first last
+            if {[lindex $roles $first] in {U L}} continue
             set a [expr {[side_x $s $first] - $s * 0.975}]
             set b [expr {[side_x $s $last] + $s * 0.975}]
             set yb [expr {$y - 1.14}]
-            switch $net {
-                fb {
-                    set b [expr {$x_fb + $s * 0.4}]
-                    set x_line $x_fb
-                }
-                mid {
-                    set x_line [expr {$first == 0 ? $gap01 : $gap23}]
-                    if {$first == 0 && $last == 0} {
-                        set b [expr {$gap01 + $s * 0.4}]
-                    }
-                }
-                idac {
-                    set x_line $gap12
-                    if {$first > 1} {
-                        set a [expr {$gap12 - $s * 0.4}]
-                    }
-                }
+            if {$net eq "fb"} {
+                set b [expr {$x_fb + $s * 0.4}]
+                set x_line $x_fb
+            } else {
+                set x_line $gap01
             }
             rect metal1 $a [expr {$yb - 0.12}] $b [expr {$yb + 0.12}]
-            if {$net eq "mid" && $first > 0} continue
             m1_to_m3 $x_line $yb
             lappend line_ends($net) $yb
         }
 
-        # emitters
+        # emitters, on Metal2 0.7 um wide: up to 1.2 mA from three upper diodes
         foreach run [runs $roles 2] {
             lassign $run net first last
             set a [expr {[side_x $s $first] - $s * 0.925}]
             set b [expr {[side_x $s $last] + $s * 0.925}]
             switch $net {
                 vb {
-                    set a [expr {min($s * $a, $s * ($gap12 - $s * 0.4)) * $s}]
-                    rect via2 [expr {$gap12 - 0.3}] [expr {$y - 0.2}] [expr {$gap12 + 0.3}] [expr {$y + 0.2}]
+                    set a [expr {min($s * $a, $s * ($gap12 - $s * 0.8)) * $s}]
+                    drop $gap12 $y
                     lappend line_ends(vb) $y
                 }
                 mid {
-                    if {$first == 0 || $first == 1} {
-                        set a [expr {$gap01 - $s * 0.4}]
-                        rect via2 [expr {$gap01 - 0.3}] [expr {$y - 0.2}] [expr {$gap01 + 0.3}] [expr {$y + 0.2}]
+                    if {$first <= 1} {
+                        set a [expr {$gap01 - $s * 0.8}]
+                        drop $gap01 $y
                         lappend line_ends(mid) $y
                     } else {
-                        # upper units beyond two lower ones reach mid
-                        # through the next row's base strap
-                        rect via2 [expr {$gap23 - 0.3}] [expr {$y - 0.2}] [expr {$gap23 + 0.3}] [expr {$y + 0.2}]
-                        rect metal3 [expr {$gap23 - 0.3}] [expr {$y - $row_pitch - 1.29}] [expr {$gap23 + 0.3}] [expr {$y + 0.2}]
-                        m1_to_m3 $gap23 [expr {$y - $row_pitch - 1.14}]
+                        # upper diodes beyond two lower ones reach mid through
+                        # the next row's collector strap
+                        set ym [expr {$y - $row_pitch + 1.32}]
+                        drop $gap23 $y
+                        drop $gap23 $ym
+                        rect metal3 [expr {$gap23 - 0.5}] $ym [expr {$gap23 + 0.5}] $y
                     }
                 }
                 gnd {
                     set a [expr {$x_ground - $s * 2.0}]
-                    rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.2}] [expr {$x_ground + 1.7}] [expr {$y + 0.2}]
+                    rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.25}] [expr {$x_ground + 1.7}] [expr {$y + 0.25}]
                 }
             }
-            rect metal2 $a [expr {$y - 0.3}] $b [expr {$y + 0.3}]
+            rect metal2 $a [expr {$y - 0.35}] $b [expr {$y + 0.35}]
         }
     }
 
@@ -720,11 +752,12 @@ foreach s {-1 1} {
             vb {lappend ys -9.1}
             vcf {lappend ys -4.78}
         }
-        rect metal3 [expr {$x - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-                    [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        set half [expr {$net in {mid idac} ? 0.5 : 0.3}]
+        rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+                    [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
-    foreach {x y} [list $x_fb $track_fb $gap01 $track_mid $gap12 $track_idac] {
-        column [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] 3 5
+    foreach {x y half} [list $x_fb $track_fb 0.4 $gap01 $track_mid 0.6 $gap12 $track_idac 0.6] {
+        column [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 3 5
     }
 
     # follower load, vcc above and vcf below
@@ -769,11 +802,11 @@ head_via -46.0 $high 2
 column -46.5 [expr {$high - 0.15}] -45.5 [expr {$high + 0.85}] 2 5
 top_via -46.5 [expr {$high - 0.15}] -45.5 [expr {$high + 0.85}]
 rect metal6 -47.0 [lindex $supply_bar 0] -45.0 [expr {$high + 1.17}]
-lassign [resistor -52.5 -24.0 $divider_bottom] low high
-head_via -52.5 $low 1
-head_via -52.5 $high 1
-rect metal2 -52.5 [expr {$low - 0.2}] -57.0 [expr {$low + 0.2}]
-rect via2 -56.9 [expr {$low - 0.1}] -55.3 [expr {$low + 0.1}]
+lassign [resistor -52.5 -31.7 $divider_bottom] low high
+head_via -52.5 $low 2
+head_via -52.5 $high 2
+rect metal2 -52.5 [expr {$low - 0.5}] -57.0 [expr {$low + 0.5}]
+rect via2 -56.9 [expr {$low - 0.4}] -55.3 [expr {$low + 0.4}]
 
 # replica feed, 400 ohm to the replica's cascode bases
 lassign [resistor -30.0 -14.5 $replica_feed] low high
@@ -781,7 +814,7 @@ head_via -30.0 $low 1
 rect metal1 -30.48 [expr {$high - 0.15}] -27.2 [expr {$y_replica_cascode + 1.47}]
 rect metal2 -30.45 $y_vcasc -29.55 $low
 
-rect metal2 -30.45 [expr {$y_vcasc - 0.2}] [expr {-$x_vcasc - 0.3}] [expr {$y_vcasc + 0.2}]
+rect metal2 -30.45 [expr {$y_vcasc - 0.35}] [expr {-$x_vcasc - 0.3}] [expr {$y_vcasc + 0.35}]   ;# 1.1 mA
 foreach s {-1 1} {
     set x [expr {$s * $x_vcasc}]
     set bottom [expr {$s < 0 ? $y_vcasc - 0.2 : 1.4}]
@@ -828,13 +861,16 @@ top_via 41.29 [expr {$track_fb - 0.31}] 41.91 [expr {$track_fb + 0.31}]
 # ---------------------------------------------------------------------------
 # Tracks between the side blocks, bars and pins
 # ---------------------------------------------------------------------------
-foreach y [list $track_fb $track_mid $track_idac] {
-    rect metal5 -92.8 [expr {$y - 0.3}] 92.8 [expr {$y + 0.3}]
+# fb carries no current; idac up to 2 mA (code 31) and mid the difference
+# between the sides' diodes, both on 1 um
+rect metal5 -92.8 [expr {$track_fb - 0.3}] 92.8 [expr {$track_fb + 0.3}]
+foreach y [list $track_mid $track_idac] {
+    rect metal5 -92.8 [expr {$y - 0.5}] 92.8 [expr {$y + 0.5}]
 }
 set x_idac -10.0
-column [expr {$x_idac - 0.4}] [expr {$track_idac - 0.4}] [expr {$x_idac + 0.4}] [expr {$track_idac + 0.4}] 3 5
-rect metal3 [expr {$x_idac - 0.3}] [lindex $supply_bar 0] [expr {$x_idac + 0.3}] $track_idac
-label_at idac metal3 [expr {$x_idac - 0.3}] [lindex $supply_bar 0] [expr {$x_idac + 0.3}] [expr {[lindex $supply_bar 0] + 1.0}]
+column [expr {$x_idac - 0.6}] [expr {$track_idac - 0.6}] [expr {$x_idac + 0.6}] [expr {$track_idac + 0.6}] 3 5
+rect metal3 [expr {$x_idac - 0.5}] [lindex $supply_bar 0] [expr {$x_idac + 0.5}] $track_idac
+label_at idac metal3 [expr {$x_idac - 0.5}] [lindex $supply_bar 0] [expr {$x_idac + 0.5}] [expr {[lindex $supply_bar 0] + 1.0}]
 
 # Ground bar, Metal4 and Metal5, 6 um: each column's 16 mA on 24 mA of
 # rating. Supply bar, TopMetal1 2 um: 12 mA on 30 mA.

@@ -12,14 +12,32 @@ xbias1   idac1 vb1p vb1n vcc gnd                  adaptive_bias
 
 * stage 2
 xt2      c1p c1n vcc_drv b2p b2n gnd              coil_t2
-xcore    b2p b2n c2p c2n idac2 vsense vref vcc gcore output_core
+xcore    b2cp b2cn c2cp c2cn idac2 vsense vref vcore gcore output_core
 xt3      c2p c2n vcc_out rf_outp rf_outn gnd      coil_t3
 
-* Ground lead of the drawn core, which its extraction lacks: TopMetal2,
-* 20 um wide and 40 um long to the IP ground. Only common-mode current
-* and the core's DC current flow in it.
-rgcore   gcore gcore_l 0.1
-lgcore   gcore_l gnd   10p
+* Leads of the drawn core, whose capacitance-only extraction lacks their
+* resistance and inductance. Lanes: TopMetal2 3 um wide, 0.011 ohm/sq,
+* doubled at 60 GHz by a 0.37 um skin depth; inductance is the partial
+* self-inductance of a flat bar, with the mutual of each pair.
+rlin_p   b2p     b2lp      0.33                 ; inp lane, 45.2 um
+llin_p   b2lp    b2cp      29p
+rlin_n   b2n     b2ln      0.33                 ; inn lane, 45.2 um
+llin_n   b2ln    b2cn      29p
+klin     llin_p  llin_n    0.22                 ; 6.4 pH at 53.6 um apart
+rlout_p  c2cp    c2lp      0.37                 ; outp lane, 50.6 um
+llout_p  c2lp    c2p       34p
+rlout_n  c2cn    c2ln      0.37                 ; outn lane, 50.6 um
+llout_n  c2ln    c2n       34p
+klout    llout_p llout_n   0.41                 ; 13.8 pH at 12 um apart
+
+* Ground: two columns of Metal3 to Metal5, 6.5 um by 38.9 um, 0.175 ohm
+* and 21 pH each, in parallel from the plate to the ground bar.
+rgcore   gcore   gcore_l   0.088
+lgcore   gcore_l gnd       11p
+
+* Supply: the TopMetal1 feed of Rs, 3 um by 26.6 um
+rvcore   vcc     vcore_l   0.16
+lvcore   vcore_l vcore     15p
 
 * calibration
 xdac     iref en code4 code3 code2 code1 code0 idac1 idac2 vref vcc vddl gnd current_dac

@@ -192,10 +192,10 @@ C {sg13g2_pr/rppd.sym} 1540 800 0 0 {name=R3 model=rppd body=gnd w=2e-6 l=3.73e-
 C {lab_pin.sym} 1540 770 0 1 {name=l133 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1540 830 0 1 {name=l134 sig_type=std_logic lab=vcasc}
 T {divider top 560 ohm: cascode base at 0.80 vcc, resting CB Vce 1.5 V at 2.7 V} 1600 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=R4 model=rppd body=gnd w=1e-6 l=7.47e-6 b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 800 0 0 {name=R4 model=rppd body=gnd w=2e-6 l=14.94e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 770 0 1 {name=l135 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 1900 830 0 1 {name=l136 sig_type=std_logic lab=gnd}
-T {divider bottom 2 kohm: 1.1 mA, 0.26 kohm source against the base current} 1960 840 0 0 0.2 0.2 {}
+T {divider bottom 2 kohm: 1.1 mA, 0.26 kohm source against the base current; 2 um wide for its current (1.2 mA/um) and its head vias} 1960 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=R5 model=rppd body=gnd w=2e-6 l=1.27e-6 b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 1 {name=l137 sig_type=std_logic lab=vcasc}
 C {lab_pin.sym} 100 1030 0 1 {name=l138 sig_type=std_logic lab=cbp}
