@@ -10,7 +10,7 @@
 set quad_units          8       ;# npn13G2 units per side, common emitter and common base each
 set replica_units       4       ;# replica common-emitter units per side, as many common base below
 set upper_stack         5       ;# diode-connected units idac to mid, 3 on the p side and 2 on the n side
-set lower_stack         16      ;# diode-connected units mid to gnd, 8 a side
+set lower_stack         16      ;# mid to gnd, 9 on the p side and 7 on the n side, so mid carries 1/27 of idac across
 set follower_units      10      ;# emitter followers per side
 set sink_units          2       ;# follower sink units per side
 
@@ -69,11 +69,14 @@ set bus_level           7.2     ;# bypass buses, over the lower rings
 set plate_x             61.5    ;# ground plate and the outer edge of each ground column
 set column_x            55.0    ;# inner edge of each ground column
 set side_x              67.0    ;# first column of the side blocks
-set track_fb            -34.0   ;# Metal5 tracks between the side blocks
-set track_mid           -35.2
-set track_idac          -36.6
-set ground_bar          {-44.0 -38.0}
-set supply_bar          {-47.0 -45.0}
+set y_reference         -30.8   ;# the filter's reference track, on Metal2
+set track_fb            -33.6   ;# Metal5 tracks between the side blocks
+set track_mid           -35.9   ;# Metal4 and Metal5, 3 um
+set track_idac          -38.6   ;# Metal4 and Metal5, 1.4 um
+set window_bottom       -40.0   ;# the tracks' gap in the ground columns
+set window_top          -32.5
+set ground_bar          {-46.0 -40.0}
+set supply_bar          {-49.0 -47.0}
 set library             build/layout/output_core_devices.gds
 
 # ---------------------------------------------------------------------------
@@ -247,10 +250,11 @@ proc head_via {x y width} {
     rect metal2 [expr {$x - $half - 0.1}] [expr {$y - 0.15}] [expr {$x + $half + 0.1}] [expr {$y + 0.15}]
 }
 
-# Metal2 strap to a Metal3 line at (x, y): three Via2 cuts, 1.2 mA.
+# Metal2 strap to a Metal3 line at (x, y): six Via2 cuts, 2.4 mA; their
+# 1.5 ohm is kept low because the two sides' diode currents differ.
 proc drop {x y} {
-    rect via2 [expr {$x - 0.7}] [expr {$y - 0.2}] [expr {$x + 0.7}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.8}] [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 1.3}] [expr {$y - 0.2}] [expr {$x + 1.3}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 1.4}] [expr {$y - 0.3}] [expr {$x + 1.4}] [expr {$y + 0.3}]
 }
 
 # Metal1 strap to a Metal3 line at (x, y), through a Metal2 pad.
@@ -327,35 +331,44 @@ foreach layer {metal3 metal4 metal5 metal6} {
 foreach s {-1 1} {
     set x1 [expr {$s * ($column_x + 0.1)}]
     set x2 [expr {$s * ($plate_x - 0.1)}]
-    rect via3 $x1 [expr {$gnd_top + 0.1}] $x2 [expr {$plate_top - 0.1}]
-    rect via4 $x1 [expr {$track_fb + 1.0}] $x2 [expr {$plate_top - 0.1}]
-    rect via4 $x1 [expr {$gnd_top + 0.1}] $x2 [expr {$track_idac - 1.0}]
+    rect via3 $x1 [expr {$window_top + 0.1}] $x2 [expr {$plate_top - 0.1}]
+    rect via4 $x1 [expr {$window_top + 0.1}] $x2 [expr {$plate_top - 0.1}]
     top_via [expr {$s * ($column_x + 0.42)}] [expr {$plate_bottom + 0.42}] \
             [expr {$s * ($plate_x - 0.42)}] [expr {$plate_top - 0.42}]
-    top_via [expr {$s * ($column_x + 0.42)}] [expr {$track_fb + 1.42}] \
-            [expr {$s * ($plate_x - 0.42)}] [expr {$track_fb + 6.0}]
 
-    # the Metal5 tracks between the side blocks pass through the column
-    clear metal5 [expr {$s * $column_x}] [expr {$track_idac - 0.9}] [expr {$s * $plate_x}] [expr {$track_fb + 0.9}]
-    clear metal6 [expr {$s * $column_x}] $gnd_top [expr {$s * $plate_x}] [expr {$track_fb + 1.0}]
+    # The tracks between the side blocks cross the column on Metal4 and
+    # Metal5; there its 16 mA runs on Metal3 (13 mA) and TopMetal1 (97 mA),
+    # which drops into the ground bar below.
+    foreach layer {metal4 metal5} {
+        clear $layer [expr {$s * $column_x}] $window_bottom [expr {$s * $plate_x}] $window_top
+    }
+    set foot [expr {[lindex $supply_bar 1] + 1.7}]
+    foreach layer {metal3 metal6} {
+        rect $layer [expr {$s * $column_x}] $gnd_top [expr {$s * $plate_x}] $foot
+    }
+    rect via3 $x1 [expr {$foot + 0.1}] $x2 [expr {$window_bottom - 0.1}]
+    top_via [expr {$s * ($column_x + 0.42)}] [expr {$foot + 0.42}] \
+            [expr {$s * ($plate_x - 0.42)}] [expr {$window_bottom - 0.42}]
 
     # substrate ties in each column
-    foreach y {-12.0 -18.0 -24.0 -30.0} {
+    foreach y {-12.0 -18.0 -24.0 -28.8} {
         set x [expr {$s * ($column_x + $plate_x) / 2.0}]
         place ptap_unit [expr {$x - 0.5}] [expr {$y - 0.5}]
         column [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}] 1 3
     }
 }
 
-# Metal3 and Metal4 stay off the base buses and the ballasts, whose
-# capacitance to the plate would load the inputs; Metal5 and TopMetal1
-# carry the plate across them.
+# Centre straps: the plate also drops to the ground bar under the replica,
+# on Metal5 and TopMetal1 12 um wide (0.05 ohm), so that the quad's current
+# does not lift the replica's emitters by flowing out to the columns alone.
+# Past the tracks TopMetal1 carries it alone.
 foreach s {-1 1} {
-    foreach layer {metal3 metal4} {
-        clear $layer [expr {$s * 0.0}] [expr {$y_quad - 2.9}] [expr {$s * $column_x}] [expr {$y_quad - 0.8}]
-        clear $layer [expr {$s * 0.0}] [expr {$y_replica + 0.8}] [expr {$s * 34.0}] [expr {$y_replica + 2.9}]
-        clear $layer [expr {$s * 27.5}] $plate_bottom [expr {$s * 53.4}] [expr {$y_quad - 0.8}]
-    }
+    set x1 [expr {$s * 9.0}]
+    set x2 [expr {$s * 21.0}]
+    rect metal5 $x1 $plate_bottom $x2 [expr {$track_fb + 0.9}]
+    rect metal6 $x1 $plate_bottom $x2 [expr {[lindex $supply_bar 1] + 1.7}]
+    top_via [expr {$x1 + $s * 0.42}] [expr {$track_fb + 1.32}] [expr {$x2 - $s * 0.42}] [expr {$plate_bottom - 0.42}]
+    top_via [expr {$x1 + $s * 0.42}] [expr {[lindex $supply_bar 1] + 2.12}] [expr {$x2 - $s * 0.42}] [expr {[lindex $ground_bar 1] - 0.42}]
 }
 
 # input taps: holes in the plate around the stack down to the base bus
@@ -415,7 +428,7 @@ foreach s {-1 1} {
         rect metal2 [expr {$x - 0.95}] $low [expr {$x + 0.95}] [lindex $y_vb_strap 1]
     }
     set x1 [expr {$s * 27.8}]
-    set x2 [expr {$s * 53.0}]
+    set x2 [expr {$s * 53.3}]
     rect metal2 $x1 [lindex $y_vb_strap 0] $x2 [lindex $y_vb_strap 1]
     rect metal3 $x1 [lindex $y_vb_strap 0] $x2 [lindex $y_vb_strap 1]
     rect via2 [expr {$x1 + $s * 0.1}] [expr {[lindex $y_vb_strap 0] + 0.1}] [expr {$x2 - $s * 0.1}] [expr {[lindex $y_vb_strap 1] - 0.1}]
@@ -600,7 +613,7 @@ set side_rows {
     -7.11  {S S F F}   {S S F F}
     -14.22 {L U U U}   {L L U U}
     -21.33 {L L L L}   {L L L L}
-    -28.44 {L L L -}   {L L - -}
+    -28.44 {L L L L}   {L - - -}
 }
 array set role_nets {
     F {vcf fb vb}
@@ -689,9 +702,20 @@ foreach s {-1 1} {
             rect metal1 $a [expr {$yc - 0.12}] $b [expr {$yc + 0.12}]
         }
 
-        # bases; the stack diodes' bases hang on their jumpers
+        # Bases; the stack diodes' bases hang on their jumpers. The p side's
+        # upper diodes' bases carry no current, so the filter takes the
+        # reference there, on its own track, clear of the drops in idac.
         foreach run [runs $roles 1] {
             lassign $run net first last
+            if {$s < 0 && $net eq "idac"} {
+                set yb [expr {$y - 1.14}]
+                rect metal1 [expr {[side_x $s $first] - $s * 0.975}] [expr {$yb - 0.12}] \
+                            [expr {[side_x $s $last] + $s * 0.975}] [expr {$yb + 0.12}]
+                m1_to_m3 $gap23 $yb
+                rect metal3 [expr {$gap23 - 0.3}] [expr {$y_reference - 0.3}] [expr {$gap23 + 0.3}] [expr {$yb + 0.15}]
+                rect via2 [expr {$gap23 - 0.2}] [expr {$y_reference - 0.1}] [expr {$gap23 + 0.2}] [expr {$y_reference + 0.1}]
+                rect metal2 [expr {$gap23 - 0.3}] [expr {$y_reference - 0.2}] -48.2 [expr {$y_reference + 0.2}]
+            }
             if {[lindex $roles $first] in {U L}} continue
             set a [expr {[side_x $s $first] - $s * 0.975}]
             set b [expr {[side_x $s $last] + $s * 0.975}]
@@ -733,8 +757,15 @@ foreach s {-1 1} {
                     }
                 }
                 gnd {
+                    # lower diodes' emitters on 2.2 um, so that their ground
+                    # sits within 0.3 mV of the column
                     set a [expr {$x_ground - $s * 2.0}]
-                    rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.25}] [expr {$x_ground + 1.7}] [expr {$y + 0.25}]
+                    if {[lindex $roles $first] eq "L"} {
+                        rect metal2 $a [expr {$y - 1.6}] $b [expr {$y + 0.6}]
+                        rect via2 [expr {$x_ground - 1.7}] [expr {$y - 1.5}] [expr {$x_ground + 1.7}] [expr {$y + 0.5}]
+                    } else {
+                        rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.25}] [expr {$x_ground + 1.7}] [expr {$y + 0.25}]
+                    }
                 }
             }
             rect metal2 $a [expr {$y - 0.35}] $b [expr {$y + 0.35}]
@@ -752,7 +783,7 @@ foreach s {-1 1} {
             vb {lappend ys -9.1}
             vcf {lappend ys -4.78}
         }
-        set half [expr {$net in {mid idac} ? 0.5 : 0.3}]
+        set half [expr {$net in {mid idac} ? 1.0 : 0.3}]
         rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
                     [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
@@ -776,9 +807,9 @@ foreach s {-1 1} {
     set y_vb {-9.4 -8.8}
     if {$s < 0} {
         rect metal2 [expr {$gap12 - 0.3}] [lindex $y_vb 0] -54.9 [lindex $y_vb 1]
-        rect via1 -55.5 -9.2 -55.1 -9.0
-        rect metal1 -55.6 [lindex $y_vb 0] -52.5 [lindex $y_vb 1]
-        rect via1 -52.9 -9.2 -52.6 -9.0
+        rect via1 -56.4 -9.2 -55.1 -9.0
+        rect metal1 -56.5 [lindex $y_vb 0] -52.4 [lindex $y_vb 1]
+        rect via1 -53.2 -9.2 -52.4 -9.0
     } else {
         rect metal2 [expr {$gap12 + 0.3}] [lindex $y_vb 0] 53.0 [lindex $y_vb 1]
     }
@@ -844,11 +875,13 @@ for {set i 0} {$i < $count} {incr i} {
         rect metal1 [expr {$x - 1.6 - 0.23}] [expr {$y - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
     }
 }
-foreach {x track} [list [lindex $filter_x 0] $track_fb [lindex $filter_x end] $track_idac] {
-    via 1 $x [expr {$y_filter - 0.2}]
-    rect metal2 [expr {$x - 0.4}] [expr {$track - 0.4}] [expr {$x + 0.4}] [expr {$y_filter - 0.05}]
-    column [expr {$x - 0.4}] [expr {$track - 0.4}] [expr {$x + 0.4}] [expr {$track + 0.4}] 2 5
-}
+set x [lindex $filter_x 0]
+via 1 $x [expr {$y_filter - 0.2}]
+rect metal2 [expr {$x - 0.4}] [expr {$track_fb - 0.4}] [expr {$x + 0.4}] [expr {$y_filter - 0.05}]
+column [expr {$x - 0.4}] [expr {$track_fb - 0.4}] [expr {$x + 0.4}] [expr {$track_fb + 0.4}] 2 5
+set x [lindex $filter_x end]
+via 1 $x [expr {$y_filter - 0.2}]
+rect metal2 [expr {$x - 0.4}] [expr {$y_filter - 0.35}] [expr {$x + 0.4}] [expr {$y_reference + 0.2}]
 
 set x_cap 32.5
 set y_cap -31.5
@@ -861,14 +894,19 @@ top_via 41.29 [expr {$track_fb - 0.31}] 41.91 [expr {$track_fb + 0.31}]
 # ---------------------------------------------------------------------------
 # Tracks between the side blocks, bars and pins
 # ---------------------------------------------------------------------------
-# fb carries no current; idac up to 2 mA (code 31) and mid the difference
-# between the sides' diodes, both on 1 um
+# fb carries no current. idac carries up to 2 mA (code 31), 3/5 of it to
+# the p side, so its pin stands where the two sides' drops are equal. mid
+# carries the fifth upper diode's current across, 0.4 mA at most, on a
+# 2 ohm track, so the two sinks see their bases within 0.4 mV.
 rect metal5 -92.8 [expr {$track_fb - 0.3}] 92.8 [expr {$track_fb + 0.3}]
-foreach y [list $track_mid $track_idac] {
-    rect metal5 -92.8 [expr {$y - 0.5}] 92.8 [expr {$y + 0.5}]
+foreach {y half} [list $track_mid 1.5 $track_idac 0.7] {
+    foreach layer {metal4 metal5} {
+        rect $layer -92.8 [expr {$y - $half}] 92.8 [expr {$y + $half}]
+    }
+    rect via4 -92.7 [expr {$y - $half + 0.1}] 92.7 [expr {$y + $half - 0.1}]
 }
-set x_idac -10.0
-column [expr {$x_idac - 0.6}] [expr {$track_idac - 0.6}] [expr {$x_idac + 0.6}] [expr {$track_idac + 0.6}] 3 5
+set x_idac -15.4
+column [expr {$x_idac - 0.8}] [expr {$track_idac - 0.6}] [expr {$x_idac + 0.8}] [expr {$track_idac + 0.6}] 3 5
 rect metal3 [expr {$x_idac - 0.5}] [lindex $supply_bar 0] [expr {$x_idac + 0.5}] $track_idac
 label_at idac metal3 [expr {$x_idac - 0.5}] [lindex $supply_bar 0] [expr {$x_idac + 0.5}] [expr {[lindex $supply_bar 0] + 1.0}]
 
