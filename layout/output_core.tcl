@@ -286,7 +286,8 @@ foreach s {-1 1} {
         rect metal2 [expr {$x - 0.9}] [expr {$y_quad + 1.0}] [expr {$x + 0.9}] [expr {$y_quad + 1.4}]
         rect metal2 [expr {$x - 0.4}] [expr {$y_quad + 1.0}] [expr {$x + 0.4}] [expr {$y_cascode - 0.5}]
 
-        # cascode collector up to the TopMetal2 bus: six cuts on Via2 to Via4
+        # cascode collector up to the TopMetal2 bus, 1.2 mA: four Via1 cuts,
+        # eight on Via2 to Via4, one TopVia1 and one TopVia2
         set yc [collector_via $x $y_cascode 0]
         rect metal2 [expr {$x - 0.9}] [expr {$yc - 0.12}] [expr {$x + 0.9}] [expr {$yc + 0.16}]
         column [expr {$x - 0.45}] [expr {$yc - 0.12}] [expr {$x + 0.45}] [expr {$yc + 1.56}] 2 5
@@ -316,9 +317,10 @@ rect metal1 -23.45 [expr {$y_replica - 1.25}] 23.45 [expr {$y_replica - 1.01}]
 # Ground plate
 # ---------------------------------------------------------------------------
 # Metal3 to TopMetal1 over both common-emitter rows, 0.011 ohm/sq stacked.
-# Each emitter rises straight into it; it leaves at both ends into the
-# ground columns, which carry 16 mA each down to the ground bar (Metal3 to
-# TopMetal1, 6.5 um wide: 2.5 mA/um on Metal3 to Metal5 alone).
+# Each emitter (1.2 mA) rises straight into it. Its 29 mA leave at both
+# ends into the ground columns, and under the replica into the centre
+# straps; a column carries at most 16 mA with the side blocks' current, on
+# Metal3 to TopMetal1 6.5 um wide (39 mA on Metal3 to Metal5 alone).
 set plate_bottom [expr {$y_replica - 0.9}]
 set plate_top [expr {$y_quad + 0.9}]
 set gnd_top [lindex $ground_bar 1]
@@ -501,7 +503,7 @@ foreach s {-1 1} {
                     [expr {$s * ($d0 + $footprint - 0.03)}] [expr {$top - 0.03}]
     }
 
-    # collector bus, 9.6 mA on TopMetal2 2.5 um wide, and the output lane
+    # collector bus, 9.6 mA on TopMetal2 2 um wide, and the output lane on 3 um
     set lane [expr {$s * $lane_x}]
     rect metal7 [expr {$s * ($pitch * ($quad_units - 0.5) + 1.0)}] [expr {$y_collector_bus - $bus_width / 2.0}] \
                 [expr {$s * 2.3}] [expr {$y_collector_bus + $bus_width / 2.0}]
@@ -540,7 +542,8 @@ foreach s {-1 1} {
 rect metal3 -24.35 [lindex $y_sense_strap 0] 24.35 [lindex $y_sense_strap 1]
 column -25.3 [lindex $y_supply_strap 0] 25.3 [lindex $y_supply_strap 1] 2 4
 
-# supply via: 9.7 mA through eight TopVia1 cuts and 40 Via4 cuts
+# supply feed, 9.7 mA: TopMetal1 3 um wide, twelve TopVia1 cuts and 32 on
+# Via4; the strap carries 4.8 mA each way on Metal2 to Metal4, 2.3 um
 top_via -1.9 [lindex $y_supply_strap 0] 1.9 [lindex $y_supply_strap 1]
 rect via4 -1.8 [expr {[lindex $y_supply_strap 0] + 0.1}] 1.8 [expr {[lindex $y_supply_strap 1] - 0.1}]
 rect metal6 -1.5 [lindex $supply_bar 0] 1.5 [lindex $y_supply_strap 1]
@@ -602,11 +605,12 @@ label_at vref metal3 [expr {$x_ref - 0.3}] [lindex $supply_bar 0] [expr {$x_ref 
 # ---------------------------------------------------------------------------
 # Four columns of upright units beyond each ground column. Roles: F
 # follower (vcf, fb, vb), S sink (vb, mid, gnd), U upper stack diode
-# (idac, mid), L lower stack diode (mid, gnd). In every row the
-# collectors and the bases of neighbours on one net join on Metal1 and the
-# emitters on Metal2; each net then drops to its own Metal3 line at a fixed
-# place: mid between columns 0 and 1, vb and idac between 1 and 2, vcf and
-# fb beyond the outer column, gnd into the ground column.
+# (idac, mid), L lower stack diode (mid, gnd). In every row neighbours on
+# one net join: the followers' and sinks' collectors and bases on Metal1
+# (under 0.2 mA), the diodes' collectors on Metal2 and every emitter on
+# Metal2. Each net then drops to its own Metal3 line at a fixed place: mid
+# between columns 0 and 1, vb and idac between 1 and 2, vcf and fb beyond
+# the outer column, gnd into the ground column.
 set side_rows {
     7.11   {F F F F}   {F F F F}
     0.0    {F F F F}   {F F F F}
@@ -826,7 +830,8 @@ set x_vcasc 54.0
 set y_vcasc -16.28
 set y_vcasc_top 12.0
 
-# divider: top 560 ohm from vcc, bottom 2 kohm to the ground column
+# divider, 1.1 mA: top 560 ohm fed on TopMetal1 2 um from the supply bar,
+# bottom 2 kohm to the ground column on Metal2 1 um
 lassign [resistor -46.0 -16.0 $divider_top] low high
 head_via -46.0 $low 2
 head_via -46.0 $high 2
@@ -896,8 +901,9 @@ top_via 41.29 [expr {$track_fb - 0.31}] 41.91 [expr {$track_fb + 0.31}]
 # ---------------------------------------------------------------------------
 # fb carries no current. idac carries up to 2 mA (code 31), 3/5 of it to
 # the p side, so its pin stands where the two sides' drops are equal. mid
-# carries the fifth upper diode's current across, 0.4 mA at most, on a
-# 2 ohm track, so the two sinks see their bases within 0.4 mV.
+# carries the difference between the p side's three upper diodes and its
+# nine lower ones, 1/27 of idac, on a 2 ohm track, so the two sinks see
+# their bases within 0.2 mV.
 rect metal5 -92.8 [expr {$track_fb - 0.3}] 92.8 [expr {$track_fb + 0.3}]
 foreach {y half} [list $track_mid 1.5 $track_idac 0.7] {
     foreach layer {metal4 metal5} {
