@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive model survival layout signoff-core clean
+.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive model survival half-ratio straps layout signoff-core clean
 
 all: netlists cosim layout
 
@@ -101,6 +101,42 @@ model: all
 # -2 dBm available at fast, then the quiescent current's recovery
 survival: all
 	signoff sim signoff/records.toml survival --corner fast -j 1 --out build/survival
+
+# the quad's p/n half-current ratio after trim, 30 seeds at slow, on the
+# schematic core
+half-ratio: netlists
+	signoff sim signoff/records.toml half_ratio --corner slow --schematic -j 2 --out build/half_ratio
+
+# sp and pout at slow and fast on the schematic core, with the quad's
+# straps as R-L ladders and without, recorded outside CI. Both cores get
+# the quad inlined, so that the benches' probes find its nets under the
+# names that the extraction gives them.
+STRAPS := build/straps
+
+straps: netlists
+	@mkdir -p $(STRAPS)/plain $(STRAPS)/ladder
+	$(PYTHON) benches/records/inline_quad.py build/xschem/output_core.spice > $(STRAPS)/plain/output_core.spice
+	$(PYTHON) benches/records/inline_quad.py build/xschem/output_core.spice spice/output_quad_straps.spice \
+	    > $(STRAPS)/ladder/output_core.spice
+	status=0; \
+	for core in plain ladder; do \
+	    signoff sim signoff/straps_record.toml sp pout --corner slow,fast --schematic -j 2 \
+	        -D core=$(STRAPS)/$$core/output_core.spice --out $(STRAPS)/$$core/runs \
+	        > $(STRAPS)/$$core/runs.log 2>&1 || status=1; \
+	    grep -E '^(sp|pout) (slow|fast):' $(STRAPS)/$$core/runs.log | sed "s/^/$$core /"; \
+	done; \
+	awk 'FNR == 1 { core++ } \
+	    /^(sp|pout) (slow|fast):/ { corner = $$2; sub(/:/, "", corner); \
+	        for (i = 3; i <= NF; i++) if (split($$i, pair, "=") == 2) { \
+	            sub(/(\.\.[^,]*)?,?$$/, "", pair[2]); value[corner " " pair[1], core] = pair[2] } } \
+	    END { printf "%-22s %10s %10s %10s\n", "corner figure", "plain", "ladder", "change"; \
+	        split("slow fast", corners, " "); split("s21_db mu_min s21_ss_db gain_drop_db op1db_dbm", names, " "); \
+	        for (c = 1; c <= 2; c++) for (n = 1; n <= 5; n++) { \
+	            key = corners[c] " " names[n]; plain = value[key, 1]; ladder = value[key, 2]; \
+	            if (plain == "" || ladder == "") printf "%-22s %10s %10s %10s\n", key, plain, ladder, "no value"; \
+	            else printf "%-22s %10.3f %10.3f %+10.3f\n", key, plain, ladder, ladder - plain } }' \
+	    $(STRAPS)/plain/runs.log $(STRAPS)/ladder/runs.log || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -29,6 +29,10 @@ set num_threads=1
 * carries no tone, and at 7, the default of the analog benches, it gives the
 * same code, currents and power in 18 % less time (design notes, section 7.7).
 set xtrtol=7
+* Gear integration: with the trapezoidal rule a DAC step stopped the run at
+* fast ('timestep too small' in the driver) once the core's leads carried
+* their inductance; gear gives the same code and currents.
+option method=gear
 save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vcc) i(vdrv) i(vout) i(vddl) v(vddl) v(vcc)
 * A 5 ns step limit gives the same code, current and power as 1 ns at

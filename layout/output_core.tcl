@@ -222,11 +222,13 @@ proc collector_via {x y flipped} {
 # Emitter to the ground plate: twelve cuts on Via2 to Via4, 0.75 ohm at
 # the kit's 9 ohm a cut, because each cut's resistance degenerates the
 # stage; one TopVia1 (1.4 mA) into TopMetal1.
-proc emitter_to_plate {x y} {
+proc emitter_to_plate {x y {top 1}} {
     rect via2 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
     rect via3 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
     rect via4 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    if {$top} {
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
 }
 
 # Diode connection: Metal1 from the base bar to the collector bar, clear
@@ -277,7 +279,7 @@ foreach s {-1 1} {
         set x [unit_x $s $k]
         unit $x $y_quad 0
         unit $x $y_cascode 0
-        emitter_to_plate $x $y_quad
+        emitter_to_plate $x $y_quad [expr {$k != 3 && $k != 4}]
 
         # Common-emitter collector to the cascode's emitter, 1.2 mA on
         # 0.8 um. The link and the collector stack are kept narrow, because
@@ -373,17 +375,22 @@ foreach s {-1 1} {
     top_via [expr {$x1 + $s * 0.42}] [expr {[lindex $supply_bar 1] + 2.12}] [expr {$x2 - $s * 0.42}] [expr {[lindex $ground_bar 1] - 0.42}]
 }
 
-# input taps: holes in the plate around the stack down to the base bus
+# Input taps, 1.3 ohm: 36 cuts on each of Via2 to Via4, nine TopVia1 and
+# four TopVia2, because the stack is in series with each half's bases. The
+# plate is cut back around it; the units beside it keep no TopVia1.
 foreach s {-1 1} {
     set x [expr {$s * $input_x}]
-    set y -1.8
+    set y -1.5
     foreach layer {metal3 metal4 metal5} {
-        clear $layer [expr {$x - 1.2}] [expr {$y - 1.2}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+        clear $layer [expr {$x - 2.4}] [expr {$y - 2.4}] [expr {$x + 2.4}] [expr {$plate_top + 0.1}]
     }
-    clear metal6 [expr {$x - 2.65}] [expr {$y - 2.65}] [expr {$x + 2.65}] [expr {$plate_top + 0.1}]
-    column [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}] 2 5
-    stack_top $x $y
-    rect metal7 [expr {$x - $lane_width / 2.0}] [lindex $supply_bar 0] [expr {$x + $lane_width / 2.0}] [expr {$y + 1.0}]
+    clear metal6 [expr {$x - 3.64}] [expr {$y - 3.64}] [expr {$x + 3.64}] [expr {$plate_top + 0.1}]
+    column [expr {$x - 1.8}] [expr {$y - 1.8}] [expr {$x + 1.8}] [expr {$y + 1.8}] 2 5
+    rect via5 [expr {$x - 1.3}] [expr {$y - 1.3}] [expr {$x + 1.3}] [expr {$y + 1.3}]
+    foreach layer {metal6 via6 metal7} {
+        rect $layer [expr {$x - 2.0}] [expr {$y - 2.0}] [expr {$x + 2.0}] [expr {$y + 2.0}]
+    }
+    rect metal7 [expr {$x - $lane_width / 2.0}] [lindex $supply_bar 0] [expr {$x + $lane_width / 2.0}] $y
     label_at [expr {$s < 0 ? "inp" : "inn"}] metal7 [expr {$x - $lane_width / 2.0}] [lindex $supply_bar 0] \
         [expr {$x + $lane_width / 2.0}] [expr {[lindex $supply_bar 0] + 1.0}]
 }

@@ -19,21 +19,23 @@ xt3      c2p c2n vcc_out rf_outp rf_outn gnd      coil_t3
 * resistance and inductance. Lanes: TopMetal2 3 um wide, 0.011 ohm/sq,
 * doubled at 60 GHz by a 0.37 um skin depth; inductance is the partial
 * self-inductance of a flat bar, with the mutual of each pair.
-rlin_p   b2p     b2lp      0.33                 ; inp lane, 45.2 um
-llin_p   b2lp    b2cp      29p
-rlin_n   b2n     b2ln      0.33                 ; inn lane, 45.2 um
-llin_n   b2ln    b2cn      29p
-klin     llin_p  llin_n    0.22                 ; 6.4 pH at 53.6 um apart
-rlout_p  c2cp    c2lp      0.37                 ; outp lane, 50.6 um
+rlin_p   b2p     b2lp      0.35                 ; inp lane, 47.5 um
+llin_p   b2lp    b2cp      31p
+rlin_n   b2n     b2ln      0.35                 ; inn lane, 47.5 um
+llin_n   b2ln    b2cn      31p
+klin     llin_p  llin_n    0.21                 ; 6.7 pH at 53.6 um apart
+rlout_p  c2cp    c2lp      0.36                 ; outp lane, 50.3 um
 llout_p  c2lp    c2p       34p
-rlout_n  c2cn    c2ln      0.37                 ; outn lane, 50.6 um
+rlout_n  c2cn    c2ln      0.36                 ; outn lane, 50.3 um
 llout_n  c2ln    c2n       34p
-klout    llout_p llout_n   0.41                 ; 13.8 pH at 12 um apart
+klout    llout_p llout_n   0.41                 ; 13.7 pH at 12 um apart
 
-* Ground: two columns of Metal3 to Metal5, 6.5 um by 38.9 um, 0.175 ohm
-* and 21 pH each, in parallel from the plate to the ground bar.
-rgcore   gcore   gcore_l   0.088
-lgcore   gcore_l gnd       11p
+* Ground: from the plate to the ground bar through two columns of Metal3 to
+* Metal5, 6.5 um by 38.9 um (0.175 ohm, 21 pH each), and two centre straps
+* of TopMetal1 and Metal5, 12 um by 37.7 um (0.057 ohm, 17 pH each), all
+* in parallel.
+rgcore   gcore   gcore_l   0.022
+lgcore   gcore_l gnd       5p
 
 * Supply: the TopMetal1 feed of Rs, 3 um by 26.6 um
 rvcore   vcc     vcore_l   0.16

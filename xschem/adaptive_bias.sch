@@ -17,7 +17,7 @@ C {lab_pin.sym} 120 -230 0 1 {name=l1 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 120 -170 0 1 {name=l3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 120 -200 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {upper reference diode: 5 units. With 4, at twice the old density, the ohmic drops put fb 4.6 mV high and the DAC current at balance 9 % low} 160 -160 0 0 0.2 0.2 {}
+T {upper reference diode: 5 units. Four units, at 1/4 of the DAC current each, raise fb by 4.6 mV through their ohmic drop and lower the DAC current at balance by 9 %} 160 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 460 -200 0 0 {name=Q2 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l5 sig_type=std_logic lab=idac}
 C {lab_pin.sym} 440 -200 0 0 {name=l6 sig_type=std_logic lab=idac}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 120 1430 0 1 {name=l141 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 80 1460 0 0 {name=l142 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 120 1490 0 1 {name=l143 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 120 1460 0 1 {name=l144 sig_type=std_logic lab=gnd}
-T {follower sink p: 2 units with Q44 on the lower reference diode, 1/8 of the DAC current, about five times the base current, so Iq hardly follows beta. Two units, because the sink's area draw sets the p/n current split, which the trim cannot see} 160 1500 0 0 0.2 0.2 {}
+T {follower sink p: 2 units with Q44 on the lower reference diode, 1/8 of the DAC current, about five times the base current, so Iq hardly follows beta. Two units halve what one area draw moves vbp against vbn} 160 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1180 1460 0 0 {name=Q34 model=npn13G2 Nx=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1430 0 1 {name=l145 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1160 1460 0 0 {name=l146 sig_type=std_logic lab=mid}
