@@ -45,6 +45,125 @@ corners (sp bench), inside the 0 to 31 range. Under the kit's mismatch model
 the codes of the cal bench span 8 to 30 over its 120 samples (clean-clone CI
 run of 2026-12-20), so the top of the range is close at slow_cold.
 
+1.3 Follower sinks of two units
+-------------------------------
+
+Each follower sink was one unit on the lower reference diode, so one area
+draw of the kit's mismatch model set that side's follower current, and the
+trim, which reads the sum of both halves, cannot correct a split between
+them (design review, finding F5). Each sink is now two units. The stacks
+were resized so that a sink still carries 1/8 of the DAC current and a quad
+unit still runs at I_DAC / N_upper x N_follower / N_sink, the DAC current to
+first order. The following table gives the bias cell before and after, each
+unit its own instance.
+
+=====================  ======  =====  =====================
+Group                  Before  After  Current a unit, after
+=====================  ======  =====  =====================
+Upper reference diode  8       5      I_DAC / 5
+Lower reference diode  8       16     I_DAC / 16
+Follower, a side       8       10     I_DAC / 80
+Sink, a side           1       2      I_DAC / 16
+All units              34      45
+=====================  ======  =====  =====================
+
+Four upper units with eight followers a side keep the same ratio, because
+Vbe at I/4 plus Vbe at I/16 is ideally twice Vbe at I/8. The ohmic drop of
+the upper units at twice the density raised fb by 4.6 mV at a fixed 2.56 mA,
+however, and lowered the DAC current at the replica's balance by 9.3 %,
+10.6 % and 8.4 % at typical, slow and fast (scratch runs of the core bench).
+That is three to four trim codes towards the bottom of the range, where fast
+already needs code 7. With five upper units the stacks' densities add up
+(1/5 + 1/16) nearly as those of 8 + 8 do, and ten followers a side keep the
+ratio. Six upper units with twelve followers a side, which would split
+evenly between the halves of the drawing, moved the DAC current by +2.9 %
+at typical.
+
+The runs that follow are ``signoff sim`` with ``--schematic`` on the
+working tree at commit 0b703be with its uncommitted changes. The previous
+cell was put into a scratch copy of the netlists. The following table
+compares the two cells in the core bench and the cal bench.
+
+=====================================  ======  ======
+Figure                                 Before  After
+=====================================  ======  ======
+DAC current at balance, typical, mA    2.563   2.500
+DAC current at balance, slow, mA       3.245   3.149
+DAC current at balance, fast, mA       2.192   2.144
+Replica balance error, typical, %      0.106   0.106
+Replica balance error, slow, %         0.154   0.154
+Replica balance error, fast, %         0.096   0.096
+Trim code, typical, 2.5 V              11      11
+Trim code, typical, 2.3 V              13      12
+Iq after trim, 2.5 V, mA               18.84   19.17
+Iq error after trim, 2.3 V, %          0.03    0.60
+DC power, 2.5 V, mW                    132.2   134.0
+DC power, 2.3 V, mW                    124.0   122.9
+=====================================  ======  ======
+
+The DAC current at balance fell by 2.2 to 3.0 %, less than one 3 % code
+step. Both cells trim to code 11 at 2.5 V, where the new one gives 1.7 %
+more current, and the power differs only by where the trimmed current falls
+within a code step.
+
+``make half-ratio`` records the quad's p/n half-current ratio at the slow
+corner over the 30 fixed seeds. Its bench (``benches/half_ratio.sp``) runs
+the trim search of the other benches and one operating point, with a 0 V
+probe in each collector line of the quad, in about 8 s a seed. Its
+half_ratio row names the seed farthest from 1 as the worst. The same bench
+with the previous cell, and both cells on a second draw (``--seed 1``, seeds
+10001 to 10030), gave the following.
+
+================  ============  ============  =============  =============
+Figure            Before, 1-30  After, 1-30   Before, 10001  After, 10001
+================  ============  ============  =============  =============
+Mean              0.998         1.016         0.995          0.995
+Sigma             0.040         0.059         0.050          0.039
+Least (seed)      0.909 (26)    0.921 (12)    0.875 (10030)  0.905 (10013)
+Greatest (seed)   1.059 (25)    1.181 (21)    1.090 (10017)  1.084 (10016)
+================  ============  ============  =============  =============
+
+The split did not narrow, because in the amplifier the sinks hardly set
+it. The secondary of T2 (11.1 ohm) joins the quad bases at DC, so both
+halves run at one Vbe and share their current by area. One sink unit at
+1.1 times its area (m = 1.1, no mismatch, slow, after trim) moved the ratio
+by 0.15 % with the previous cell and 0.07 % with the new one, while one quad
+unit moved it by 1.23 % (scratch operating points). The spread is thus the
+quad's own, about 4 x 1.23 = 4.9 % for its 16 units, and the four columns
+agree with that within the sampling error of 30 seeds. On seed 21 the p
+half's eight units drew 8.594 in area and the n half's 7.264, a ratio of
+1.183 against the 1.181 measured. Note that a seed draws other values once
+the bias cell has more units, because the cell comes before the quad in the
+netlist, so the before and after columns of one draw are not the same
+samples. On the core bench alone, whose quad bases are not joined, one sink
+unit moved the ratio by 3.6 % with the previous cell and 1.8 % with the new
+one, against 1.14 % for a quad unit (at a fixed 2.5 mA from the DAC).
+
+Seed 21 is the worst of the record. ``signoff sim`` draws seeds 1 to N for
+N samples and cannot run one seed alone, so pout ran at slow with
+``--samples 21`` beside its run without mismatch. Each of the 21 seeds found
+the same trim code in pout as in the half_ratio bench. The following table
+gives pout at slow for both cells without mismatch and for the new cell on
+seed 21.
+
+========================  ======  =====  ==============
+Figure                    Before  After  After, seed 21
+========================  ======  =====  ==============
+Trim code                 19      18     18
+S21, dB                   18.56   18.39  18.63
+Gain drop at 5 dBm, dB    0.352   0.379  0.410
+OP1dB, dBm                7.30    7.19   6.39
+Bias climb, mV            12.4    11.2   11.6
+========================  ======  =====  ==============
+
+Over seeds 1 to 21 the gain drop ran from 0.368 to 0.531 dB and the OP1dB
+from 6.03 to 7.27 dBm, both worst at seed 10 (ratio 1.099), so the split is
+not the only draw that moves compression. The new cell costs 0.17 dB of S21,
+0.03 dB of gain drop and 0.11 dB of OP1dB at slow, from the two further
+followers and the second sink unit on each bias node. Four upper units with
+eight followers a side read 18.51 dB, 0.350 dB and 7.31 dBm at code 15
+(scratch copy of the netlists).
+
 2. Coupling coils
 =================
 
@@ -158,19 +277,25 @@ VBE over the same 30 seeds of the kit's mismatch model. It printed a
 collector-current sigma of 9.96 % at Nx 1 and 10.21 % at Nx 8, with worst
 deviations of 19.6 % and 23.8 %. The kit draws one area factor for each
 instance whatever its size, so a larger device is no better matched. The
-replica is 4 unit instances against the quad's 16, so its ratio to the quad
+first cut's replica was 4 unit instances against the quad's 16, so its ratio to the quad
 spreads by about 5.6 % (1 sigma) under this model, about 12 % at the worst of
 30 samples.
 
-The iq_trim row was measured with the kit's model as it is. The clean-clone
-CI run of 2026-12-20 gave a worst error of 10.94 % (fast corner, 2.3 V,
-sample 7) with 12 of the 120 samples above the 8 % limit. A given seed gives
-nearly the same error at every corner (sample 7 is the worst at all four),
-which marks the replica-to-quad area draw as the cause rather than the
-corner. This is a limit of the design, not of the sign-off command: every
-unit is its own instance, so the draw does not depend on Nx, and the spread
-follows from 4 replica units against 16 quad units at 10 % sigma each
-(section 6.6 gives the design attempts).
+The iq_trim row was measured with the kit's model as it is. A given seed
+gives nearly the same error at every corner, which marks the replica-to-quad
+area draw as the cause, so the 120 samples of the row are 30 draws. The
+quad's own 16 units spread 2.5 % (1 sigma) before any replica is counted,
+and with the trim's 3 % step a replica of any size, even one powered only
+during calibration, leaves the worst of 30 draws above 8 % about half the
+time. Three attempts are recorded (section 6.6): a 4-unit replica on the
+first cut (worst 10.94 %, 12 of 120 above 8 %), the same on the extracted
+core at typical (14.38 %, 6 of 30), and an 8-unit replica on the extracted
+core (10.66 %, 11 of 120). The row is therefore marked out of reach in the
+locked limits and stays printed as unmet. Reaching it needs the quad split
+into more units at lower current density, a redesign of the RF output stage
+kept for a later pass, as is sensing the quad's own current. On the redrawn
+core the row reads 11.82 % with 11 of 120 samples above 8 % (sign-off run
+at commit 3699141), and without mismatch 1.44 % at worst.
 
 6. Second design pass
 =====================
@@ -322,9 +447,10 @@ extracted core at typical with the kit's mismatch: worst 14.4 % (sample 9),
 schematic at typical with the same 30 seeds: worst 11.10 % (sample 23), 3 of
 30 above 8 %, quiescent power 132.2 mW (signoff sim of the cal bench). It is
 the better of the two and was kept, at 11.5 mW more than the 4-unit replica.
-The spread follows 10 % x sqrt(1/16 + 1/N_replica), so the row needs about 77
-replica units (230 mW) to hold 8 % over 120 samples, which the 150 mW limit
-rules out.
+The spread follows 10 % x sqrt(1/16 + 1/N_replica). A larger replica costs
+no quiescent power once it is powered down after done, but the quad's own
+2.5 % leaves the worst of 30 draws above 8 % about half the time whatever
+the replica (section 5).
 
 6.7 A planted bypass that mu does not catch
 -------------------------------------------
@@ -403,7 +529,7 @@ bases at RF ground.
 -------------------------------
 
 The least mu sat at the top of the sweep (1.0218 at slow, 150 GHz), where it
-is about 1/|S22| of the nearly lossless output network (design review,
+is about 1/\|S22\| of the nearly lossless output network (design review,
 finding D4). Loss at 150 GHz was added in series with each output tuning
 capacitor of T3. Three attempts were run, each with S21, mu and, where the
 margin allowed, the pout compression at slow.
@@ -753,17 +879,205 @@ centre-tap decoupling have no vcc pin.
 9. Drawn core
 =============
 
-The output core is drawn by one Magic Tcl script from the kit's PCells. The
-replica sits at the quad's centroid: its units continue the quad's
-common-emitter and common-base rows in a centre block between the two
-mirrored halves, and its ballast and feed resistors lie on the symmetry line.
-The input and output lanes on TopMetal2 flank that block. Each half carries
-six 167 fF rfcmim bypasses in two rows. The ballast units are drawn 1.865 um
-long to stay on the 5 nm grid, and the schematic uses the same length. The
-first placement joined the RF ports through shared Metal3 channels and a
-Metal4 spine, which put 64 to 67 fF on each input and 28 fF between them;
-moving the ports to the quad's own edges on TopMetal2 brought the inputs to
-10.7 fF and the outputs to 16.7 fF.
+9.1 Floorplan and straps
+------------------------
+
+The output core is drawn by one Magic Tcl script (``layout/output_core.tcl``)
+from the kit's PCells, and every net is an explicit strap whose width follows
+its current. The current and width of each strap that carries more than
+1 mA stand beside it in the script, within the kit's densities (SG13G2
+Process Specification, section 2.15). The drawing is 192 um by 106 um.
+
+The quad's halves stand side by side, mirrored about the symmetry line, with
+the common-base row above the common-emitter row. Each emitter rises through
+twelve cuts on each of Via2 to Via4 into one ground plate of Metal3 to
+TopMetal1 (0.011 ohm a square, stacked) that covers both common-emitter
+rows. The plate leaves at both ends into ground columns 6.5 um wide and,
+under the replica, into two centre straps 12 um wide, all four landing on the
+ground bar at the bottom edge. Each half's bases sit on a Metal1 and Metal2
+bus, tapped at its centre by the input lane through a stack of 49 cuts a
+level. The collectors rise to a TopMetal2 bus, and the output lanes leave
+between the two blocks of bypass capacitors, 12 um apart.
+
+The replica's cascode hangs below the quad, flipped, one unit under each of
+the quad's four inner columns a side, so that its emitters share the plate
+and its centroid is the quad's. Each replica collector runs straight down to
+its own Rs unit, so that no current crosses the Metal3 strap that joins
+their upper ends, from which vsense is taken on its own track. Rs's lower
+ends join a supply strap fed at its centre from one TopMetal1 via, where
+Rr's upper end lands as well (Kelvin). Followers, sinks and reference diodes
+stand in blocks beyond the ground columns, and the ballasts, the cascode
+divider and the filter under the quad's outer units.
+
+9.2 Leads of the core
+---------------------
+
+C-only extraction gives the drawn core no series resistance or inductance,
+so ``spice/dhatu_analog.spice`` carries the core's leads, computed from the
+drawing. The lanes take their 60 GHz resistance (the 0.37 um skin depth
+doubles TopMetal2's 0.011 ohm a square) and the partial self-inductance of a
+flat bar, with the mutual of each pair. The following table gives them.
+
+==============  ===========================================  =======  ======
+Lead            Drawn                                        R, ohm   L, pH
+==============  ===========================================  =======  ======
+Input lane      TopMetal2 3 by 47.5 um, k 0.21 to its pair   0.35     31
+Output lane     TopMetal2 3 by 50.3 um, k 0.41 to its pair   0.36     34
+Ground          two columns and two centre straps in         0.022    5
+                parallel
+Supply          TopMetal1 3 by 26.6 um, Rs's feed            0.16     15
+==============  ===========================================  =======  ======
+
+9.3 Trim against the drawn straps
+---------------------------------
+
+The core_dc bench (``benches/core_dc.sp``) simulates the core as a flat
+netlist (``benches/core_straps.inc``) with the schematic's devices and every
+DC strap of the drawing as a resistor, its layer, width, length and squares
+beside it, at the typical sheet and cut resistance of the kit's Magic
+extraction deck (Metal2 to Metal5 0.088 ohm a square, Via1 to Via4 9 ohm a
+cut). It trims as the calibration does, sweeping the DAC current to the
+replica's balance, once with the straps and once with them scaled to 1e-4,
+and a copy of the extracted core must agree with the flat netlist within
+0.01 %. The flat netlist follows the drawing by hand. Its row holds the
+trimmed quad current within 1 % of the value without straps.
+
+The first drawing missed the row by 1.4 to 2.5 % (typical, slow, fast), and
+four causes were found and mended, each shown by runs with groups of straps
+scaled down.
+
+1. Metal3 and Metal4 had been cleared over the base buses to cut the input
+   capacitance, which left them islands under the replica: its current
+   climbed two more via levels and its emitters sat 1.0 mV above the quad's.
+   The full plate came back, because the input capacitance costs almost
+   nothing (section 9.4).
+2. The quad's current flowing out to the columns lifted the plate's centre,
+   where the replica sits, by about 0.2 mV (0.9 % at fast). The centre
+   straps take part of it straight down.
+3. The filter took its reference from the idac track, 13 mV above the
+   upper diodes through the track and its vias, and the DAC current at
+   balance fell by 27 to 35 %, to code 0 at fast. The filter now takes it
+   from the upper diodes' bases, which carry no current.
+4. Three upper diodes on the p side against two on the n side drove
+   0.1 of the DAC current across the mid track and split the halves by 5 %.
+   The lower stack is now nine and seven units, the mid track 3 um of
+   Metal4 and Metal5, and the drops and lines wider.
+
+``signoff sim`` of the core_dc bench on the extraction at commit 3699141
+gave the following.
+
+===========================================  =======  ======  ======
+Figure                                       typical  slow    fast
+===========================================  =======  ======  ======
+Trimmed quad current, with straps, mA        19.33    19.32   19.35
+Trimmed quad current, without, mA            19.22    19.23   19.22
+Trim shift, %                                0.55     0.45    0.71
+DAC current at balance, with / without, mA   2.45 /   3.10 /  2.09 /
+                                             2.50     3.15    2.14
+Half-current ratio p/n, with straps          0.979    0.979   0.976
+===========================================  =======  ======  ======
+
+The review's old values (33 ohm in the ground path and 7.6 ohm in series
+with Rs), put into a copy of the flat netlist, gave 18.0 % at typical and
+19.1 % at fast, and no balance point at slow, so the row can fail.
+
+9.4 Capacitance of the drawing and compression
+----------------------------------------------
+
+The first extraction with the leads gave 1.08 dB of compression at slow
+(limit 1 dB), against 0.38 dB for the same netlist with the core from its
+schematic. Scratch ``signoff sim`` runs of pout at slow, on the drawings
+between commits 0b703be and 152670a with the extraction edited so that
+groups of its capacitors were removed (the cell's ``extracted`` key in a
+scratch configuration), placed the cause at the outputs.
+
+==============================================  =========  ======
+Extraction at slow                              Gain drop  OP1dB
+==============================================  =========  ======
+As drawn (outp 19.6 fF, 4.7 fF of it to the     0.91 dB    5.19
+midpoint)
+Without the outputs' capacitors                 0.44 dB    6.89
+Without outp and outn to ground only            0.48 dB    6.52
+Without their couplings only                    0.74 dB    5.68
+Without the inputs' capacitors (24.9 fF)        0.90 dB    5.21
+Without the midpoints' capacitors               0.80 dB    5.48
+==============================================  =========  ======
+
+The output lanes, first 2 um apart, were moved 9 um apart (outp to outn
+from 3.1 to 0.2 fF), and the collector stacks, the midpoint links and the
+collector bus were thinned to the widths their currents need. That took the
+gain drop at slow from 1.08 to 0.91 dB. The output capacitance of the old
+drawing was 16.7 fF. Lowering T3's primary half from 299 pH to 275, 260 and
+245 pH (scratch runs) gave 0.82, 0.77 and 0.73 dB, too little for a
+redesign of the coil, which was not kept. Removing the output leads gave
+0.75 dB and the input leads 0.87 dB with 1.9 dB less S21.
+
+9.5 Straps inside the core as R and L
+-------------------------------------
+
+``make straps`` runs sp and pout at slow and fast on the core's schematic
+with the quad's straps as R-L ladders (``spice/output_quad_straps.spice``)
+and without them. Resistance comes from the kit's sheet and cut resistance
+and the cut counts of the drawn GDS, inductance from the partial
+self-inductance of a flat bar, and for the base bus from a strap over the
+plate with the plate as its return. The lanes and the ground columns are
+left out, because the leads carry them.
+
+The first run, on the drawing at commit 152670a, lost 1.86 dB of S21 at
+slow and 1.48 dB at fast, nearly all in the input stacks, whose single
+TopVia1 and TopVia2 cuts and four cuts a level put 10 ohm in series with each
+half's bases. The stacks now hold 49 cuts a level, nine TopVia1 and four
+TopVia2 (1.07 ohm). The run on the final drawing gave the following.
+
+===================================  ======  ========  ======  ========
+Figure                               Slow    Slow,     Fast    Fast,
+                                             ladders           ladders
+===================================  ======  ========  ======  ========
+S21 at 60 GHz, dB                    18.52   18.47     30.60   30.53
+Least mu                             1.142   1.141     1.135   1.134
+Gain drop at 5 dBm output, dB        0.38    0.44      0.01    no value
+Gain at 5 dBm output, dB             18.14   18.03     30.61   no value
+OP1dB, dBm                           7.19    6.71      8.99    no value
+===================================  ======  ========  ======  ========
+
+These are the figures of ``make straps`` at commit 3699141, the core from its
+schematic. S21 moves by -0.05 dB at slow and -0.07 dB at fast, and the gain
+at 5 dBm output by -0.11 dB at slow, within the 0.5 dB that the straps may
+cost while they stay out of the simulated netlist. OP1dB at slow falls by
+0.48 dB. At fast the top step of the ladder run, 6 dB above the drive for
+5 dBm, drifts by more than 0.5 dB in its 1.5 ns, so the pout post gives no
+figure there. The replica's emitter stacks are not in the ladders, so the
+quad runs a little below its trimmed current in this run and its figures
+err low.
+
+9.6 Half-current split
+----------------------
+
+``make half-ratio`` records the quad's p/n half-current ratio at slow over
+the 30 seeds, with the trim search of the other benches and the current in
+each output lead. T2's secondary ties the two halves' bases at DC, so both
+run at one Vbe and share their current by area, and the split is the quad's
+own (section 1.3).
+
+The run at commit 3699141 gave a mean ratio of 1.016 with sigma 0.059,
+from 0.921 (seed 12) to 1.181 (seed 21), the same draws as before the
+redrawing. Pout at slow on seed 21, run with ``--samples 21`` at commit
+0b703be (the core's schematic, the leads of that commit) because
+``signoff sim`` cannot run one seed alone, gave a gain drop of 0.410 dB and
+an OP1dB of 6.39 dBm, against 0.379 dB and 7.19 dBm without mismatch. Seed
+10 was the worst of seeds 1 to 21 for compression (0.531 dB, 6.03 dBm) at a
+ratio of 1.099, so the split is not the only draw that moves compression.
+
+9.7 Calibration at fast
+-----------------------
+
+With the leads' inductance in the netlist the calibration transient stopped
+at fast ('timestep too small' in the driver at 1.83 us, and at 1.53 us in
+one mismatch sample at 2.3 V), at a DAC step. Removing either the supply
+lead's inductance or the lanes' let it run, and so did a 2 ns step limit or
+gear integration, each with the same code and currents to 0.0001 %. The cal
+bench now integrates with gear.
+
 
 10. Crossed corners
 ===================
@@ -777,22 +1091,22 @@ f800cbe, with the default solver and the shared trim search of 7.7, gave
 the same figures, and so did a third at commit 190bec1, with the cuts of
 7.8, but for the comparator decision at slow_fast_passives (2.59 ns).
 
-=====================  ============  ===================  ===================
-Figure                 fast_hot_low  slow_fast_passives   fast_slow_passives
-=====================  ============  ===================  ===================
-Transistors            ff            ss                   ff
-Passives               bcs           bcs                  wcs
-RF supply, V / temp    2.3 / 105 C   2.3 / 105 C          2.7 / -40 C
-Trim code (sp / cal)   6 / 6         17 / 17              7 / 7
-S21, dB                23.58         16.30                27.64
-mu_min                 1.155         1.155                1.137
-Bandwidth, GHz         49.7          49.0                 19.9
-Cascode base, dB       -36.1         -34.3                -39.0
-Iq error after trim    0.40 %        1.58 %               2.01 %
-Untrimmed Iq error     29.2 %        3.5 %                22.8 %
-Comparator decision    1.82 ns       2.60 ns              1.00 ns
-DAC range (lo / hi)    0.527 / 1.505 0.527 / 1.505        0.526 / 1.505
-=====================  ============  ===================  ===================
+=====================  =============  ===================  ===================
+Figure                 fast_hot_low   slow_fast_passives   fast_slow_passives
+=====================  =============  ===================  ===================
+Transistors            ff             ss                   ff
+Passives               bcs            bcs                  wcs
+RF supply, V / temp    2.3 / 105 C    2.3 / 105 C          2.7 / -40 C
+Trim code (sp / cal)   6 / 6          17 / 17              7 / 7
+S21, dB                23.58          16.30                27.64
+mu_min                 1.155          1.155                1.137
+Bandwidth, GHz         49.7           49.0                 19.9
+Cascode base, dB       -36.1          -34.3                -39.0
+Iq error after trim    0.40 %         1.58 %               2.01 %
+Untrimmed Iq error     29.2 %         3.5 %                22.8 %
+Comparator decision    1.82 ns        2.60 ns              1.00 ns
+DAC range (lo / hi)    0.527 / 1.505  0.527 / 1.505        0.526 / 1.505
+=====================  =============  ===================  ===================
 
 The trim code reaches 6 at fast_hot_low, 6 codes from the bottom of the
 range, because fast HBTs at 2.3 V need the least DAC current. With fast

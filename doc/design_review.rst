@@ -165,7 +165,7 @@ design notes.
      - high
      - Wire loads on every RF node of the schematic blocks, 70 / 93 ohm
        ballasts, coils refitted with a 205 ohm output load line.
-     - pout and sp at every corner. mu stayed near 1.02, which is 1/|S22|
+     - pout and sp at every corner. mu stayed near 1.02, which is 1/\|S22\|
        of the passive output network at 150 GHz; a 4 ohm rsil across a 6 pH
        strap in series with each T3 tuning capacitor lifts it above 1.1
        (design notes 6.9)
@@ -294,7 +294,118 @@ design now does and the run that shows it.
      - pout runs at every corner with project rows at the same limit.
      - compression_corners row (typical, slow_cold, fast)
 
-4. Changes after the review
+4. Review of the corners pass
+=============================
+
+The corners pass, its drawn core and its model were reviewed from a clean
+clone at commit 80c8bc1, with the core's GDS probed and its tracks'
+resistance and inductance simulated. Findings F1 to F5, F10 and F12 concern
+the drawn core and are answered by the redrawn core. F6 to F9 and F11
+concern the model and the drive steps and stay open with that work, except
+where the table says otherwise. The figures are those of the runs named,
+of the sign-off run at commit 3699141 unless another is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The quad's and replica's 28.8 mA returned to gnd through one Metal3
+       track 0.4 um wide (33 ohm, 190 pH); at slow the trim had no balance
+       point, and the netlist's ground lead was not drawn.
+     - critical
+     - A ground plate of Metal3 to TopMetal1 over both common-emitter
+       rows, tied to the substrate, leaving through two ground columns
+       and two centre straps to a ground bar; every strap sized for its
+       current. The ground lead in the level above is the drawn one
+       (0.022 ohm, 5 pH).
+     - core_dc_trim row (signoff/output_core.toml): trim shift 0.55, 0.45
+       and 0.71 % at typical, slow and fast, limit 1 %; with the old
+       track values 18.0 and 19.1 % and no balance at slow
+   * - F2
+     - Rs was fed and sensed over 7.6 ohm of track, and the trim landed
+       18 % low at slow.
+     - high
+     - Each replica collector runs straight to its own Rs unit; Rs's upper
+       ends are sensed on a strap that carries no current, and Rs and Rr
+       are fed from one TopMetal1 via at the supply strap's centre.
+     - core_dc_trim row, as F1
+   * - F3
+     - The emitter strap's gradient put the replica 10 mV above the quad's
+       mean emitter.
+     - high
+     - Replica under the quad's inner columns on the same plate; centre
+       straps under it; the plate full height on all four metals.
+     - core_dc_trim row, as F1 (0.2 mV of plate gradient left, design
+       notes section 9.3)
+   * - F4
+     - The replica parted the halves by 150 um, and the base strap, the
+       emitter strap and the lanes as R and L cost 1.9 dB of S21 at slow
+       and 3.6 dB at fast.
+     - high
+     - Halves adjacent; bases on Metal1 and Metal2 tapped at each half's
+       centre by a 49-cut stack; lanes on TopMetal2 carried as leads with
+       their R and L.
+     - ``make straps`` (design notes section 9.5): S21 moves by -0.05 dB at slow and -0.07 dB at fast, the gain at 5 dBm output by -0.11 dB at slow (commit 3699141); S21 with the
+       leads 17.37 dB at slow (sp row)
+   * - F5
+     - Each follower sink was one instance, and the p/n half-current ratio
+       spread with sigma 8.9 %.
+     - medium
+     - Sinks of two units each. In the amplifier T2's secondary joins the
+       two halves' bases, so the split is the quad's own units' (design
+       notes sections 1.3 and 9.6).
+     - ``make half-ratio``: mean 1.016, sigma 0.059 over 30 seeds at slow, worst 1.181 (seed 21); pout at slow on seed 21 0.410 dB and 6.39 dBm
+   * - F6
+     - model_gain compared model and chain at a fitted step, so it could
+       not fail.
+     - high
+     - Open with the model bench's revision.
+     - Pending rows op1db and model_gain
+   * - F7
+     - The model's band-pass was fitted off centre, and temperature was
+       not read.
+     - high
+     - Open with the model bench's revision.
+     - Pending row model_sweeps
+   * - F8
+     - ab_lift read 0 dB at the fit's bound.
+     - medium
+     - Open with the model bench's revision.
+     - Pending row model_ab_lift
+   * - F9
+     - 1.5 ns drive steps were read before the HBTs' self-heating settled.
+     - high
+     - Open with the settling work.
+     - Not yet run
+   * - F10
+     - The iq_trim reason ruled out a larger replica by power, while a
+       replica used only in calibration can be powered down.
+     - medium
+     - The lock marks the row out of reach with its three attempts; the
+       reason and design notes section 5 state the analysis (the quad's 16
+       units spread 2.5 %, 30 draws, 3 % trim step).
+     - iq_trim row, printed unmet: 11.82 % worst of 120 samples (fast)
+   * - F11
+     - CPU totals were counted while other simulations shared the machine.
+     - medium
+     - CI's total is measured with nothing else running.
+     - CPU_F11
+   * - F12
+     - The layout script assigned every net to 0.4 um channel tracks by a
+       left-edge router.
+     - high
+     - No router: each net an explicit strap whose width follows its
+       current, written beside it.
+     - Reading ``layout/output_core.tcl``; DRC clean and LVS matched
+       (signoff/output_core.toml); replica_unit caught
+
+5. Changes after the review
 ===========================
 
 Two changes to the plan were made while the first cut was built, and each is
