@@ -83,6 +83,7 @@ if found gt 0
 else
   echo "core_dc: no balance point in the sweep, no figures"
 end
+rusage time
 .endc
 
 .end

@@ -108,8 +108,8 @@ within a code step.
 
 ``make half-ratio`` records the quad's p/n half-current ratio at the slow
 corner over the 30 fixed seeds. Its bench (``benches/half_ratio.sp``) runs
-the trim search of the other benches and one operating point, with a 0 V
-probe in each collector line of the quad, in about 8 s a seed. Its
+the trim search of the other benches and one operating point, and reads
+each half's current in its output lead, in about 8 s a seed. Its
 half_ratio row names the seed farthest from 1 as the worst. The same bench
 with the previous cell, and both cells on a second draw (``--seed 1``, seeds
 10001 to 10030), gave the following.

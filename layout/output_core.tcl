@@ -120,27 +120,23 @@ proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+proc box_at {x1 y1 x2 y2} {
+    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
+    box_at $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc clear {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
+    box_at $x1 $y1 $x2 $y2
     erase $layer
 }
 
 proc label_at {net layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    box_at $x1 $y1 $x2 $y2
     label $net c $layer
 }
 
