@@ -395,7 +395,8 @@ of the sign-off run at commit 3699141 unless another is given.
      - CPU totals were counted while other simulations shared the machine.
      - medium
      - CI's total is measured with nothing else running.
-     - CPU_F11
+     - Clean-clone CI run at 9213b8c with nothing else running: 54.9
+       CPU-minutes of ngspice in 572 s
    * - F12
      - The layout script assigned every net to 0.4 um channel tracks by a
        left-edge router.

@@ -22,7 +22,9 @@ reset.
 ```
 
 The output core (the output quad, its adaptive-bias cell and the replica) is
-drawn in Magic and every bench simulates it from its extraction. The other
+drawn in Magic, every net a strap sized for its current, and every bench
+simulates it from its extraction, with the resistance and inductance of its
+leads carried in the level above. The other
 analog blocks are xschem schematics with estimated wire loads. A Verilog-A
 model is fitted to the transistor chain at each corner by a bench that still
 runs outside CI, and the logic is checked in Icarus and taken through the
@@ -32,87 +34,84 @@ stock OpenROAD flow. Every item that is not met or not built is listed in
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-f47e714 on 2026-12-21 with an empty HOME, unless a row names another run. It
-ended SIGNOFF OPEN (everything that failed is on the pending list) with exit
-status 0, after 26 minutes on 8 cores. Every analog figure was the same as
-in the clean-clone run at 190bec1. The output core is simulated from its
-extraction in every row, and the other blocks from their schematics with
-estimated wire loads. Each figure is the worst over the corners that its row
-names.
+9213b8c on 2026-12-21 with an empty HOME and nothing else running on the
+machine, unless a row names another run. It ended SIGNOFF OPEN (everything
+that failed is on the pending list) with exit status 0, after 9.5 minutes
+on 8 cores. The output core is simulated from its extraction, with the
+resistance and inductance of its leads (lanes, ground and supply) in the
+level above, and the other blocks from their schematics with estimated wire
+loads. Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 15.99 dB | slow | met (22.28, 19.92 and 27.81 dB at typical, slow_cold and fast) |
-| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.59 dB | slow | met |
-| Same, other corners (project row) | within 1 dB | 0.30 dB | slow_cold | met |
-| OP1dB against S21, pout bench | reported | 6.21 dBm | slow | 7.29 dBm at slow_cold, 8.41 dBm at typical, 9.66 dBm at fast |
-| Least mu, 1 to 150 GHz | above 1 | 1.134 | fast, at 150 GHz | met |
+| S21 at 60 GHz | at least 10 dB | 17.37 dB | slow | met (24.19, 21.48 and 29.86 dB at typical, slow_cold and fast) |
+| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.90 dB | slow | met |
+| Same, other corners (project row) | within 1 dB | 0.40 dB | slow_cold | met (0.23 dB at typical, 0.06 dB at fast) |
+| OP1dB against S21, pout bench | reported | 5.21 dBm | slow | 6.48 dBm at slow_cold, 7.27 dBm at typical, 8.70 dBm at fast |
+| Least mu, 1 to 150 GHz | above 1 | 1.132 | fast | met |
 | Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.6 dB | slow | met |
-| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 10.66 % | fast, sample 6 | missed, pending (11 of 120 above 8 %) |
-| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.83 % | slow_cold | met |
-| Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.72 % | slow | met |
+| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 11.82 % | fast, sample 20 | missed, out of reach by analysis and pending (11 of 120 above 8 %) |
+| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.44 % | slow | met |
+| Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.38 % | slow | met |
 | Calibration cycles from reset release | at most 64 | 41 | every corner | met |
-| Quiescent power after calibration | at most 150 mW | 132.1 mW | typical | met |
+| Quiescent power after calibration | at most 150 mW | 133.9 mW | typical | met |
 | Even-mode ringing, second peak over first (project row) | at most 0.3 | 0.137 | slow | met |
-| System transducer gain after its own calibration | at least 10 dB | 15.66 dB | slow | met (22.35, 19.72 and 28.03 dB at typical, slow_cold and fast) |
-| Same, grounded ports (project row) | at least 10 dB | 22.35 dB | typical | met |
+| System transducer gain after its own calibration | at least 10 dB | 16.90 dB | slow | met (24.09, 21.12 and 30.04 dB at typical, slow_cold and fast) |
+| Same, grounded ports (project row) | at least 10 dB | 24.09 dB | typical | met |
 | Code changes while RF runs, two clock edges | 0 | 0 | every corner | met |
-| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.33 mV | slow | met (35.0 mV at fast) |
+| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.87 mV | slow | met (47.8 mV at fast) |
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
-| OP1dB, model fitted to the chain at each corner (CI run at 2d1bd24) | at least 5 dBm | 6.25 dBm | slow | met there, pending while the bench runs outside CI (8.47, 7.39 and 9.64 dBm at typical, slow_cold and fast) |
-| Model against transistors, gain at the drive for 5 dBm at S21 (CI run at 2d1bd24) | within 0.7 dB | 0.089 dB | slow_cold | met there, pending as above |
-| OP1dB lift of the adaptive bias, model (stretch, CI run at 2d1bd24) | at least 1.5 dB | 0 dB | slow and slow_cold | reported; the fit finds no lift at slow and slow_cold, 0.84 dB at typical and 3.24 dB at fast |
+| OP1dB and model agreement, Verilog-A model | at least 5 dBm; within 0.7 dB | not run | | pending: the model bench runs outside CI until it is revised and refitted to the redrawn core |
+| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | not run | | pending as above |
 | Logic testbench failures (Icarus, 660 checks) | 0 | 0 | no corner | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | no corner | met |
 | Route violations of the logic, stock OpenROAD flow | 0 | 0 | no corner | met |
 | Logic setup slack, 20 MHz, 5 % derate | at least 0 ns | 39.21 ns | slow | met |
 | Logic hold slack, 5 % derate | at least 0 ns | 0.11 ns | fast | met |
-| Iq error before trim | reported | up to 24.8 % | fast | reported |
-| 3-dB bandwidth (stretch) | at least 10 GHz | 47.9 GHz | typical | met |
+| Iq error before trim | reported | up to 28.3 % | | reported |
+| 3-dB bandwidth (stretch) | at least 10 GHz | 21.9 GHz | typical | met |
 
 Of the three planted faults in this configuration, decision_polarity
 (sar_cal keeping a bit when cmp is high) is caught by the logic testbench,
 and bypass_units_base (the driver's cascode-base bypass typed 100 times too
 small) is caught by the cascode-base row. The same patch planted against mu
-is not caught, and stays listed.
+is not caught, and stays listed. The iq_trim row ends in an error rather
+than unmet, because the sign-off reads each of the locked row's three
+out-of-reach attempts as the path of a record file, and the lock gives them
+as sentences. The pending list says so.
 
 The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
-PASS in the same run): KLayout DRC clean, LVS matched on 135 devices and 9
-ports, and the replica_unit fault caught by LVS. Its area is 41,356 um², and
-its extraction carries 10.8 fF on each input, 16.7 fF on each output and
-19.0 fF on each bias net.
+PASS in the same run): KLayout DRC clean, LVS matched, the replica_unit
+fault caught by LVS, and the core_dc row, which holds the trimmed quad
+current with every drawn strap's resistance within 1 % of its value without
+them (0.55, 0.45 and 0.71 % at typical, slow and fast). Its area is
+20,698 um², and its extraction carries 32 fF on each input, 20 fF on each
+output and 25 fF on each bias net.
 
-The run spent 151.8 CPU-minutes in ngspice, the faults' reruns included, and
-the drawn core's own configuration 0.2 more, over the 150 that CI may take.
-The calibration bench (120 samples for the iq_trim row and two nominal runs
-a corner) took 64.5 of them, the system benches 41.9, pout 23.8, the sp
-reruns of the faults 7.4 and the rest 14.2. The logic benches and the flow
-run no ngspice. The same analog decks took 123.1 CPU-minutes in the
-clean-clone run at 190bec1 and 148.4 at cac47c3, which shared the machine
-with scratch runs, and the decks before the cuts of design notes section 7.8
-took 137.2 to 160.3: the count varies by about a quarter from run to run
-with the load on this machine and its host, so the total is not yet within
-150 with margin (design notes, sections 7.4, 7.7 and 7.8).
+The run spent 54.5 CPU-minutes in ngspice, the faults' reruns included, and
+the drawn core's own configuration 0.4 more, with nothing else running on
+the machine. The calibration bench (120 samples for the iq_trim row and two
+nominal runs a corner) took 23.7 of them, the system benches 15.3, pout 8.1
+and the rest 7.4. The logic benches and the flow run no ngspice.
 
 The system benches run with ngspice's truncation-error tolerance at 2 in
-place of the 1 that co-simulation sets: their small-tone gain reads within
-0.07 dB of S21 at typical and within 0.33 dB at the other corners (0.16 dB
-at 1).
+place of the 1 that co-simulation sets, and the calibration bench with gear
+integration (design notes, sections 7.7 and 9.7).
 
 Runs recorded outside CI gave the figures in the following table. Each
-names its make target, and the design notes give the rest. All four were
-run first at commit 44933c0 and again at commit f800cbe. Overdrive,
-survival and crossings were run a third time at commit 190bec1, whose
-decks are those of the CI run, with the same figures but those the table
-names. keep-searching uses only decks that 190bec1 left unchanged.
+names its make target and commit, and the design notes give the rest. The
+overdrive, survival, crossings and keep-searching runs were made on the
+previous drawing of the core and have not been repeated on the redrawn one.
 
 | Run | Result |
 |---|---|
-| `make overdrive`, commits 44933c0, f800cbe and 190bec1 | 3 dB compression at 10.60 dBm out (fast) and 8.28 dBm (slow; 8.24 dBm at 190bec1); output common-base peak Vce 3.01 V and 2.45 V there (2.43 V at 190bec1) |
-| `make survival`, commits 44933c0, f800cbe and 190bec1 | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current 4.1 % high 25 ns after the drive and back 200 ns after; met |
-| `make crossings`, commits 44933c0, f800cbe and 190bec1 | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
-| `make keep-searching`, commits 44933c0 and f800cbe | code_moves 2 with the test patch |
+| `make straps`, commit 3699141 | the quad's straps as R and L ladders on the core's schematic: S21 -0.05 dB at slow and -0.07 dB at fast, gain at 5 dBm output -0.11 dB at slow, OP1dB at slow -0.48 dB; at fast the top drive step did not settle, so pout gives no figure there (design notes, section 9.5) |
+| `make half-ratio`, commit 3699141 | the quad's p/n current ratio at slow over 30 seeds: mean 1.016, sigma 0.059, worst 1.181 (seed 21); pout at slow on seed 21 (commit 0b703be) 0.41 dB gain drop, 6.39 dBm OP1dB |
+| `make overdrive`, commit 190bec1 (previous core) | 3 dB compression at 10.60 dBm out (fast) and 8.24 dBm (slow); output common-base peak Vce 3.01 V and 2.43 V there |
+| `make survival`, commit 190bec1 (previous core) | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current back 200 ns after; met |
+| `make crossings`, commit 190bec1 (previous core) | every block row met at fast transistors hot at 2.3 V and with the passives against the transistors |
+| `make keep-searching`, commit f800cbe (previous core) | code_moves 2 with the test patch |
 
 The main curves of the CI run are below: S21 and mu at the four corners,
 the gain against output power at the slow corner, the Iq error of the 120
@@ -163,6 +162,8 @@ Recorded runs, outside CI:
 | `make overdrive` | pout driven 8 dB harder at fast and slow, with the peak collector-emitter voltages at 3 dB compression |
 | `make model` | the model bench at slow and fast (`signoff/records.toml`): the chain's S21 and five drive steps, the fit, and the model's OP1dB adaptive and held |
 | `make survival` | -2 dBm available at fast for 5 ns, the peak collector-base voltage against the kit's 5.1 V, and the quiescent current 25 and 200 ns later |
+| `make straps` | sp and pout at slow and fast on the core's schematic with the quad's straps as R and L ladders, against the same without them (`signoff/straps_record.toml`) |
+| `make half-ratio` | the quad's p/n half-current ratio at slow over the 30 fixed seeds (`signoff/records.toml`) |
 | `make doc/plots/output_core.png` | the plot of the drawn core |
 | `PYTHONPATH=. python3 tools/plots.py build/signoff/dhatu_drive doc/plots LABEL` | S21, mu and the gain curve from a finished sign-off run (needs matplotlib) |
 
