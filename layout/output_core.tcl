@@ -219,9 +219,9 @@ proc collector_via {x y flipped} {
 # the kit's 9 ohm a cut, because each cut's resistance degenerates the
 # stage; one TopVia1 (1.4 mA) into TopMetal1.
 proc emitter_to_plate {x y {top 1}} {
-    rect via2 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
-    rect via3 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
-    rect via4 [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
+    foreach level {2 3 4} {
+        rect via$level [expr {$x - 0.8}] [expr {$y - 0.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
+    }
     if {$top} {
         rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     }
