@@ -15,7 +15,7 @@ von     vcc    outn   0
 vopx    vcc    outpx  0
 vonx    vcc    outnx  0
 
-* DAC current, copied into the schematic's core
+* DAC current, copied into the core as the sign-off supplies it
 iidac   vcc    dac    1m
 vdac    dac    idac   0
 fdac    vcc    idacx  vdac  1
@@ -47,7 +47,7 @@ meas dc iq_straps find iq when drop=0 cross=1
 meas dc ip_straps find ip when drop=0 cross=1
 meas dc in_straps find in when drop=0 cross=1
 
-* without straps, and the schematic's core
+* without straps, and the core as the sign-off supplies it
 alterparam straps=1e-4
 reset
 dc iidac 100u 6m 10u
@@ -57,14 +57,14 @@ let iq = i(vop) + i(von)
 let iqx = i(vopx) + i(vonx)
 let idac_ideal = -1
 let iq_ideal = -1
-let iq_schematic = -1
+let iq_core = -1
 meas dc idac_ideal when drop=0 cross=1
 meas dc iq_ideal find iq when drop=0 cross=1
-meas dc iq_schematic find iqx when dropx=0 cross=1
+meas dc iq_core find iqx when dropx=0 cross=1
 
 * figures
 let found = (dc1.idac_straps gt 0) * (dc1.iq_straps gt 0) * (dc1.ip_straps gt 0) * (dc1.in_straps gt 0)
-let found = found * (idac_ideal gt 0) * (iq_ideal gt 0) * (iq_schematic gt 0)
+let found = found * (idac_ideal gt 0) * (iq_ideal gt 0) * (iq_core gt 0)
 if found gt 0
   let iq_straps_ma = 1000 * dc1.iq_straps
   let iq_ideal_ma = 1000 * iq_ideal
@@ -72,13 +72,14 @@ if found gt 0
   let idac_ideal_ua = 1e6 * idac_ideal
   let trim_shift_pct = 100 * abs(dc1.iq_straps / iq_ideal - 1)
   let half_ratio = dc1.ip_straps / dc1.in_straps
-  let copy_error_pct = 100 * abs(iq_ideal / iq_schematic - 1)
+  let copy_error_pct = 100 * abs(iq_ideal / iq_core - 1)
   print copy_error_pct
-  * The flat copy must be the schematic's core, or its figures mean nothing.
+  * The flat copy must match the core that the sign-off supplies, or its
+  * figures mean nothing.
   if copy_error_pct lt 0.01
     print iq_straps_ma iq_ideal_ma idac_straps_ua idac_ideal_ua trim_shift_pct half_ratio
   else
-    echo "core_dc: the flat core differs from the schematic, no figures"
+    echo "core_dc: the flat core differs from the supplied one, no figures"
   end
 else
   echo "core_dc: no balance point in the sweep, no figures"
