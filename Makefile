@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 
-.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive model survival half-ratio straps layout signoff-core clean
+.PHONY: all netlists test signoff check typical keep-searching npn-spread crossings overdrive sweep long-steps survival half-ratio straps layout signoff-core clean
 
 all: netlists cosim layout
 
@@ -89,12 +89,21 @@ overdrive: all
 	done; \
 	exit $$status
 
-# the behavioural model fitted to the chain at slow and fast, outside CI
-model: all
+# the model fitted at slow, swept from 50 to 70 GHz at -40, 27 and 105 C,
+# recorded in doc/model_sweeps.rst and doc/plots/model_sweeps.png
+sweep: all
+	signoff sim signoff/records.toml model --corner slow -j 1 --out build/sweep
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) tools/model_sweep.py build/sweep/spec/model/slow \
+	    doc/model_sweeps.rst doc/plots/model_sweeps.png \
+	    "signoff sim of the model bench at slow, commit $$(git rev-parse --short HEAD)"
+
+# pout at slow and slow_cold with every drive step 25 ns long, five thermal
+# time constants, against CI's pout
+long-steps: all
 	status=0; \
-	for corner in slow fast; do \
-	    signoff sim signoff/records.toml model --corner $$corner -j 1 \
-	        --out build/model/$$corner || status=1; \
+	for corner in slow slow_cold; do \
+	    signoff sim signoff/records.toml pout_long --corner $$corner --at hold=25n -j 1 \
+	        --out build/long/$$corner || status=1; \
 	done; \
 	exit $$status
 

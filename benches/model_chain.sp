@@ -1,18 +1,20 @@
-dhatu-drive chain at the trimmed code, for the model's fit
+dhatu-drive chain at the trimmed code, adaptive and held, for the model's fit
 * ---------------------------------------------------------------------------
-* model_chain.sp  S21 sweep and a short stepped drive of the chain
+* model_chain.sp  the chain's band and stepped drive, bias adaptive and held
 * ---------------------------------------------------------------------------
-* dhatu.model writes this deck into the run folder with $ROOT filled in,
-* beside the corner's header and cells.
+* dhatu.model writes this deck into a run folder with $ROOT filled in,
+* beside the corner's header, the cells and model_steps.inc, which holds the
+* drive envelope, tstop, the flags held and probe, and anchor_dbm.
 
 .include header.spice
 .include cells.spice
 .include $ROOT/spice/dhatu_analog.spice
 .include $ROOT/benches/code.inc
+.include model_steps.inc
 
 .param freq=60e9 tstep=1p
 .param ftone={atan(3.141592653589793*freq*tstep)/(3.141592653589793*tstep)}
-.csparam freq={freq} tstep={tstep}
+.csparam freq={freq} tstep={tstep} tstop={tstop} probe={probe} anchor_dbm={anchor_dbm}
 
 * supplies
 vcc     vcc     0 {vdd}
@@ -23,13 +25,10 @@ iref    vcc     iref 100u
 ven     en      0 {vddl}
 vclk    cmp_clk 0 0
 
-* drive steps relative to the level for 5 dBm output at S21, 1.5 ns each
-*   dB       -10   0  +2  +4  +6
-venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.316228 2n 0.316228 2.1n 1 3.5n 1
-+ 3.6n 1.258925 5n 1.258925 5.1n 1.584893 6.5n 1.584893 6.6n 1.995262
-+ 8n 1.995262 8.1n 0)
+* drive: the step envelope in units of the 0 dB step, and a constant probe
 vscale  scale    0 0
-bdrive  drive    0 v = v(scale) * v(envelope)
+vprobe  probe    0 0
+bdrive  drive    0 v = v(scale) * v(envelope) + v(probe)
 
 * 100 ohm source
 btone_p tone_p 0 v = 0.5 * v(drive) * sin(2*pi*ftone*time)
@@ -46,26 +45,54 @@ xdut in_p in_n out_p out_n iref en code4 code3 code2 code1 code0 cmp_clk cmp
 rload_p out_p 0 50
 rload_n out_n 0 50
 
-bvb vb 0 v = 0.5 * (v(xdut.xcore.vbp) + v(xdut.xcore.vbn))
+* bias nodes of both stages
+bvb1 vb1 0 v = 0.5 * (v(xdut.vb1p) + v(xdut.vb1n))
+bvb  vb  0 v = 0.5 * (v(xdut.xcore.vbp) + v(xdut.xcore.vbn))
+
+* Bias hold. Each follower output gets 1 uF through 3 nH, which keeps its
+* trimmed voltage through the run (5 us against a node of a few ohms) and
+* is 1.1 kohm at 60 GHz. The capacitor is open at DC, so the held chain
+* has the adaptive chain's operating point.
+.if (held == 1)
+lhold1p xdut.vb1p      hold1p 3n
+chold1p hold1p         0      1u
+lhold1n xdut.vb1n      hold1n 3n
+chold1n hold1n         0      1u
+lhold2p xdut.xcore.vbp hold2p 3n
+chold2p hold2p         0      1u
+lhold2n xdut.xcore.vbn hold2n 3n
+chold2n hold2n         0      1u
+.endif
 
 .include $ROOT/benches/trim.inc
 
 .control
 set num_threads=1
-save v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
 
-* the band for the fit, 1 GHz steps
+save v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb1) v(vb)
+
+* band, 1 GHz steps
 ac lin 41 40e9 80e9
 write model_ac.raw v(src_p) v(src_n) v(out_p) v(out_n)
-let s21_db = db(2 * (v(out_p) - v(out_n)) / (v(src_p) - v(src_n)))
-let s21_ss_db = s21_db[20]
+let s21_ss_db = db(2 * (v(out_p)[20] - v(out_n)[20]) / (v(src_p)[20] - v(src_n)[20]))
 print s21_ss_db
+set s21 = "$&s21_ss_db"
 
-* 0 dB step: 5 dBm at S21, from an available power of Vs^2 / 8R
-let drive_0db = sqrt(8 * 100 * 1e-3 * 10^((5 - s21_ss_db) / 10))
-alter vscale dc = $&drive_0db
-tran 0.1p 8.1n 0 $&tstep
-write model_chain.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
+* The probe run holds a constant drive 8 dB above the one for 5 dBm at S21
+* for 1.5 ns, from whose output dhatu.model reads the chain's saturated
+* power to place the steps. The stepped run scales its envelope so that the
+* 0 dB step gives anchor_dbm at S21.
+let drive_0db = sqrt(8 * 100 * 1e-3 * 10^(($&anchor_dbm - $s21) / 10))
+if $&probe
+  let drive_probe = drive_0db * 10^(8 / 20)
+  alter vprobe dc = $&drive_probe
+  tran 0.1p 1.5n 0 $&tstep
+  write model_probe.raw v(out_p) v(out_n)
+else
+  alter vscale dc = $&drive_0db
+  tran 0.1p $&tstop 0 $&tstep
+  write model_chain.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb1) v(vb)
+end
 rusage time
 .endc
 

@@ -3,11 +3,12 @@ dhatu-drive behavioural model, stepped 60 GHz drive
 * model_sweep.sp  the fitted model's gain against drive
 * ---------------------------------------------------------------------------
 * dhatu.model writes this deck into the run folder, with model_params.inc
-* holding the fitted model card, the 0 dB drive and the step envelope.
+* holding the temperature, the fitted model card, the tone, the 0 dB drive,
+* the stop time and the step envelope.
 
 .include model_params.inc
 
-.param freq=60e9 tstep=1p
+.param tstep=1p
 .param ftone={atan(3.141592653589793*freq*tstep)/(3.141592653589793*tstep)}
 .csparam tstep={tstep} stop={stop}
 
@@ -26,6 +27,7 @@ rload_n out_n 0 50
 bvb vb 0 v = 0
 
 .control
+set num_threads=1
 pre_osdi dhatu_drive.osdi
 tran 0.1p $&stop 0 $&tstep
 write model_sweep.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)

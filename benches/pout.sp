@@ -17,6 +17,25 @@ dhatu-drive 60 GHz stepped-drive compression against small-signal S21
 .param offset_db=0
 .csparam offset_db={offset_db}
 
+* Step lengths. The HBTs heat themselves with a 4.9 ns time constant, and
+* the post refuses a step whose slope, carried over three of them, leaves
+* its band. At fast the gain creeps by about 0.02 dB a step with a 10 ns
+* tail, and a ladder of short steps adds the tails up, so the steps after
+* the first jump are 6 to 8 ns. hold, when set by the long-step record,
+* replaces every length.
+.param hold=0
+.param h0={hold > 0 ? hold : 4n}
+.param h1={hold > 0 ? hold : 10n}
+.param h2={hold > 0 ? hold : 8n}
+.param h3={hold > 0 ? hold : 6n}
+.param h4={hold > 0 ? hold : 6n}
+.param h5={hold > 0 ? hold : 6n}
+.param h6={hold > 0 ? hold : 8n}
+.param h7={hold > 0 ? hold : 8n}
+.param e1={0.5n+h0} e2={e1+h1} e3={e2+h2} e4={e3+h3} e5={e4+h4}
+.param e6={e5+h5} e7={e6+h6} e8={e7+h7}
+.csparam tstop={e8+0.1n}
+
 * supplies, each with its own probe
 vcc     vcc     0 {vdd}
 vdrv    vcc_drv 0 {vdd}
@@ -26,22 +45,18 @@ iref    vcc     iref 100u
 ven     en      0 {vddl}
 vclk    cmp_clk 0 0
 
-* drive steps relative to the level for 5 dBm output at S21, 1.5 ns each
-*   dB       -30  -5  -3  -2  -1   0  +1  +2  +4  +6
-* No figure reads the flat range between -30 and -5 dB, so it holds no step.
-* The bias node settles within 0.11 ns and the output within 0.61 ns of a
-* step at slow, so 1.5 ns, less its 100 ps ramp, leaves at least 0.79 ns
-* (46 periods of the tone) to measure;
-* the post still refuses a step that has not settled with 20 periods left.
+* drive steps relative to the level for 5 dBm output at S21
+*   dB       -30  -4  -1   0  +1  +2  +4  +6
+* No figure reads the flat range between -30 and -4 dB, so it holds no step.
 * Each step opens with a 100 ps ramp, and the drive falls to zero after the
 * last step so that the post can tell a finished step from a cut one. The
 * control section scales the envelope through vscale, whose value is the
 * differential open-circuit peak of the 0 dB step.
-venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.031623 2n 0.031623 2.1n 0.562341
-+ 3.5n 0.562341 3.6n 0.707946 5n 0.707946 5.1n 0.794328 6.5n 0.794328
-+ 6.6n 0.891251 8n 0.891251 8.1n 1 9.5n 1 9.6n 1.122018 11n 1.122018
-+ 11.1n 1.258925 12.5n 1.258925 12.6n 1.584893 14n 1.584893 14.1n 1.995262
-+ 15.5n 1.995262 15.6n 0)
+venv    envelope 0 pwl(0 0 0.5n 0 0.6n 0.031623 {e1} 0.031623
++ {e1+0.1n} 0.630957 {e2} 0.630957 {e2+0.1n} 0.891251 {e3} 0.891251
++ {e3+0.1n} 1 {e4} 1 {e4+0.1n} 1.122018 {e5} 1.122018
++ {e5+0.1n} 1.258925 {e6} 1.258925 {e6+0.1n} 1.584893 {e7} 1.584893
++ {e7+0.1n} 1.995262 {e8} 1.995262 {e8+0.1n} 0)
 vscale  scale    0 0
 bdrive  drive    0 v = v(scale) * v(envelope)
 
@@ -61,8 +76,9 @@ xdut in_p in_n out_p out_n iref en code4 code3 code2 code1 code0 cmp_clk cmp
 rload_p out_p 0 50
 rload_n out_n 0 50
 
-* output-stage bias node, both followers
-bvb vb 0 v = 0.5 * (v(xdut.xcore.vbp) + v(xdut.xcore.vbn))
+* bias nodes of both stages, both followers each
+bvb1 vb1 0 v = 0.5 * (v(xdut.vb1p) + v(xdut.vb1n))
+bvb  vb  0 v = 0.5 * (v(xdut.xcore.vbp) + v(xdut.xcore.vbn))
 
 * collector-emitter voltages, worse side of each pair
 bce1 vce_ce1 0 v = max(v(xdut.xdriver.mp), v(xdut.xdriver.mn))
@@ -76,7 +92,7 @@ bcb2 vce_cb2 0 v = max(v(xdut.c2cp) - v(xdut.xcore.xquad_mp), v(xdut.c2cn) - v(x
 set num_threads=1
 
 * small-signal transducer gain at the trimmed code
-save v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
+save v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb1) v(vb)
 + v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 ac lin 1 $&freq $&freq
 let s21_ss_db = db(2 * (v(out_p) - v(out_n)) / (v(src_p) - v(src_n)))
@@ -89,8 +105,8 @@ alter vscale dc = $&drive_0db
 
 * The step is held at tstep. Limits of 2 and 5 ps let the step control
 * read the lowest step 0.4 and 0.6 dB under S21 at typical.
-tran 0.1p 15.6n 0 $&tstep
-write pout.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb)
+tran 0.1p $&tstop 0 $&tstep
+write pout.raw v(src_p) v(src_n) v(out_p) v(out_n) v(drive) v(vb1) v(vb)
 + v(vce_ce1) v(vce_cb1) v(vce_ce2) v(vce_cb2)
 rusage time
 .endc

@@ -5,9 +5,12 @@
 
 Gain is load power over the power available from the source, taken from
 the source's open-circuit voltage, so it compares directly with S21 for
-ports of the same resistance.  Each step is measured only once the bias
-node and the output amplitude have both settled, because the adaptive bias
-moves the gain while it climbs and the output follows it.
+ports of the same resistance.  Each step is measured only once every bias
+node and the output amplitude have settled, because the adaptive bias
+moves the gain while it climbs and the output follows it.  The HBTs heat
+themselves with a time constant far longer than the bias's, so a step is
+also refused while its slope, carried over several thermal time constants,
+would leave the settling band.
 """
 
 import dataclasses
@@ -20,6 +23,19 @@ from dhatu import MeasurementError
 
 SAMPLES_PER_PERIOD = 64
 
+# self-heating of an npn13G2 Nx 1 unit: rth 11.3 kK/W, cth 0.43 pJ/K
+THERMAL_TAU = 4.9e-9
+DRIFT_HORIZON = 3 * THERMAL_TAU
+
+# Gain and slopes read over the end of each step. Deep in compression the
+# one-period amplitude wanders by 0.02 dB, which over 3 ns leaves 0.025 dB of
+# noise in the slope carried over the horizon.
+WINDOW = 3e-9
+
+
+class Unsettled(MeasurementError):
+    """A drive step has not settled within its bands."""
+
 
 @dataclasses.dataclass
 class Step:
@@ -31,7 +47,8 @@ class Step:
     output_settled: float
     settled: float
     periods: int
-    bias: float
+    bias: dict
+    drift: dict
     vs: complex
     vout: complex
     pavail_dbm: float
@@ -182,7 +199,7 @@ def settle_time(time, bias, start, stop, period, tolerance=0.5e-3,
     settled = _settled_from(grid, np.abs(running - level), tolerance)
 
     if settled is None or stop - settled < min_periods * period * (1 - 1e-9):
-        raise MeasurementError(
+        raise Unsettled(
             f"bias node does not settle within {tolerance * 1e3:g} mV with "
             f"{min_periods} periods left in the step from {start:.4g} s")
     return settled, level
@@ -216,10 +233,36 @@ def amplitude_settle_time(time, values, frequency, start, stop,
         deviation = np.abs(20 * np.log10(running / level))
     settled = _settled_from(grid, deviation, tolerance_db)
     if settled is None or stop - settled < min_periods * period * (1 - 1e-9):
-        raise MeasurementError(
+        raise Unsettled(
             f"output amplitude does not settle within {tolerance_db:g} dB "
             f"with {min_periods} periods left in the step from {start:.4g} s")
     return settled
+
+
+def running_mean(time, values, start, stop, period, samples=SAMPLES_PER_PERIOD):
+    """One-period running mean from start to stop, at each window's centre."""
+    grid = uniform_grid(start, stop, period, samples)
+    running = np.convolve(resample(time, values, grid),
+                          np.full(samples, 1 / samples), "valid")
+    return grid[:len(running)] + period / 2, running
+
+
+def running_amplitude_db(time, values, frequency, start, stop,
+                         samples=SAMPLES_PER_PERIOD):
+    """One-period amplitude of a tone in dB, at each window's centre."""
+    period = 1 / frequency
+    grid = uniform_grid(start, stop, period, samples)
+    mixed = resample(time, values, grid) * np.exp(-2j * np.pi * frequency * (grid - start))
+    running = 2 * np.abs(np.convolve(mixed, np.full(samples, 1 / samples), "valid"))
+    if np.min(running) <= 0:
+        raise MeasurementError(f"no {frequency:g} Hz tone from {start:.4g} s")
+    return grid[:len(running)] + period / 2, 20 * np.log10(running)
+
+
+def slope(centres, values):
+    """Least-squares slope of values against time."""
+    offset = centres - np.mean(centres)
+    return float(np.dot(offset, values - np.mean(values)) / np.dot(offset, offset))
 
 
 def tone(time, values, frequency, start, periods,
@@ -247,17 +290,78 @@ def peak(time, values, frequency, start, periods,
 # Step analysis
 # ---------------------------------------------------------------------------
 
-def analyse(time, vs, vout, bias, drive, frequency, source=100.0, load=100.0,
+def _step(index, start, stop, level, time, vs, vout, biases, period, frequency, source,
+          load, tolerance, tolerance_db, tail_periods, min_periods, level_tolerance, window,
+          horizon):
+    """One flat step of analyse, or Unsettled."""
+    bias_settled, levels = start, {}
+    for name, values in biases.items():
+        settled, levels[name] = settle_time(
+            time, values, start, stop, period, tolerance, tail_periods,
+            min_periods)
+        bias_settled = max(bias_settled, settled)
+    output_settled = amplitude_settle_time(
+        time, vout, frequency, start, stop, tolerance_db, tail_periods,
+        min_periods)
+    settled = max(bias_settled, output_settled, stop - window)
+    periods = int(math.floor((stop - settled) / period + 1e-6))
+
+    # thermal tail: slopes over the window, carried over the horizon
+    drift = {}
+    for name, values in biases.items():
+        centres, running = running_mean(time, values, settled, stop, period)
+        drift[name] = slope(centres, running) * horizon
+        if abs(drift[name]) > tolerance:
+            raise Unsettled(
+                f"step {index}: {name} drifts {drift[name] * 1e3:+.3f} mV over "
+                f"{horizon * 1e9:.3g} ns at the end of the step from {start:.4g} s, "
+                f"beyond {tolerance * 1e3:g} mV")
+    centres, running = running_amplitude_db(time, vout, frequency, settled, stop)
+    drift["output"] = slope(centres, running) * horizon
+    if abs(drift["output"]) > tolerance_db:
+        raise Unsettled(
+            f"step {index}: the output drifts {drift['output']:+.3f} dB over "
+            f"{horizon * 1e9:.3g} ns at the end of the step from {start:.4g} s, "
+            f"beyond {tolerance_db:g} dB")
+
+    vs_phasor = tone(time, vs, frequency, settled, periods)
+    vout_phasor = tone(time, vout, frequency, settled, periods)
+    if abs(abs(vs_phasor) / abs(level) - 1) > level_tolerance:
+        raise MeasurementError(
+            f"step {index}: source amplitude {abs(vs_phasor):.4g} V "
+            f"against an envelope of {abs(level):.4g} V")
+
+    return Step(
+        index=index, start=start, stop=stop, level=level,
+        bias_settled=bias_settled, output_settled=output_settled,
+        settled=settled, periods=periods, bias=levels, drift=drift,
+        vs=vs_phasor, vout=vout_phasor,
+        pavail_dbm=available_dbm(vs_phasor, source),
+        pout_dbm=power_dbm(vout_phasor, load),
+        gain_db=transducer_gain_db(vs_phasor, vout_phasor, source, load))
+
+
+def analyse(time, vs, vout, biases, drive, frequency, source=100.0, load=100.0,
             tolerance=0.5e-3, tolerance_db=0.05, tail_periods=10,
-            min_periods=20, level_tolerance=0.01):
+            min_periods=20, level_tolerance=0.01, window=WINDOW,
+            horizon=DRIFT_HORIZON, refused=None):
     """Measure every flat step of the drive envelope.
 
     vs is the source's differential open-circuit voltage, vout the
-    differential voltage across the load.  A step whose measured source
-    amplitude strays from the envelope by more than level_tolerance
-    (relative) fails, because then the envelope does not describe the drive.
+    differential voltage across the load, and biases maps a name to each
+    bias node to be watched.  A step is read over its last window, once
+    every bias node is within tolerance and the output within tolerance_db
+    of their levels at the step's end.  Over that window each slope,
+    carried over horizon, must stay within the same bands, or the step has
+    not settled thermally.  A step whose measured source amplitude strays
+    from the envelope by more than level_tolerance (relative) fails,
+    because then the envelope does not describe the drive.  A step that has
+    not settled fails the analysis, or, when refused is a list, is left out
+    and its reason appended there.
     """
     time = np.asarray(time, float)
+    if not isinstance(biases, dict) or not biases:
+        raise MeasurementError("no bias node to watch")
     period = 1 / frequency
     spans = find_steps(time, drive, (tail_periods + min_periods) * period)
     if not spans:
@@ -265,30 +369,15 @@ def analyse(time, vs, vout, bias, drive, frequency, source=100.0, load=100.0,
 
     results = []
     for index, (start, stop, level) in enumerate(spans):
-        bias_settled, bias_level = settle_time(
-            time, bias, start, stop, period, tolerance, tail_periods,
-            min_periods)
-        output_settled = amplitude_settle_time(
-            time, vout, frequency, start, stop, tolerance_db, tail_periods,
-            min_periods)
-        settled = max(bias_settled, output_settled)
-        periods = int(math.floor((stop - settled) / period + 1e-6))
-
-        vs_phasor = tone(time, vs, frequency, settled, periods)
-        vout_phasor = tone(time, vout, frequency, settled, periods)
-        if abs(abs(vs_phasor) / abs(level) - 1) > level_tolerance:
-            raise MeasurementError(
-                f"step {index}: source amplitude {abs(vs_phasor):.4g} V "
-                f"against an envelope of {abs(level):.4g} V")
-
-        results.append(Step(
-            index=index, start=start, stop=stop, level=level,
-            bias_settled=bias_settled, output_settled=output_settled,
-            settled=settled, periods=periods, bias=bias_level,
-            vs=vs_phasor, vout=vout_phasor,
-            pavail_dbm=available_dbm(vs_phasor, source),
-            pout_dbm=power_dbm(vout_phasor, load),
-            gain_db=transducer_gain_db(vs_phasor, vout_phasor, source, load)))
+        try:
+            results.append(_step(index, start, stop, level, time, vs, vout, biases, period,
+                                 frequency, source, load, tolerance, tolerance_db,
+                                 tail_periods, min_periods, level_tolerance, window, horizon))
+        except Unsettled as error:
+            if refused is None:
+                raise
+            refused.append(f"step {index}: {error}" if not str(error).startswith("step")
+                           else str(error))
     return results
 
 

@@ -7,15 +7,16 @@ signoff names, sweep the model at 60 GHz and print its figures.
 Run from the project's root as the model bench's command; it works in
 $SIGNOFF_DIR beside the corner's header.spice and cells.spice.  Every
 simulation must finish and every block result must be present and finite,
-or the bench fails with one line on stderr.
+or the bench fails with one line on stderr.  A drive step that has not
+settled is left out of the fits and counted in refused_steps.
 """
 
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
+from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -28,15 +29,34 @@ PROGRAM = "dhatu.model"
 FREQUENCY = 60e9
 STEP = 1e-12
 SOURCE = LOAD = 100.0
-CHAIN_STEPS = 5
-FIT_BAND = (45e9, 75e9)
-SWEEP_DB = np.arange(-20.0, 10.5, 1.0)
-SWEEP_HOLD = 1.2e-9
+TARGET_DBM = 5.0
+BAND = (50e9, 70e9)
 BIAS_TAU = 0.1e-9
 TIMEOUT = 1800
 TROUBLE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|measure .* failed", re.IGNORECASE | re.MULTILINE)
 PORTS = ("v(src_p)", "v(src_n)", "v(out_p)", "v(out_n)")
+BIASES = ("v(vb1)", "v(vb)")
+
+# Chain drive steps, dB against the 0 dB step, and their lengths. The post
+# refuses a step whose slope, carried over three of the HBTs' 4.9 ns
+# thermal time constants, leaves its band. At fast the gain creeps about
+# 0.02 dB a step with a 10 ns tail, and the tails of a ladder add up, so a
+# step is 10 to 12 ns and a first step, from rest, 12 ns or more.
+CHAIN_STEPS = ((-1.0, 12e-9), (1.5, 12e-9), (3.0, 10e-9), (5.0, 10e-9))
+
+# held chain, for limit and knee, and at the partner temperature for the
+# limit alone. A held step at +3 dB was dropped to hold the bench's cost:
+# refitted without it, fast's OP1dB moved by 0.07 dB and its lift by 0.18 dB.
+HELD_STEPS = ((1.5, 12e-9), (5.0, 12e-9))
+PARTNER_STEPS = ((3.0, 16e-9),)
+
+# model sweep at 60 GHz
+SWEEP_DB = np.arange(-20.0, 8.01, 0.5)
+SWEEP_HOLD = 1.2e-9
+
+# a held chain must keep the adaptive chain's 60 GHz network
+HOLD_S21_TOLERANCE = 0.05
 
 
 # ---------------------------------------------------------------------------
@@ -53,28 +73,89 @@ def simulate(folder, deck, log_name):
                             text=True, timeout=TIMEOUT)
     log = result.stdout + result.stderr
     (folder / log_name).write_text(log)
-    ngspice_seconds.extend(float(value) for value in ANALYSIS_TIME.findall(log)[-1:])
+    ngspice_seconds.extend(float(value) for value in ANALYSIS_TIME.findall(log))
     trouble = TROUBLE.search(log)
     if result.returncode != 0 or trouble:
         found = trouble.group(0) if trouble else f"exit status {result.returncode}"
-        raise MeasurementError(f"{deck}: {found.strip()} (see {log_name})")
+        raise MeasurementError(f"{folder.name}/{deck}: {found.strip()} (see {log_name})")
     return log
 
 
-def fill(template, folder, root):
-    text = template.read_text().replace("$ROOT", str(root))
-    (folder / template.name).write_text(text)
-    return template.name
+def envelope_card(levels_db, lengths, ramp=0.1e-9, start=0.5e-9):
+    """PWL envelope source of flat steps, in units of the 0 dB drive."""
+    points = [(0.0, 0.0), (start, 0.0)]
+    time = start
+    for level, length in zip(levels_db, lengths):
+        value = 10 ** (level / 20)
+        points += [(time + ramp, value), (time + length, value)]
+        time += length
+    stop = time + ramp
+    points.append((stop, 0.0))
+    text = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return f"venv envelope 0 pwl({text})\n", stop
 
 
-def stepped(path, tone):
-    """Flat steps of a stepped-drive transient, by rising drive."""
-    plot = only_plot(path, ("time", *PORTS, "v(drive)", "v(vb)"))
+def chain_run(folder, root, header, steps, held, anchor_dbm=TARGET_DBM, probe=False):
+    """Chain deck in folder with the given header.
+
+    The stepped run's 0 dB step gives anchor_dbm at S21. Returns the trim
+    code, and for a probe run the chain's saturated output in dBm, its
+    60 GHz power over the probe's last 0.5 ns.
+    """
+    folder.mkdir(exist_ok=True)
+    target = folder / "cells.spice"
+    if not target.exists():
+        target.symlink_to(folder.parent / "cells.spice")
+    levels, lengths = zip(*steps)
+    card, stop = envelope_card(levels, lengths)
+    (folder / "header.spice").write_text(header)
+    (folder / "model_steps.inc").write_text(
+        card + f".param tstop={stop:.6g} held={held} probe={int(probe)} "
+        f"anchor_dbm={anchor_dbm:.6g}\n")
+    text = (root / "benches" / "model_chain.sp").read_text().replace("$ROOT", str(root))
+    (folder / "model_chain.sp").write_text(text)
+    log = simulate(folder, "model_chain.sp", "model_chain.log")
+    found = re.findall(r"^trim_code\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"the chain run in {folder.name} printed trim_code "
+                               f"{len(found)} times")
+    printed = {"trim_code": float(found[0])}
+    if probe:
+        plot = only_plot(folder / "model_probe.raw", ("time", "v(out_p)", "v(out_n)"))
+        tone = drive.prewarped(FREQUENCY, STEP)
+        amplitude = drive.tone(plot["time"], plot["v(out_p)"] - plot["v(out_n)"], tone,
+                               1.0e-9, int(0.5e-9 * tone))
+        printed["saturated_dbm"] = drive.power_dbm(amplitude, LOAD)
+    return printed
+
+
+def anchor(saturated_dbm):
+    """Output of the 0 dB step: 5 dBm, or 2 dB under saturation if lower."""
+    return min(TARGET_DBM, saturated_dbm - 2.0)
+
+
+def stepped(path, tone, biases=BIASES, horizon=drive.DRIFT_HORIZON, refused=None):
+    """Flat steps of a stepped-drive transient, by rising drive.
+
+    Steps that have not settled fail the run, or, when refused is a list,
+    are left out and listed there.
+    """
+    plot = only_plot(path, ("time", *PORTS, "v(drive)", *biases))
     vs = plot["v(src_p)"] - plot["v(src_n)"]
     vout = plot["v(out_p)"] - plot["v(out_n)"]
-    steps = drive.analyse(plot["time"], vs, vout, plot["v(vb)"], plot["v(drive)"], tone,
-                          source=SOURCE, load=LOAD)
+    steps = drive.analyse(plot["time"], vs, vout, {name: plot[name] for name in biases},
+                          plot["v(drive)"], tone, source=SOURCE, load=LOAD, horizon=horizon,
+                          refused=refused)
     return sorted(steps, key=lambda step: step.pavail_dbm)
+
+
+def read_steps(folder, tone, expected, refused):
+    """Settled steps of a chain run, by rising drive; refusals go to refused."""
+    steps = stepped(folder / "model_chain.raw", tone, refused=refused)
+    if len(steps) + len(refused) != len(expected):
+        raise MeasurementError(f"the {folder.name} chain run holds "
+                               f"{len(steps) + len(refused)} steps, not {len(expected)}")
+    return steps
 
 
 def band(path):
@@ -87,19 +168,36 @@ def band(path):
     return frequency, gain
 
 
+def at_60ghz(frequency, gain):
+    nearest = int(np.argmin(np.abs(frequency - FREQUENCY)))
+    if abs(frequency[nearest] / FREQUENCY - 1) > 1e-6:
+        raise MeasurementError("the AC sweep holds no point at 60 GHz")
+    return float(gain[nearest])
+
+
 # ---------------------------------------------------------------------------
 # Model equations
 # ---------------------------------------------------------------------------
 
-def band_pass_db(frequency, gain_db, centre_hz, q_loaded):
-    """Gain of the model's resonator: peak gain_db at centre_hz."""
-    ratio = frequency / centre_hz
-    magnitude = 1 / np.sqrt(1 + (q_loaded * (ratio - 1 / ratio)) ** 2)
-    return gain_db + 20 * np.log10(magnitude)
+def resonator(frequency, centre_hz, q):
+    ratio = np.asarray(frequency) / centre_hz
+    return 1 / np.sqrt(1 + (q * (ratio - 1 / ratio)) ** 2)
+
+
+def band_db(frequency, gain_db, centre1_hz, q1, centre2_hz, q2):
+    """Gain of the model's resonator pair, gain_db at 60 GHz."""
+    shape = resonator(frequency, centre1_hz, q1) * resonator(frequency, centre2_hz, q2)
+    reference = resonator(FREQUENCY, centre1_hz, q1) * resonator(FREQUENCY, centre2_hz, q2)
+    return gain_db + 20 * np.log10(shape / reference)
 
 
 def limited(linear, limit, knee):
     return linear / (1 + abs(linear / limit) ** (2 * knee)) ** (0.5 / knee)
+
+
+def lifted_limit(held_limit, bias_lift, envelope):
+    """Limit of the adaptive model, bounded by (1 + bias_lift) held_limit."""
+    return held_limit * (1 + bias_lift * math.tanh(envelope / held_limit))
 
 
 def compression_db(amplitude, held_limit, bias_lift, knee):
@@ -108,7 +206,7 @@ def compression_db(amplitude, held_limit, bias_lift, knee):
     amplitude is the linear open-circuit output's peak; the envelope filter
     holds the mean of its magnitude, 2 amplitude / pi.
     """
-    limit = held_limit + bias_lift * 2 * amplitude / math.pi
+    limit = lifted_limit(held_limit, bias_lift, 2 * amplitude / math.pi)
     fundamental = integrate.quad(
         lambda angle: limited(amplitude * math.sin(angle), limit, knee) * math.sin(angle),
         0, math.pi)[0] * 2 / math.pi
@@ -130,78 +228,135 @@ def linear_amplitude(pavail_dbm, gain_db):
 # ---------------------------------------------------------------------------
 
 def fit_band(frequency, gain, s21):
-    """Centre and loaded Q of the band; the gain passes through S21 at 60 GHz."""
-    inside = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    """Resonator pair through S21 at 60 GHz, fitted over BAND.
+
+    Returns the parameters and the worst error over BAND in dB.
+    """
+    inside = (frequency >= BAND[0] * (1 - 1e-9)) & (frequency <= BAND[1] * (1 + 1e-9))
     if inside.sum() < 10:
-        raise MeasurementError("the AC sweep holds too few points in the fitting band")
-
-    def peak_db(centre_hz, q_loaded):
-        return s21 - band_pass_db(FREQUENCY, 0.0, centre_hz, q_loaded)
-
-    start = (frequency[inside][np.argmax(gain[inside])], 1.5)
-    result = optimize.least_squares(
-        lambda p: band_pass_db(frequency[inside], peak_db(*p), *p) - gain[inside], start,
-        bounds=([30e9, 0.1], [120e9, 20]))
-    if not result.success:
-        raise MeasurementError(f"band fit failed: {result.message}")
-    centre_hz, q_loaded = result.x
-    return peak_db(centre_hz, q_loaded), centre_hz, q_loaded
-
-
-def fit_limit(steps, s21_model_db):
-    compression = np.array([step.gain_db for step in steps]) - steps[0].gain_db
-    amplitude = [linear_amplitude(step.pavail_dbm, s21_model_db) for step in steps]
+        raise MeasurementError("the AC sweep holds too few points in the band")
+    frequency, gain = frequency[inside], gain[inside]
 
     def error(p):
-        return [compression_db(a, *p) - c for a, c in zip(amplitude, compression)]
+        return band_db(frequency, s21, *p) - gain
 
-    start = (max(amplitude), 0.1, 2.0)
-    result = optimize.least_squares(error, start,
-                                    bounds=([1e-3, 0.0, 0.5], [100.0, 10.0, 20.0]))
+    best = None
+    for low, high in ((50e9, 70e9), (40e9, 65e9), (55e9, 80e9), (45e9, 90e9)):
+        result = optimize.least_squares(error, (low, 2.0, high, 2.0),
+                                        bounds=([20e9, 0.2, 20e9, 0.2], [150e9, 20, 150e9, 20]))
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise MeasurementError("band fit failed")
+    return (s21, *best.x), float(np.max(np.abs(best.fun)))
+
+
+def compression(steps, s21):
+    return np.array([step.gain_db - s21 for step in steps])
+
+
+def fit_held(steps, s21):
+    """held_limit and knee from the held chain's compression against its S21."""
+    measured = compression(steps, s21)
+    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
+
+    def error(p):
+        return [compression_db(a, p[0], 0.0, p[1]) - c for a, c in zip(amplitude, measured)]
+
+    result = optimize.least_squares(error, (max(amplitude), 2.0),
+                                    bounds=([1e-3, 0.5], [100.0, 20.0]))
     if not result.success:
-        raise MeasurementError(f"limit fit failed: {result.message}")
-    return result.x, float(np.sqrt(np.mean(np.square(result.fun))))
+        raise MeasurementError(f"held limit fit failed: {result.message}")
+    return tuple(result.x), float(np.sqrt(np.mean(np.square(result.fun))))
+
+
+def fit_lift(steps, s21, held_limit, knee):
+    """bias_lift alone from the adaptive chain's compression."""
+    measured = compression(steps, s21)
+    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
+
+    def error(p):
+        return [compression_db(a, held_limit, p[0], knee) - c
+                for a, c in zip(amplitude, measured)]
+
+    result = optimize.least_squares(error, (0.2,), bounds=([0.0], [10.0]))
+    if not result.success:
+        raise MeasurementError(f"lift fit failed: {result.message}")
+    return float(result.x[0]), float(np.sqrt(np.mean(np.square(result.fun))))
+
+
+def fit_limit_at(steps, s21, knee, guess):
+    """held_limit alone, the knee kept, for the partner temperature."""
+    measured = compression(steps, s21)
+    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
+
+    def error(p):
+        return [compression_db(a, p[0], 0.0, knee) - c for a, c in zip(amplitude, measured)]
+
+    result = optimize.least_squares(error, (guess,), bounds=([1e-3], [100.0]))
+    if not result.success:
+        raise MeasurementError(f"partner limit fit failed: {result.message}")
+    return float(result.x[0])
+
+
+def bracketing(steps, target_dbm=TARGET_DBM):
+    """Indices of the two steps whose output powers bracket target_dbm."""
+    pout = [step.pout_dbm for step in steps]
+    for index in range(1, len(pout)):
+        if pout[index - 1] < target_dbm <= pout[index]:
+            return index - 1, index
+    raise MeasurementError(f"no two chain steps bracket {target_dbm:g} dBm output "
+                           f"({', '.join(f'{p:.2f}' for p in pout)} dBm)")
+
+
+def agreement(chain, model_steps, target_dbm=TARGET_DBM):
+    """Gains of chain and model at target_dbm output, each interpolated.
+
+    The chain's is read between its two steps that bracket target_dbm, the
+    model's along its own sweep.
+    """
+    below, above = bracketing(chain, target_dbm)
+    chain_gain = drive.value_at_output([chain[below].pout_dbm, chain[above].pout_dbm],
+                                       [chain[below].gain_db, chain[above].gain_db],
+                                       target_dbm)
+    model_gain = drive.value_at_output([step.pout_dbm for step in model_steps],
+                                       [step.gain_db for step in model_steps], target_dbm)
+    return chain_gain, model_gain
 
 
 # ---------------------------------------------------------------------------
 # Model sweep
 # ---------------------------------------------------------------------------
 
-def envelope_pwl(levels_db):
-    points = [(0.0, 0.0), (0.5e-9, 0.0)]
-    time = 0.5e-9
-    for level in levels_db:
-        value = 10 ** (level / 20)
-        points += [(time + 0.1e-9, value), (time + SWEEP_HOLD, value)]
-        time += SWEEP_HOLD
-    points.append((time + 0.1e-9, 0.0))
-    text = " ".join(f"{t:.4g} {v:.6g}" for t, v in points)
-    return text, time + 0.1e-9
+def model_card(parameters):
+    return "dhatu_drive " + " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
 
 
-def sweep(folder, root, parameters, drive_0db, adaptive, tone):
-    card = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
-    pwl, stop = envelope_pwl(SWEEP_DB)
+def sweep(folder, root, card, drive_0db, adaptive, temperature, name, frequency=FREQUENCY):
+    """The model's gain against drive at one frequency, by rising drive."""
+    envelope, stop = envelope_card(SWEEP_DB, [SWEEP_HOLD] * len(SWEEP_DB))
     (folder / "model_params.inc").write_text(
-        f".model amp dhatu_drive {card} adaptive={adaptive}\n"
-        f".param drive_0db={drive_0db:.8g} stop={stop:.6g}\n"
-        f"venv envelope 0 pwl({pwl})\n")
-    deck = fill(root / "benches" / "model_sweep.sp", folder, root)
-    simulate(folder, deck, f"model_sweep_{adaptive}.log")
-    shutil.move(folder / "model_sweep.raw", folder / f"model_sweep_{adaptive}.raw")
-    steps = stepped(folder / f"model_sweep_{adaptive}.raw", tone)
+        f".temp {temperature:g}\n"
+        f".model amp {card} adaptive={adaptive}\n"
+        f".param freq={frequency:.8g} drive_0db={drive_0db:.8g} stop={stop:.6g}\n" + envelope)
+    (folder / "model_sweep.sp").write_text((root / "benches" / "model_sweep.sp").read_text())
+    simulate(folder, "model_sweep.sp", f"{name}.log")
+    (folder / "model_sweep.raw").replace(folder / f"{name}.raw")
+    # the model heats nothing: its slowest pole is the bias filter's
+    steps = stepped(folder / f"{name}.raw", drive.prewarped(frequency, STEP), biases=("v(vb)",),
+                    horizon=3 * BIAS_TAU)
     if len(steps) != len(SWEEP_DB):
-        raise MeasurementError(f"model sweep holds {len(steps)} steps, not {len(SWEEP_DB)}")
+        raise MeasurementError(f"{name} holds {len(steps)} steps, not {len(SWEEP_DB)}")
     return steps
 
 
-def op1db(steps, notes, name):
+def op1db(steps, name):
     pout = [step.pout_dbm for step in steps]
     gain = [step.gain_db for step in steps]
     point = drive.compression_point(pout, gain, gain[0], 1.0)
     if point is None:
-        raise MeasurementError(f"{name} model never compresses 1 dB up to {max(pout):.2f} dBm")
-    notes.append(f"{name}: OP1dB {point:.2f} dBm")
+        raise MeasurementError(f"the {name} model never compresses 1 dB up to "
+                               f"{max(pout):.2f} dBm")
     return point
 
 
@@ -209,70 +364,153 @@ def op1db(steps, notes, name):
 # Bench
 # ---------------------------------------------------------------------------
 
+def partner_temperature(temperature):
+    """The other end of the temperature range, at the same process and supply."""
+    return -40.0 if temperature > 32.5 else 105.0
+
+
 def measure(notes):
     root = Path.cwd()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
             raise MeasurementError(f"{folder / name} is missing; signoff writes it")
+    header = (folder / "header.spice").read_text()
+    found = re.findall(r"^\.temp\s+(\S+)", header, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError("the corner's header holds no single .temp line")
+    temperature = float(found[0])
+    partner = partner_temperature(temperature)
     tone = drive.prewarped(FREQUENCY, STEP)
 
-    # compiled model
     build = subprocess.run(["openvaf", str(root / "model" / "dhatu_drive.va"), "-o",
                             str(folder / "dhatu_drive.osdi")],
                            capture_output=True, text=True, timeout=300)
     if build.returncode != 0:
         raise MeasurementError(f"openvaf failed: {(build.stdout + build.stderr).strip()[-300:]}")
 
-    # transistor chain at the trimmed code
-    log = simulate(folder, fill(root / "benches" / "model_chain.sp", folder, root),
-                   "model_chain.log")
-    code = re.search(r"^trim_code\s*=\s*(\S+)", log, re.MULTILINE)
-    if not code:
-        raise MeasurementError("the chain run printed no trim code")
-    frequency, gain = band(folder / "model_ac.raw")
-    s21 = float(np.interp(FREQUENCY, frequency, gain))
-    chain = stepped(folder / "model_chain.raw", tone)
-    if len(chain) != CHAIN_STEPS:
-        raise MeasurementError(f"the chain run holds {len(chain)} steps, not {CHAIN_STEPS}")
-    drive_0db = open_circuit_peak(5 - s21)
+    # transistor chain at the corner, adaptive and held, and held at the
+    # partner temperature
+    partner_header = re.sub(r"^\.temp\s+\S+", f".temp {partner:g}", header, flags=re.MULTILINE)
+    # a short probe places the steps of all three stepped runs
+    probe = chain_run(folder / "probe", root, header, CHAIN_STEPS[:1], 0, probe=True)
+    anchor_dbm = anchor(probe["saturated_dbm"])
+    runs = {"adaptive": (header, CHAIN_STEPS, 0, anchor_dbm),
+            "held": (header, HELD_STEPS, 1, anchor_dbm),
+            "partner": (partner_header, PARTNER_STEPS, 1, anchor_dbm)}
+    with futures.ThreadPoolExecutor(len(runs)) as pool:
+        jobs = {name: pool.submit(chain_run, folder / name, root, *run)
+                for name, run in runs.items()}
+        printed = {name: job.result() for name, job in jobs.items() if name != "partner"}
+        try:
+            printed["partner"] = jobs["partner"].result()
+        except MeasurementError as error:
+            notes.append(f"the held run at {partner:g} C failed: {error}")
+    codes = {name: values["trim_code"] for name, values in printed.items()}
+    if codes["held"] != codes["adaptive"]:
+        raise MeasurementError(f"the held chain trims to {codes['held']:.0f}, the adaptive "
+                               f"one to {codes['adaptive']:.0f}")
 
-    # fit
-    gain_db, centre_hz, q_loaded = fit_band(frequency, gain, s21)
-    (held_limit, bias_lift, knee), residual = fit_limit(chain, s21)
-    parameters = {"gain_db": gain_db, "centre_hz": centre_hz, "q_loaded": q_loaded,
-                  "held_limit": held_limit, "knee": knee, "bias_lift": bias_lift,
-                  "bias_tau": BIAS_TAU}
-    notes.append(f"trim code {float(code.group(1)):.0f}, S21 {s21:.3f} dB at 60 GHz")
-    notes.append("fit: " + ", ".join(f"{k} {v:.4g}" for k, v in parameters.items())
-                 + f", compression residual {residual:.3f} dB rms")
-    for step in chain:
-        notes.append(f"chain: {step.pavail_dbm:7.2f} dBm available, {step.pout_dbm:6.2f} dBm "
-                     f"out, gain {step.gain_db:.3f} dB")
+    frequency, gain = band(folder / "adaptive" / "model_ac.raw")
+    s21 = at_60ghz(frequency, gain)
+    s21_held = at_60ghz(*band(folder / "held" / "model_ac.raw"))
+    if abs(s21_held - s21) > HOLD_S21_TOLERANCE:
+        raise MeasurementError(f"the hold moves S21 by {s21_held - s21:+.3f} dB, beyond "
+                               f"{HOLD_S21_TOLERANCE} dB")
+    # A step that has not settled is left out and counted; the row on
+    # refused_steps holds the count at 0, and the fits need enough steps.
+    refused, runs = {}, {}
+    for name, expected in (("adaptive", CHAIN_STEPS), ("held", HELD_STEPS),
+                           ("partner", PARTNER_STEPS)):
+        refused[name], runs[name] = [], []
+        if name in printed:
+            runs[name] = read_steps(folder / name, tone, expected, refused[name])
+        notes.extend(f"{name} chain, refused: {reason}" for reason in refused[name])
+    adaptive, held, partner_held = runs["adaptive"], runs["held"], runs["partner"]
+    if len(held) < 2:
+        raise MeasurementError(f"{len(held)} held steps settled; limit and knee need 2")
 
-    # model at 60 GHz, adaptive and held
-    adaptive = sweep(folder, root, parameters, drive_0db, 1, tone)
-    held = sweep(folder, root, parameters, drive_0db, 0, tone)
-    adaptive_op1db = op1db(adaptive, notes, "adaptive")
-    held_op1db = op1db(held, notes, "held")
+    # fit: band, then limit and knee on the held chain, the lift on the
+    # adaptive chain without the steps that bracket 5 dBm
+    (gain_db, centre1, q1, centre2, q2), band_error = fit_band(frequency, gain, s21)
+    (held_limit, knee), held_residual = fit_held(held, s21_held)
+    try:
+        bracket = bracketing(adaptive)
+    except MeasurementError as error:
+        notes.append(f"{error}, so gain_err_db is not printed")
+        bracket = ()
+    fitted = [step for index, step in enumerate(adaptive) if index not in bracket]
+    if not fitted:
+        raise MeasurementError("no adaptive step is left to fit the lift")
+    bias_lift, lift_residual = fit_lift(fitted, s21, held_limit, knee)
+    # temperature coefficients from the held run at the partner temperature
+    warm = partner - temperature
+    gain_tc = limit_tc = 0.0
+    if partner_held:
+        partner_s21 = at_60ghz(*band(folder / "partner" / "model_ac.raw"))
+        partner_limit = fit_limit_at(partner_held, partner_s21, knee, held_limit)
+        gain_tc = (partner_s21 - s21) / warm
+        limit_tc = 20 * math.log10(partner_limit / held_limit) / warm
+        notes.append(f"trim code {codes['partner']:.0f} and S21 {partner_s21:.3f} dB at "
+                     f"{partner:g} C")
+    else:
+        notes.append(f"no held step at {partner:g} C, so the model carries no temperature "
+                     f"coefficients and temperature_fit reads 0")
+    parameters = {"gain_db": gain_db, "centre1_hz": centre1, "q1": q1,
+                  "centre2_hz": centre2, "q2": q2, "held_limit": held_limit, "knee": knee,
+                  "bias_lift": bias_lift, "bias_tau": BIAS_TAU, "tnom": temperature,
+                  "gain_tc": gain_tc, "limit_tc": limit_tc}
 
-    # one transistor point: the drive for 5 dBm at S21
-    transistor = chain[1]
-    model = adaptive[int(np.argmin(np.abs(SWEEP_DB)))]
-    if abs(model.pavail_dbm - transistor.pavail_dbm) > 0.02:
-        raise MeasurementError(f"model and chain drives differ: {model.pavail_dbm:.3f} "
-                               f"against {transistor.pavail_dbm:.3f} dBm")
-    notes.append(f"5 dBm point: chain {transistor.gain_db:.3f} dB at {transistor.pout_dbm:.2f} "
-                 f"dBm, model {model.gain_db:.3f} dB at {model.pout_dbm:.2f} dBm")
+    notes.append(f"trim code {codes['adaptive']:.0f} at {temperature:g} C")
+    notes.append(f"the chain saturates near {probe['saturated_dbm']:.2f} dBm, so the 0 dB "
+                 f"step gives {anchor_dbm:.2f} dBm at S21")
+    notes.append(f"S21 at 60 GHz {s21:.3f} dB adaptive, {s21_held:.3f} dB held")
+    notes.append("fit: " + ", ".join(f"{k} {v:.4g}" for k, v in parameters.items()))
+    notes.append(f"worst band error {band_error:.3f} dB from {BAND[0] / 1e9:g} to "
+                 f"{BAND[1] / 1e9:g} GHz; residuals {held_residual:.3f} dB held, "
+                 f"{lift_residual:.3f} dB lift (rms)")
+    for name, steps in (("adaptive", adaptive), ("held", held),
+                        (f"held at {partner:g} C", partner_held)):
+        for step in steps:
+            notes.append(f"chain {name}: {step.pavail_dbm:7.2f} dBm available, "
+                         f"{step.pout_dbm:6.2f} dBm out, gain {step.gain_db:.3f} dB, "
+                         f"drift {step.drift['output']:+.4f} dB")
+    if bracket:
+        notes.append(f"steps {bracket[0]} and {bracket[1]} bracket {TARGET_DBM:g} dBm and are "
+                     f"left out of the fit")
 
-    return [("s21_chain_db", s21),
-            ("trim_code", float(code.group(1))),
-            ("op1db_dbm", adaptive_op1db),
-            ("op1db_held_dbm", held_op1db),
-            ("op1db_lift_db", adaptive_op1db - held_op1db),
-            ("gain_err_db", abs(model.gain_db - transistor.gain_db)),
-            ("fit_residual_db", residual)]
+    # the model at 60 GHz, adaptive and held
+    drive_0db = open_circuit_peak(TARGET_DBM - s21)
+    card = model_card(parameters)
+    (folder / "model_card.inc").write_text(f"* fitted by dhatu.model at {temperature:g} C\n"
+                                           f".model amp {card}\n")
+    model_adaptive = sweep(folder, root, card, drive_0db, 1, temperature,
+                           "model_sweep_adaptive")
+    model_held = sweep(folder, root, card, drive_0db, 0, temperature, "model_sweep_held")
+    adaptive_op1db = op1db(model_adaptive, "adaptive")
+    held_op1db = op1db(model_held, "held")
+
+    notes.append(f"model OP1dB {adaptive_op1db:.2f} dBm adaptive, {held_op1db:.2f} dBm held")
+    figures = [("s21_chain_db", s21),
+               ("trim_code", codes["adaptive"]),
+               ("band_err_db", band_error),
+               ("op1db_dbm", adaptive_op1db),
+               ("op1db_held_dbm", held_op1db),
+               ("op1db_lift_db", adaptive_op1db - held_op1db),
+               ("held_residual_db", held_residual),
+               ("lift_residual_db", lift_residual),
+               ("refused_steps", sum(len(reasons) for reasons in refused.values())),
+               ("temperature_fit", 1.0 if partner_held else 0.0)]
+    if partner_held:
+        figures += [("gain_tc_db_per_k", gain_tc), ("limit_tc_db_per_k", limit_tc)]
+
+    # model against transistors at 5 dBm output
+    if bracket:
+        chain_gain, model_gain = agreement(adaptive, model_adaptive)
+        notes.append(f"at {TARGET_DBM:g} dBm output: chain {chain_gain:.3f} dB, "
+                     f"model {model_gain:.3f} dB")
+        figures.append(("gain_err_db", abs(model_gain - chain_gain)))
+    return figures
 
 
 def main():

@@ -5,8 +5,8 @@
 
 The first raw file is the transient, holding time, the open-circuit source
 nodes v(src_p) and v(src_n), the load nodes v(out_p) and v(out_n), the
-drive envelope v(drive) (differential open-circuit peak), the bias node
-v(vb) and the collector-emitter voltages v(vce_ce1), v(vce_cb1), v(vce_ce2)
+drive envelope v(drive) (differential open-circuit peak), the bias nodes
+v(vb1) of the driver and v(vb) of the output stage, and the collector-emitter voltages v(vce_ce1), v(vce_cb1), v(vce_ce2)
 and v(vce_cb2).  The second is the small-signal analysis with the same
 source and load nodes.  Relative paths are taken in $SIGNOFF_DIR when it is
 set.  The per-step table goes to stderr.
@@ -24,7 +24,8 @@ DEVICES = {"vce_ce1": "stage 1 common emitter",
            "vce_cb1": "stage 1 common base",
            "vce_ce2": "stage 2 common emitter",
            "vce_cb2": "stage 2 common base"}
-TRANSIENT = ("time", *PORTS, "v(drive)", "v(vb)",
+BIASES = ("v(vb1)", "v(vb)")
+TRANSIENT = ("time", *PORTS, "v(drive)", *BIASES,
              *(f"v({name})" for name in DEVICES))
 SMALL_SIGNAL = ("frequency", *PORTS)
 
@@ -62,7 +63,7 @@ def measure(arguments, notes):
     vs = plot["v(src_p)"] - plot["v(src_n)"]
     vout = plot["v(out_p)"] - plot["v(out_n)"]
     steps = drive.analyse(
-        plot["time"], vs, vout, plot["v(vb)"], plot["v(drive)"],
+        plot["time"], vs, vout, {name: plot[name] for name in BIASES}, plot["v(drive)"],
         tone, source=arguments.source, load=arguments.load,
         tolerance=arguments.tolerance, tolerance_db=arguments.tolerance_db,
         min_periods=arguments.min_periods)
@@ -106,7 +107,7 @@ def measure(arguments, notes):
                     max(at_output["vce_ce1"], at_output["vce_ce2"])))
     figures.append(("vce_cb_peak_v",
                     max(at_output["vce_cb1"], at_output["vce_cb2"])))
-    figures.append(("vb_rise_mv", (steps[-1].bias - steps[0].bias) * 1e3))
+    figures.append(("vb_rise_mv", (steps[-1].bias["v(vb)"] - steps[0].bias["v(vb)"]) * 1e3))
 
     # Overdrive: peaks where the gain has fallen 3 dB
     op3db = drive.compression_point(pout, gain, s21, 3.0)
@@ -124,16 +125,18 @@ def measure(arguments, notes):
 
 
 def report(steps, peaks):
-    lines = ["step  bias_ps  output_ps  periods  vb_mv     pavail_dbm  "
-             "pout_dbm  gain_db  vce_max_v"]
+    lines = ["step  bias_ps  output_ps  periods  vb1_mv    vb_mv     pavail_dbm  "
+             "pout_dbm  gain_db  vce_max_v  drift_vb1_mv  drift_vb_mv  drift_db"]
     for row, step in enumerate(steps):
         vce = max(values[row] for values in peaks.values())
         lines.append(
             f"{step.index:4d}  {(step.bias_settled - step.start) * 1e12:7.1f}  "
             f"{(step.output_settled - step.start) * 1e12:9.1f}  "
-            f"{step.periods:7d}  {step.bias * 1e3:8.3f}  "
+            f"{step.periods:7d}  {step.bias['v(vb1)'] * 1e3:8.3f}  "
+            f"{step.bias['v(vb)'] * 1e3:8.3f}  "
             f"{step.pavail_dbm:10.2f}  {step.pout_dbm:8.2f}  "
-            f"{step.gain_db:7.3f}  {vce:9.3f}")
+            f"{step.gain_db:7.3f}  {vce:9.3f}  {step.drift['v(vb1)'] * 1e3:12.3f}  "
+            f"{step.drift['v(vb)'] * 1e3:11.3f}  {step.drift['output']:8.3f}")
     return lines
 
 

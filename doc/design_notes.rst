@@ -1160,68 +1160,182 @@ again in the clean-clone CI run at f47e714.
 =====================
 
 ``model/dhatu_drive.va`` is a differential two-port with 100 ohm input and
-output resistance. Its gain is a second-order band-pass of peak gain_db at
-centre_hz and loaded Q q_loaded, and the open-circuit output is limited
-smoothly at a level that rises with the envelope of the linear output,
-held by a first-order filter of time constant bias_tau (0.1 ns, the
-settling of the bias node in pout). With adaptive set to 0 the limit stays
-at held_limit, the same stages at their trimmed current.
+output resistance. Its gain follows a staggered pair of second-order
+resonators (centre1_hz, q1, centre2_hz, q2), scaled so that the pair passes
+gain_db at 60 GHz. The open-circuit output is limited smoothly (a Rapp curve
+of sharpness knee) at held_limit. While the bias adapts, the limit climbs
+with the envelope of the linear output, held by a first-order filter of
+time constant bias_tau, as held_limit (1 + bias_lift tanh(envelope /
+held_limit)), so the lifted limit is bounded by (1 + bias_lift) held_limit.
+With adaptive set to 0 the limit stays at held_limit, the same stages at
+their trimmed current. Gain (gain_tc, dB/K) and held limit (limit_tc, dB/K)
+move with the simulator's temperature about tnom, the corner's own.
 
-The model bench (``python3 -m dhatu.model``, a command bench) fits the model
-at each corner to the transistor chain, simulated from the corner's cells
-(extracted output core) at the code of the trim search:
+12.1 Model bench
+----------------
 
-1. S21 from 40 to 80 GHz in 1 GHz steps, and a stepped 60 GHz drive of five
-   1.5 ns steps at -10, 0, +2, +4 and +6 dB against the drive that gives
-   5 dBm at S21.
-2. The band fit takes centre_hz and q_loaded from 45 to 75 GHz, with gain_db
-   set so that the model's gain at 60 GHz equals the chain's S21.
-3. The limit fit takes held_limit, knee and bias_lift from the compression
-   of the five steps, through the limiter's describing function.
-4. The compiled model is swept at 60 GHz from -20 to +10 dB in 1 dB steps,
-   adaptive and held, and the step analysis of the pout post reads both
-   curves.
+The model bench (``python3 -m dhatu.model``, a command bench in
+``signoff/dhatu_drive.toml``) fits the model at every corner to the
+transistor chain, simulated from the corner's cells (extracted output core)
+at the code of the trim search:
 
-It prints op1db_dbm (adaptive), op1db_held_dbm, op1db_lift_db and
-gain_err_db, the model's gain against the chain's at the 0 dB step, the
-drive that gives 5 dBm at S21.
+1. A probe run holds a drive 8 dB above the one for 5 dBm at S21 for 1.5 ns
+   and reads the chain's saturated output. The 0 dB step of the stepped runs
+   gives 5 dBm at S21, or 2 dB less than that saturated output where that is
+   lower.
+2. The adaptive chain: S21 from 40 to 80 GHz, then steps at -1, +1.5, +3 and
+   +5 dB, 12, 12, 10 and 10 ns long.
+3. The held chain: the same netlist with each follower output tied through
+   3 nH to 1 uF, which holds its trimmed voltage through the run, is
+   1.1 kohm at 60 GHz, and is open at DC, so the operating point and the
+   code are the adaptive chain's. Its S21 must be within 0.05 dB of the
+   adaptive chain's. Steps at +1.5 and +5 dB, 12 ns each.
+4. The held chain at the other end of the temperature range (-40 C for a
+   corner above 32.5 C, else 105 C), same process and supply, its own trim
+   code, S21 and one step at +3 dB, 16 ns long, placed as the corner's. For
+   slow and slow_cold the pair is the other corner of the pair, and the
+   typical and fast corners, which fit their own pairs, check the
+   coefficients that slow and slow_cold give.
+5. The fit. The resonator pair is fitted to the adaptive chain's S21 from
+   50 to 70 GHz through S21 at 60 GHz, and its worst error there is the
+   figure band_err_db (row model_band, at most 0.7 dB). held_limit and knee
+   are fitted on the held steps' compression against the held S21, the lift
+   alone on the adaptive steps that do not bracket 5 dBm output, and the
+   partner's limit with the knee kept. gain_tc and limit_tc follow from the
+   two temperatures.
+6. The compiled model is swept at 60 GHz, adaptive and held, from -20 to
+   +8 dB in 0.5 dB steps. op1db_dbm is the adaptive model's, op1db_lift_db
+   the adaptive less the held. gain_err_db is the model's gain at 5 dBm
+   output, read along its sweep, against the chain's, interpolated between
+   the two adaptive steps that bracket 5 dBm and that the fit left out.
 
-A scratch run at slow (working tree after commit cac47c3) fitted the five
-steps within 0.014 dB rms and read an OP1dB of 6.25 dBm (pout: 6.21 dBm)
-and a gain error of 0.067 dB at 4.48 dBm out. The fit found no lift: the
-five adaptive steps are matched as well by a fixed limit with a sharper
-knee, because nothing in them separates the bias's climb from the shape of
-the limit. The ab_lift stretch row therefore reads the lift of the fit, not
-the 1.34 dB of the held and adaptive transistor runs of 6.5, which would
-need a held chain run in the bench. With T3's couplings typed as 0.4 (the
-planted fault coupling_typo) the chain's S21 fell to 8.96 dB at slow and
-the model's OP1dB to -0.97 dBm, below the specification's 5 dBm. Each corner
-takes about 3.7 minutes, nearly all in the chain's transient.
+Each drive step passes the settling tests of section 13. A step that fails
+them is left out of the fit and counted in refused_steps, whose row
+(model_settled) holds it at 0. The fits need two held steps and one
+adaptive step outside the bracket, or the bench fails.
 
-The clean-clone CI run at commit 2d1bd24 ran the bench at every corner.
-The following table gives its figures (OP1dB of the pout bench beside
-them).
+12.2 Failures met
+-----------------
 
-===========================  =======  =======  =========  =======
-Figure                       typical  slow     slow_cold  fast
-===========================  =======  =======  =========  =======
-Trim code                    11       19       20         7
-OP1dB, model, dBm            8.47     6.25     7.39       9.64
-OP1dB, pout bench, dBm       8.41     6.21     7.29       9.66
-OP1dB, model held, dBm       7.63     6.25     7.39       6.40
-Gain error at 0 dB step, dB  0.043    0.067    0.089      0.011
-Fit residual, dB rms         0.019    0.014    0.032      0.008
-===========================  =======  =======  =========  =======
+1. **A fitted step could not fail.** The first bench compared model and
+   chain at a fitted step, which at slow lay at 4.48 dBm output. The
+   comparison is now at 5 dBm by interpolation, on steps outside the fit.
+   Its test (``tests/test_model.py``) reads a chain and a model 0.3 dB
+   apart against their own dense curves.
+2. **A band-pass fitted off centre.** One resonator fitted from 45 to
+   75 GHz sat at 55.2 GHz with Q 5.7 while the chain is flat from 40 to
+   60 GHz, 2.7 dB out at 55 GHz. The staggered pair fitted from 50 to
+   70 GHz reads 0.41, 0.20 and 0.09 dB at slow, typical and fast (scratch
+   runs of the bench, working tree after commit 43173f7).
+3. **No lift at the fit's bound.** Five adaptive steps did not separate the
+   bias's climb from the limit's shape. The held chain now fixes limit and
+   knee. The lift that remains is small: 0.35 dB at slow, 0.67 dB at
+   typical and 0.78 dB at fast in those scratch runs, against the stretch
+   row's 1.5 dB. The 1.34 dB of the transistor pair of section 6.5 came from
+   a hold (10 uF on the follower outputs) that also lowered S21 by 1.16 dB.
+4. **A hold switched by a resistor lost the operating point.** Held and
+   adaptive runs first shared one deck, the hold legs' 1 Tohm dropped to
+   1 mohm between them. The held run's operating point then failed in gmin
+   stepping at slow ("The temperature limiting function received NaN") and
+   ngspice stopped with a segmentation fault. The held chain is now its own
+   run, with the hold in its netlist from the start.
+5. **A second transient after the probe.** With the probe and the stepped
+   transient in one ngspice session, the second stopped at its initial time
+   point with "timestep too small" in the driver. The probe is its own run.
+6. **The coupling fault drove the chain deep into saturation.** With T3's
+   couplings typed as 0.4, S21 falls to 8.41 dB at slow and the chain
+   saturates near -0.4 dBm, so steps placed for 5 dBm at S21 sat 6 to 10 dB
+   into compression, where the amplitude wanders by 0.05 dB and the runs
+   took twice as long. No step settled at three corners in the clean-clone
+   CI run at 2d1bd24. The steps now follow the probe. At slow the fault
+   then reads an OP1dB of -4.30 dBm with every step settled (scratch run of
+   the patched copy). The probe first took the peak of the differential
+   output, which under the fault at fast read 7.04 dBm while the held steps
+   gave 1.8 to 2.2 dBm, and the steps were placed for 5 dBm again. It now
+   reads the 60 GHz component over its last 0.5 ns (0.93 dBm there, and
+   8.05 and 9.79 dBm at slow and fast without the fault). In that run the
+   held step at the partner temperature also stopped with "timestep too
+   small" in the driver. A failed partner run no longer stops the bench:
+   its coefficients are then left out, and the row model_temperature, which
+   holds the figure temperature_fit at 1, fails. The fault was also tried with only one half's
+   coupling typed as 0.4: the two halves then see different loads, the
+   held steps drifted by up to 1.28 dB over the horizon, and at slow_cold
+   too few steps settled to fit. Typing the halves' mutual coupling as 0.4
+   in place of 0.51 raised the OP1dB to 5.64 dBm at slow, which no limit
+   of the specification catches.
+7. **The model's own steps refused.** The model heats nothing, and its
+   sweep's 1.2 ns steps carry a trace of their start that a slope carried
+   over 14.7 ns reads as 0.08 dB. The model's sweep is judged over three of
+   its own slowest time constants, the bias filter's.
 
-The lift of the fit (0.84, 0, 0 and 3.24 dB) shows that five adaptive
-steps cannot fix it: at fast the knee ran to its bound of 20. That run
-failed, for two reasons. With the coupling typo the output did not settle
-within 0.05 dB in a drive step at three corners (the chain's steps at
-typical and fast, and a step of the model's sweep at slow_cold), so three
-of the four fault runs gave no value and the fault was not caught, although
-slow read -0.97 dBm. And the bench took 3.3 to 4.9 CPU-minutes a corner,
-and 4.9 to 8.6 under the fault, which brought the run to 186.5
-CPU-minutes, over the 180 that CI may take. The bench therefore runs outside CI (``make
-model``, records configuration, slow and fast) and the model rows stay
-pending, until the chain run is cheaper (fewer or shorter steps, or block
-runs of the output stage alone) and settles under the fault.
+13. Settled drive steps
+=======================
+
+13.1 The settling test
+----------------------
+
+An npn13G2 Nx 1 unit heats itself with a time constant of about 4.9 ns
+(rth 11.3 kK/W, cth 0.43 pJ/K in the kit's model). The pout steps of 1.5 ns
+were accepted while the gain still crept by 0.009 to 0.037 dB/ns, because
+each step was judged against its own last ten periods, and only the output
+stage's bias node was watched.
+
+The step analysis (``dhatu/drive.py``) now reads each step over its last
+3 ns. Both stages' bias nodes (vb1 of the driver, vb of the output stage)
+and the output amplitude must first lie within their bands (0.5 mV,
+0.05 dB) of their levels at the step's end, as before. Then the slope of
+each over the window, carried over three thermal time constants (14.7 ns),
+must stay within the same bands. A synthetic 10 mV climb on a 4.9 ns tail
+is refused 1 ns after its step, and accepted eight time constants on
+(``tests/test_drive.py``).
+
+The window is 3 ns because deep in compression the one-period amplitude
+wanders by about 0.02 dB, which over 2 ns left 0.05 dB of noise in the
+carried slope. A step shorter than the window is read from its electrical
+settling, whose own fast tail the carried slope reads as drift: the 2 ns
+small-signal step at fast read -0.04 dB, so the shortest step is now 4 ns.
+
+13.2 Thermal tails
+------------------
+
+On the 1.5 ns steps of the earlier pout deck (scratch ``signoff sim`` at
+slow, working tree after commit 43173f7) the carried slopes were 1.1 to
+5.0 mV at the output stage's bias node and 0.10 to 0.85 dB at the output,
+and the post refused the second step. With every step 25 ns long
+(``make long-steps``) the gain creeps by about 0.014 dB a step at slow and
+0.02 dB at fast, flat for about 1.5 ns and then on a tail of about 10 ns,
+longer than a single unit's. In a ladder of short steps these tails add.
+The model bench's 6 ns steps after an 8 ns first step carried 0.04 to
+0.07 dB at fast and were refused. With 10 ns steps after a first of 12 ns,
+and 14 ns for the partner's single step, every step passed at fast but
+carried up to 0.049 dB, so the second adaptive step is now 12 ns and the
+partner's 16 ns.
+
+The pout deck now holds eight steps (-30, -4, -1, 0, +1, +2, +4 and +6 dB
+against the drive for 5 dBm at S21), 4, 10, 8, 6, 6, 6, 8 and 8 ns long. The
+steps at -5, -3 and -2 dB, which no figure read, were dropped to hold its
+cost. Its carried slopes are at most 0.016 dB and 0.22 mV at slow and
+0.039 dB and 0.033 mV at fast (scratch ``signoff sim``, same working tree).
+
+13.3 Long steps against CI's steps
+----------------------------------
+
+``make long-steps`` runs pout at slow and slow_cold with every step 25 ns
+long, five thermal time constants. The following table compares it with
+the pout bench.
+
+=============================  ============  ===========  ===========
+Figure                         Steps         slow         slow_cold
+=============================  ============  ===========  ===========
+Gain drop at 5 dBm, dB         25 ns         LONG_SLOW_DROP  LONG_COLD_DROP
+Gain drop at 5 dBm, dB         CI            CI_SLOW_DROP   CI_COLD_DROP
+OP1dB, dBm                     25 ns         LONG_SLOW_OP1   LONG_COLD_OP1
+OP1dB, dBm                     CI            CI_SLOW_OP1    CI_COLD_OP1
+=============================  ============  ===========  ===========
+
+The earlier 1.5 ns steps read 0.90 and 0.40 dB of gain drop at slow and
+slow_cold (clean-clone CI run at 9213b8c), against 0.871 and 0.384 dB with
+25 ns steps of the earlier ten-step ladder (scratch runs of the long-step
+record, working tree after commit 43173f7): the short steps read
+conservatively, by 0.03 and 0.02 dB. The same long run at fast read
+0.012 dB against 0.06 dB.

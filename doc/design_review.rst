@@ -301,9 +301,10 @@ The corners pass, its drawn core and its model were reviewed from a clean
 clone at commit 80c8bc1, with the core's GDS probed and its tracks'
 resistance and inductance simulated. Findings F1 to F5, F10 and F12 concern
 the drawn core and are answered by the redrawn core. F6 to F9 and F11
-concern the model and the drive steps and stay open with that work, except
-where the table says otherwise. The figures are those of the runs named,
-of the sign-off run at commit 3699141 unless another is given.
+concern the model and the drive steps, and are answered by the revised model
+bench and step analysis. The figures are those of the runs named, of the
+sign-off run at commit 3699141 for F1 to F5, F10 and F12 unless another is
+given.
 
 .. list-table::
    :header-rows: 1
@@ -365,24 +366,41 @@ of the sign-off run at commit 3699141 unless another is given.
      - model_gain compared model and chain at a fitted step, so it could
        not fail.
      - high
-     - Open with the model bench's revision.
-     - Pending rows op1db and model_gain
+     - The model's gain at 5 dBm output, read along its sweep, against the
+       chain's, interpolated between the two adaptive steps that bracket
+       5 dBm, which the fit leaves out (design notes section 12.1).
+     - Model bench at every corner in CI (row model_gain); known-answer
+       test of the interpolation in ``tests/test_model.py``; CI_MODEL_GAIN
    * - F7
      - The model's band-pass was fitted off centre, and temperature was
        not read.
      - high
-     - Open with the model bench's revision.
-     - Pending row model_sweeps
+     - A staggered resonator pair fitted from 50 to 70 GHz, its worst error
+       a project row (model_band, at most 0.7 dB); gain and held limit carry
+       coefficients fitted from the corner and the other end of the
+       temperature range, read through ``$temperature``.
+     - Rows model_band and the temperature coefficients in CI;
+       ``make sweep`` (doc/model_sweeps.rst); known-answer tests of the
+       band fit and of both coefficients in ``tests/test_model.py``;
+       CI_MODEL_BAND
    * - F8
      - ab_lift read 0 dB at the fit's bound.
      - medium
-     - Open with the model bench's revision.
-     - Pending row model_ab_lift
+     - A held chain beside the adaptive one, each follower output held
+       through 3 nH to 1 uF, its S21 within 0.05 dB of the adaptive chain's;
+       limit and knee fitted on it, the lift alone on the adaptive chain,
+       the lifted limit bounded.
+     - Model bench in CI; known-answer test of the fits; stretch row
+       ab_lift printed: CI_AB_LIFT
    * - F9
      - 1.5 ns drive steps were read before the HBTs' self-heating settled.
      - high
-     - Open with the settling work.
-     - Not yet run
+     - Each step read over its last 3 ns, with both stages' bias nodes and
+       the output judged on their slopes carried over three thermal time
+       constants (14.7 ns); steps of 4 to 14 ns; a long-step record at slow
+       and slow_cold (design notes section 13).
+     - ``tests/test_drive.py`` (a 4.9 ns tail refused 1 ns after its step);
+       ``make long-steps``: CI_LONG_STEPS
    * - F10
      - The iq_trim reason ruled out a larger replica by power, while a
        replica used only in calibration can be powered down.
@@ -394,9 +412,9 @@ of the sign-off run at commit 3699141 unless another is given.
    * - F11
      - CPU totals were counted while other simulations shared the machine.
      - medium
-     - CI's total is measured with nothing else running.
-     - Clean-clone CI run at 9213b8c with nothing else running: 54.9
-       CPU-minutes of ngspice in 572 s
+     - CI's total is measured with nothing else running, and the model
+       bench and its fault run in CI at every corner.
+     - CI_CPU
    * - F12
      - The layout script assigned every net to 0.4 um channel tracks by a
        left-edge router.

@@ -17,7 +17,8 @@ ROOT = Path(__file__).parent.parent
 FREQUENCY = 60e9
 PERIOD = 1 / FREQUENCY
 STEPS = 12
-STEP_TIME = 1.5e-9
+# long enough that the bias's own tail is flat over the post's 2 ns window
+STEP_TIME = 4e-9
 DELAY = 0.2e-9
 TAU = 0.15e-9
 RAMP = 20e-12
@@ -72,7 +73,7 @@ def stepped_transient(descending=False, seed=3, gains=None, output_tau=0.0,
 
     # Jittered grid with each corner repeated, as ngspice does
     generator = np.random.default_rng(seed)
-    spacing = PERIOD / 32 * generator.uniform(0.5, 1.5, 40000)
+    spacing = PERIOD / 32 * generator.uniform(0.5, 1.5, 120000)
     time = np.cumsum(np.append(0, spacing))
     time = time[time < end]
     time = np.sort(np.concatenate([time, corners[1:], corners[1:], [end]]))
@@ -99,7 +100,7 @@ def stepped_transient(descending=False, seed=3, gains=None, output_tau=0.0,
 
 
 def analyse(case):
-    return drive.analyse(case["time"], case["vs"], case["vout"], case["bias"],
+    return drive.analyse(case["time"], case["vs"], case["vout"], {"v(vb)": case["bias"]},
                          case["drive"], FREQUENCY, source=100.0, load=LOAD,
                          tolerance=TOLERANCE, tolerance_db=TOLERANCE_DB)
 
@@ -208,7 +209,7 @@ def test_stepped_gains_after_settling():
                                expected_pout, atol=0.01)
     np.testing.assert_allclose([step.pavail_dbm for step in steps],
                                dbm(case["amplitudes"]), atol=1e-4)
-    np.testing.assert_allclose([step.bias for step in steps],
+    np.testing.assert_allclose([step.bias["v(vb)"] for step in steps],
                                case["levels"], atol=1e-5)
 
     # Window opens only once the bias is inside the band
@@ -242,12 +243,11 @@ def test_window_waits_for_late_output():
         assert step.output_settled - step.start >= output_settling - PERIOD
         assert step.settled >= step.output_settled > step.bias_settled
 
-    # Windows opened when the bias alone had settled read low
+    # Short windows opened when the bias alone had settled read low
     early = []
     for step in steps:
-        periods = int((step.stop - step.bias_settled) / PERIOD)
         vs, vout = (drive.tone(case["time"], case[name], FREQUENCY,
-                               step.bias_settled, periods)
+                               step.bias_settled, 20)
                     for name in ("vs", "vout"))
         early.append(drive.transducer_gain_db(vs, vout))
     assert np.min(np.array(early) - expected_gain) < -0.03
@@ -258,11 +258,11 @@ def test_unsettled_window_reads_differently():
     steps = analyse(case)
     expected_gain = 20 * np.log10(case["gains"])
 
-    # Same window length, opened at the step edge
+    # The shortest window, opened at the step edge
     early = []
     for step in steps:
         vs, vout = (drive.tone(case["time"], case[name], FREQUENCY,
-                               step.start, step.periods)
+                               step.start, 20)
                     for name in ("vs", "vout"))
         early.append(drive.transducer_gain_db(vs, vout))
     assert np.max(np.abs(np.array(early) - expected_gain)) > 0.1
@@ -303,6 +303,68 @@ def test_growing_output_never_settles():
                                     TOLERANCE_DB)
 
 
+def thermal_step(length, bias_climb=0.0, output_rise=0.0, tau=drive.THERMAL_TAU):
+    """One 60 GHz drive step whose bias and output climb on a thermal tail.
+
+    Returns (time, vs, vout, biases, envelope), the step lasting length
+    after a 20 ps ramp, and the drive falling to zero 20 ps after it.
+    """
+    start, ramp = 0.1e-9, 20e-12
+    stop = start + ramp + length
+    time = np.arange(0.0, stop + 2 * ramp, PERIOD / 32)
+    envelope = np.interp(time, [0, start, start + ramp, stop, stop + ramp], [0, 0, 1, 1, 0])
+    tail = 1 - np.exp(-np.maximum(time - start - ramp, 0.0) / tau)
+    phase = 2 * np.pi * FREQUENCY * time
+    vs = envelope * np.sin(phase)
+    vout = 5 * envelope * 10 ** (output_rise * tail / 20) * np.sin(phase + 1.0)
+    bias = 0.85 + bias_climb * tail + 1e-3 * np.sin(2 * phase)
+    return time, vs, vout, {"v(vb)": bias, "v(vb1)": np.full_like(time, 0.9)}, envelope
+
+
+def analyse_step(case):
+    time, vs, vout, biases, envelope = case
+    return drive.analyse(time, vs, vout, biases, envelope, FREQUENCY,
+                         tolerance=TOLERANCE, tolerance_db=0.05)
+
+
+@pytest.mark.parametrize("climb", [dict(bias_climb=10e-3), dict(output_rise=0.1)],
+                         ids=["bias", "output"])
+def test_thermal_tail_refused_1_ns_after_the_step(climb):
+    # Within 1 ns of the edge a 4.9 ns tail has most of its way to go
+    with pytest.raises(MeasurementError, match="drifts"):
+        analyse_step(thermal_step(1e-9, **climb))
+
+
+@pytest.mark.parametrize("climb", [dict(bias_climb=10e-3), dict(output_rise=0.1)],
+                         ids=["bias", "output"])
+def test_thermal_tail_accepted_once_settled(climb):
+    # Eight time constants on, the tail has 3.4 uV or 0.03 mdB left to go
+    step, = analyse_step(thermal_step(8 * drive.THERMAL_TAU, **climb))
+    assert step.bias["v(vb)"] == pytest.approx(0.85 + climb.get("bias_climb", 0.0), abs=1e-4)
+    # matched pins see half the open-circuit drive, so 5 V out of 1 V reads 20 dB
+    assert step.gain_db == pytest.approx(20.0 + climb.get("output_rise", 0.0),
+                                         abs=2e-3)
+    assert abs(step.drift["v(vb)"]) < TOLERANCE and abs(step.drift["output"]) < 0.01
+
+
+def test_refused_step_left_out_when_asked():
+    # the same short step, with a list to take the refusal
+    refused = []
+    time, vs, vout, biases, envelope = thermal_step(1e-9, bias_climb=10e-3)
+    steps = drive.analyse(time, vs, vout, biases, envelope, FREQUENCY, tolerance=TOLERANCE,
+                          refused=refused)
+    assert steps == [] and len(refused) == 1 and "v(vb) drifts" in refused[0]
+
+
+def test_watched_nodes_each_judged():
+    # The same tail on the driver's bias node alone is refused too
+    time, vs, vout, biases, envelope = thermal_step(1e-9)
+    biases = {"v(vb)": biases["v(vb1)"], "v(vb1)": biases["v(vb)"] + 10e-3 *
+              (1 - np.exp(-np.maximum(time - 0.12e-9, 0.0) / drive.THERMAL_TAU))}
+    with pytest.raises(MeasurementError, match=r"v\(vb1\) drifts"):
+        analyse_step((time, vs, vout, biases, envelope))
+
+
 def test_short_transient_fails():
     case = stepped_transient()
     keep = case["time"] < DELAY + (STEPS - 0.5) * STEP_TIME
@@ -339,7 +401,8 @@ def write_case(path, case, drop=None, swap_stages=False):
     vectors = {"time": case["time"],
                "v(src_p)": case["vs"] / 2, "v(src_n)": -case["vs"] / 2,
                "v(out_p)": 2.0 + case["vout"] / 2, "v(out_n)": 2.0 - case["vout"] / 2,
-               "v(drive)": case["drive"], "v(vb)": case["bias"]}
+               "v(drive)": case["drive"], "v(vb)": case["bias"],
+               "v(vb1)": 0.4 + 0.5 * case["bias"]}
     for name, (rest, share) in vce.items():
         vectors[f"v({name})"] = rest + share * case["vout"]
     vectors.pop(drop, None)

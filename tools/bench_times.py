@@ -9,7 +9,9 @@ A deck logs it with rusage, as analysis or elapsed seconds. A command bench
 that runs ngspice (the model bench) logs the sum over its runs; one that
 runs none (the logic benches) is listed as such.
 
-usage: bench_times.py build/signoff/NAME
+usage: bench_times.py build/signoff/NAME [build/signoff/NAME ...]
+
+With several folders it ends with their total.
 """
 
 import re
@@ -21,9 +23,20 @@ COMMAND_PATTERN = re.compile(r"ngspice analysis time of the bench's runs \(secon
 
 
 def main():
-    if len(sys.argv) != 2:
+    if len(sys.argv) < 2:
         sys.exit(__doc__)
-    root = Path(sys.argv[1])
+    status, grand = 0, 0.0
+    for name in sys.argv[1:]:
+        print(f"{name}:")
+        missing, total = one_folder(Path(name))
+        status = 1 if missing else status
+        grand += total
+    if len(sys.argv) > 2:
+        print(f"CI total: {grand / 60:.1f} CPU-minutes in ngspice")
+    return status
+
+
+def one_folder(root):
     folder = root / "spec"
     logs = sorted(folder.glob("*/*/run.log")) + sorted(folder.glob("*/*/command.log"))
     if not logs:
@@ -49,7 +62,7 @@ def main():
             missing += 1
             print(f"  {bench:13s} {point:36s}   no time logged")
     print(f"  {len(logs)} runs, {total / 60:.1f} CPU-minutes in ngspice")
-    return 1 if missing else 0
+    return missing, total
 
 
 if __name__ == "__main__":

@@ -50,7 +50,8 @@ def compression(folder, output, label):
     plot = raw.read(run / "pout.raw")[0]
     tone = drive.prewarped(60e9, 1e-12)
     steps = drive.analyse(plot["time"], plot["v(src_p)"] - plot["v(src_n)"],
-                          plot["v(out_p)"] - plot["v(out_n)"], plot["v(vb)"],
+                          plot["v(out_p)"] - plot["v(out_n)"],
+                          {name: plot[name] for name in pout.BIASES},
                           plot["v(drive)"], tone)
     steps.sort(key=lambda step: step.pavail_dbm)
     figure, axis = plt.subplots(figsize=(6, 3.5))

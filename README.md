@@ -160,7 +160,8 @@ Recorded runs, outside CI:
 | `make npn-spread` | current spread of one npn13G2 at Nx 1 and Nx 8 under the kit's mismatch |
 | `make crossings` | each block's shortest bench at fast transistors hot at 2.3 V, and with the passives against the transistors (`signoff/records.toml`) |
 | `make overdrive` | pout driven 8 dB harder at fast and slow, with the peak collector-emitter voltages at 3 dB compression |
-| `make model` | the model bench at slow and fast (`signoff/records.toml`): the chain's S21 and five drive steps, the fit, and the model's OP1dB adaptive and held |
+| `make sweep` | the model bench at slow (`signoff/records.toml`), then its fitted card swept from 50 to 70 GHz at -40, 27 and 105 C, adaptive and held, written to `doc/model_sweeps.rst` and `doc/plots/model_sweeps.png` by `tools/model_sweep.py` |
+| `make long-steps` | pout at slow and slow_cold with every drive step 25 ns long, five thermal time constants, to compare with CI's pout |
 | `make survival` | -2 dBm available at fast for 5 ns, the peak collector-base voltage against the kit's 5.1 V, and the quiescent current 25 and 200 ns later |
 | `make straps` | sp and pout at slow and fast on the core's schematic with the quad's straps as R and L ladders, against the same without them (`signoff/straps_record.toml`) |
 | `make half-ratio` | the quad's p/n half-current ratio at slow over the 30 fixed seeds (`signoff/records.toml`) |
@@ -175,14 +176,14 @@ Recorded runs, outside CI:
 | spice/ | the levels above the leaves, ending in the top cell `dhatu_drive` |
 | layout/ | `output_core.tcl` (Magic), the kit PCell writer and the plot script |
 | rtl/ | `sar_cal.sv`, its d_cosim wrapper and the make rules that build it |
-| model/ | `dhatu_drive.va`, the behavioural model (band-pass gain, output limit raised by the adaptive bias's envelope), fitted at each corner by the model bench (`dhatu/model.py`) |
+| model/ | `dhatu_drive.va`, the behavioural model (staggered resonator pair, output limit raised by the adaptive bias's envelope, temperature coefficients), fitted at each corner by the model bench (`dhatu/model.py`) |
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow, the script that runs it and times the result |
 | benches/ | ngspice testbenches and the logic's Icarus benches, run by the sign-off |
 | dhatu/ | Python measurement: raw reader, S-parameter reduction, stepped drive, ringing decay |
 | tests/ | pytest cases, their inputs, and the planted faults and test patches |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes, block notes, plots |
-| tools/ | schematic drafting, bench times and plot helpers |
+| tools/ | schematic drafting, bench times, plot helpers and the model's sweeps |
 
 The leaf schematics were first laid out by `tools/sch_draft.py` from draft
 device lists, and are kept and edited as xschem schematics.
