@@ -93,7 +93,7 @@ overdrive: all
 # recorded in doc/model_sweeps.rst and doc/plots/model_sweeps.png
 sweep: all
 	signoff sim signoff/records.toml model --corner slow -j 1 --out build/sweep
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) tools/model_sweep.py build/sweep/spec/model/slow \
+	PYTHONPATH=. OPENBLAS_NUM_THREADS=1 $(PYTHON) tools/model_sweep.py build/sweep/spec/model/slow \
 	    doc/model_sweeps.rst doc/plots/model_sweeps.png \
 	    "signoff sim of the model bench at slow, commit $$(git rev-parse --short HEAD)"
 

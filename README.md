@@ -26,9 +26,9 @@ drawn in Magic, every net a strap sized for its current, and every bench
 simulates it from its extraction, with the resistance and inductance of its
 leads carried in the level above. The other
 analog blocks are xschem schematics with estimated wire loads. A Verilog-A
-model is fitted to the transistor chain at each corner by a bench that still
-runs outside CI, and the logic is checked in Icarus and taken through the
-stock OpenROAD flow. Every item that is not met or not built is listed in
+model is fitted to the transistor chain at each corner by a bench that runs
+in CI, and the logic is checked in Icarus and taken through the stock
+OpenROAD flow. Every item that is not met or not built is listed in
 `signoff/pending`.
 
 ## 1. Results
