@@ -16,7 +16,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent import futures
 from pathlib import Path
 
 import numpy as np
@@ -42,14 +41,11 @@ BIASES = ("v(vb1)", "v(vb)")
 # refuses a step whose slope, carried over three of the HBTs' 4.9 ns
 # thermal time constants, leaves its band. At fast the gain creeps about
 # 0.02 dB a step with a 10 ns tail, and the tails of a ladder add up, so a
-# step is 10 to 12 ns and a first step, from rest, 12 ns or more.
-CHAIN_STEPS = ((-1.0, 12e-9), (1.5, 12e-9), (3.0, 10e-9), (5.0, 10e-9))
+# step is 10 to 12 ns. The first two bracket 5 dBm output at every corner.
+CHAIN_STEPS = ((-0.5, 12e-9), (1.5, 12e-9), (4.0, 10e-9))
 
-# held chain, for limit and knee, and at the partner temperature for the
-# limit alone. A held step at +3 dB was dropped to hold the bench's cost:
-# refitted without it, fast's OP1dB moved by 0.07 dB and its lift by 0.18 dB.
-HELD_STEPS = ((1.5, 12e-9), (5.0, 12e-9))
-PARTNER_STEPS = ((3.0, 16e-9),)
+# held chain, for limit and knee
+HELD_STEPS = ((1.5, 12e-9), (4.0, 12e-9))
 
 # model sweep at 60 GHz
 SWEEP_DB = np.arange(-20.0, 8.01, 0.5)
@@ -251,52 +247,34 @@ def fit_band(frequency, gain, s21):
     return (s21, *best.x), float(np.max(np.abs(best.fun)))
 
 
-def compression(steps, s21):
-    return np.array([step.gain_db - s21 for step in steps])
+def fit_compression(steps, s21, predict, start, bounds, name):
+    """Least-squares fit of predict(amplitude, parameters) to the steps'
+    compression against s21; returns the parameters and the rms residual."""
+    measured = [step.gain_db - s21 for step in steps]
+    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
+
+    def error(parameters):
+        return [predict(a, parameters) - c for a, c in zip(amplitude, measured)]
+
+    result = optimize.least_squares(error, start(amplitude), bounds=bounds)
+    if not result.success:
+        raise MeasurementError(f"{name} fit failed: {result.message}")
+    return tuple(result.x), float(np.sqrt(np.mean(np.square(result.fun))))
 
 
 def fit_held(steps, s21):
     """held_limit and knee from the held chain's compression against its S21."""
-    measured = compression(steps, s21)
-    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
-
-    def error(p):
-        return [compression_db(a, p[0], 0.0, p[1]) - c for a, c in zip(amplitude, measured)]
-
-    result = optimize.least_squares(error, (max(amplitude), 2.0),
-                                    bounds=([1e-3, 0.5], [100.0, 20.0]))
-    if not result.success:
-        raise MeasurementError(f"held limit fit failed: {result.message}")
-    return tuple(result.x), float(np.sqrt(np.mean(np.square(result.fun))))
+    return fit_compression(steps, s21, lambda a, p: compression_db(a, p[0], 0.0, p[1]),
+                           lambda amplitude: (max(amplitude), 2.0),
+                           ([1e-3, 0.5], [100.0, 20.0]), "held limit")
 
 
 def fit_lift(steps, s21, held_limit, knee):
     """bias_lift alone from the adaptive chain's compression."""
-    measured = compression(steps, s21)
-    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
-
-    def error(p):
-        return [compression_db(a, held_limit, p[0], knee) - c
-                for a, c in zip(amplitude, measured)]
-
-    result = optimize.least_squares(error, (0.2,), bounds=([0.0], [10.0]))
-    if not result.success:
-        raise MeasurementError(f"lift fit failed: {result.message}")
-    return float(result.x[0]), float(np.sqrt(np.mean(np.square(result.fun))))
-
-
-def fit_limit_at(steps, s21, knee, guess):
-    """held_limit alone, the knee kept, for the partner temperature."""
-    measured = compression(steps, s21)
-    amplitude = [linear_amplitude(step.pavail_dbm, s21) for step in steps]
-
-    def error(p):
-        return [compression_db(a, p[0], 0.0, knee) - c for a, c in zip(amplitude, measured)]
-
-    result = optimize.least_squares(error, (guess,), bounds=([1e-3], [100.0]))
-    if not result.success:
-        raise MeasurementError(f"partner limit fit failed: {result.message}")
-    return float(result.x[0])
+    (lift,), residual = fit_compression(
+        steps, s21, lambda a, p: compression_db(a, held_limit, p[0], knee),
+        lambda amplitude: (0.2,), ([0.0], [10.0]), "lift")
+    return lift, residual
 
 
 def bracketing(steps, target_dbm=TARGET_DBM):
@@ -389,24 +367,20 @@ def measure(notes):
     if build.returncode != 0:
         raise MeasurementError(f"openvaf failed: {(build.stdout + build.stderr).strip()[-300:]}")
 
-    # transistor chain at the corner, adaptive and held, and held at the
-    # partner temperature
+    # Transistor chain: a probe at the corner and one at the partner
+    # temperature, then the adaptive and held chains. The runs go one after
+    # another, one ngspice each, so that the bench holds one processor.
     partner_header = re.sub(r"^\.temp\s+\S+", f".temp {partner:g}", header, flags=re.MULTILINE)
-    # a short probe places the steps of all three stepped runs
     probe = chain_run(folder / "probe", root, header, CHAIN_STEPS[:1], 0, probe=True)
     anchor_dbm = anchor(probe["saturated_dbm"])
-    runs = {"adaptive": (header, CHAIN_STEPS, 0, anchor_dbm),
-            "held": (header, HELD_STEPS, 1, anchor_dbm),
-            "partner": (partner_header, PARTNER_STEPS, 1, anchor_dbm)}
-    with futures.ThreadPoolExecutor(len(runs)) as pool:
-        jobs = {name: pool.submit(chain_run, folder / name, root, *run)
-                for name, run in runs.items()}
-        printed = {name: job.result() for name, job in jobs.items() if name != "partner"}
-        try:
-            printed["partner"] = jobs["partner"].result()
-        except MeasurementError as error:
-            notes.append(f"the held run at {partner:g} C failed: {error}")
-    codes = {name: values["trim_code"] for name, values in printed.items()}
+    try:
+        partner_probe = chain_run(folder / "partner", root, partner_header, CHAIN_STEPS[:1], 0,
+                                  probe=True)
+    except MeasurementError as error:
+        notes.append(f"the probe at {partner:g} C failed: {error}")
+        partner_probe = None
+    codes = {name: chain_run(folder / name, root, header, steps, held, anchor_dbm)["trim_code"]
+             for name, steps, held in (("adaptive", CHAIN_STEPS, 0), ("held", HELD_STEPS, 1))}
     if codes["held"] != codes["adaptive"]:
         raise MeasurementError(f"the held chain trims to {codes['held']:.0f}, the adaptive "
                                f"one to {codes['adaptive']:.0f}")
@@ -420,13 +394,11 @@ def measure(notes):
     # A step that has not settled is left out and counted; the row on
     # refused_steps holds the count at 0, and the fits need enough steps.
     refused, runs = {}, {}
-    for name, expected in (("adaptive", CHAIN_STEPS), ("held", HELD_STEPS),
-                           ("partner", PARTNER_STEPS)):
-        refused[name], runs[name] = [], []
-        if name in printed:
-            runs[name] = read_steps(folder / name, tone, expected, refused[name])
+    for name, expected in (("adaptive", CHAIN_STEPS), ("held", HELD_STEPS)):
+        refused[name] = []
+        runs[name] = read_steps(folder / name, tone, expected, refused[name])
         notes.extend(f"{name} chain, refused: {reason}" for reason in refused[name])
-    adaptive, held, partner_held = runs["adaptive"], runs["held"], runs["partner"]
+    adaptive, held = runs["adaptive"], runs["held"]
     if len(held) < 2:
         raise MeasurementError(f"{len(held)} held steps settled; limit and knee need 2")
 
@@ -443,18 +415,19 @@ def measure(notes):
     if not fitted:
         raise MeasurementError("no adaptive step is left to fit the lift")
     bias_lift, lift_residual = fit_lift(fitted, s21, held_limit, knee)
-    # temperature coefficients from the held run at the partner temperature
+    # Temperature coefficients: the gain's from S21 at both temperatures,
+    # the limit's from the probes' saturated outputs
     warm = partner - temperature
     gain_tc = limit_tc = 0.0
-    if partner_held:
+    if partner_probe:
         partner_s21 = at_60ghz(*band(folder / "partner" / "model_ac.raw"))
-        partner_limit = fit_limit_at(partner_held, partner_s21, knee, held_limit)
         gain_tc = (partner_s21 - s21) / warm
-        limit_tc = 20 * math.log10(partner_limit / held_limit) / warm
-        notes.append(f"trim code {codes['partner']:.0f} and S21 {partner_s21:.3f} dB at "
-                     f"{partner:g} C")
+        limit_tc = (partner_probe["saturated_dbm"] - probe["saturated_dbm"]) / warm
+        notes.append(f"at {partner:g} C: trim code {partner_probe['trim_code']:.0f}, S21 "
+                     f"{partner_s21:.3f} dB, saturated near "
+                     f"{partner_probe['saturated_dbm']:.2f} dBm")
     else:
-        notes.append(f"no held step at {partner:g} C, so the model carries no temperature "
+        notes.append(f"no probe at {partner:g} C, so the model carries no temperature "
                      f"coefficients and temperature_fit reads 0")
     parameters = {"gain_db": gain_db, "centre1_hz": centre1, "q1": q1,
                   "centre2_hz": centre2, "q2": q2, "held_limit": held_limit, "knee": knee,
@@ -469,8 +442,7 @@ def measure(notes):
     notes.append(f"worst band error {band_error:.3f} dB from {BAND[0] / 1e9:g} to "
                  f"{BAND[1] / 1e9:g} GHz; residuals {held_residual:.3f} dB held, "
                  f"{lift_residual:.3f} dB lift (rms)")
-    for name, steps in (("adaptive", adaptive), ("held", held),
-                        (f"held at {partner:g} C", partner_held)):
+    for name, steps in (("adaptive", adaptive), ("held", held)):
         for step in steps:
             notes.append(f"chain {name}: {step.pavail_dbm:7.2f} dBm available, "
                          f"{step.pout_dbm:6.2f} dBm out, gain {step.gain_db:.3f} dB, "
@@ -500,8 +472,8 @@ def measure(notes):
                ("held_residual_db", held_residual),
                ("lift_residual_db", lift_residual),
                ("refused_steps", sum(len(reasons) for reasons in refused.values())),
-               ("temperature_fit", 1.0 if partner_held else 0.0)]
-    if partner_held:
+               ("temperature_fit", 1.0 if partner_probe else 0.0)]
+    if partner_probe:
         figures += [("gain_tc_db_per_k", gain_tc), ("limit_tc_db_per_k", limit_tc)]
 
     # model against transistors at 5 dBm output

@@ -1180,29 +1180,29 @@ transistor chain, simulated from the corner's cells (extracted output core)
 at the code of the trim search:
 
 1. A probe run holds a drive 8 dB above the one for 5 dBm at S21 for 1.5 ns
-   and reads the chain's saturated output. The 0 dB step of the stepped runs
-   gives 5 dBm at S21, or 2 dB less than that saturated output where that is
-   lower.
-2. The adaptive chain: S21 from 40 to 80 GHz, then steps at -1, +1.5, +3 and
-   +5 dB, 12, 12, 10 and 10 ns long.
-3. The held chain: the same netlist with each follower output tied through
+   and reads the chain's saturated output, its 60 GHz power over the last
+   0.5 ns. The 0 dB step of the stepped runs gives 5 dBm at S21, or 2 dB
+   less than that saturated output where that is lower.
+2. The same probe at the other end of the temperature range (-40 C for a
+   corner above 32.5 C, else 105 C), same process and supply, with its own
+   trim code and S21. For slow and slow_cold the pair is the other corner
+   of the pair, and the typical and fast corners, which fit their own
+   pairs, check the coefficients that slow and slow_cold give.
+3. The adaptive chain: S21 from 40 to 80 GHz, then steps at -0.5, +1.5 and
+   +4 dB, 12, 12 and 10 ns long. The first two bracket 5 dBm output at every
+   corner.
+4. The held chain: the same netlist with each follower output tied through
    3 nH to 1 uF, which holds its trimmed voltage through the run, is
    1.1 kohm at 60 GHz, and is open at DC, so the operating point and the
    code are the adaptive chain's. Its S21 must be within 0.05 dB of the
-   adaptive chain's. Steps at +1.5 and +5 dB, 12 ns each.
-4. The held chain at the other end of the temperature range (-40 C for a
-   corner above 32.5 C, else 105 C), same process and supply, its own trim
-   code, S21 and one step at +3 dB, 16 ns long, placed as the corner's. For
-   slow and slow_cold the pair is the other corner of the pair, and the
-   typical and fast corners, which fit their own pairs, check the
-   coefficients that slow and slow_cold give.
+   adaptive chain's. Steps at +1.5 and +4 dB, 12 ns each.
 5. The fit. The resonator pair is fitted to the adaptive chain's S21 from
    50 to 70 GHz through S21 at 60 GHz, and its worst error there is the
    figure band_err_db (row model_band, at most 0.7 dB). held_limit and knee
    are fitted on the held steps' compression against the held S21, the lift
-   alone on the adaptive steps that do not bracket 5 dBm output, and the
-   partner's limit with the knee kept. gain_tc and limit_tc follow from the
-   two temperatures.
+   alone on the adaptive step that does not bracket 5 dBm output. gain_tc
+   follows from S21 at the two temperatures, and limit_tc from the two
+   probes' saturated outputs.
 6. The compiled model is swept at 60 GHz, adaptive and held, from -20 to
    +8 dB in 0.5 dB steps. op1db_dbm is the adaptive model's, op1db_lift_db
    the adaptive less the held. gain_err_db is the model's gain at 5 dBm
@@ -1211,8 +1211,9 @@ at the code of the trim search:
 
 Each drive step passes the settling tests of section 13. A step that fails
 them is left out of the fit and counted in refused_steps, whose row
-(model_settled) holds it at 0. The fits need two held steps and one
-adaptive step outside the bracket, or the bench fails.
+(model_settled) holds it at 0. The fits need both held steps and one
+adaptive step outside the bracket, or the bench fails. The runs go one
+after another, one ngspice each.
 
 12.2 Failures met
 -----------------
@@ -1253,12 +1254,12 @@ adaptive step outside the bracket, or the bench fails.
    output, which under the fault at fast read 7.04 dBm while the held steps
    gave 1.8 to 2.2 dBm, and the steps were placed for 5 dBm again. It now
    reads the 60 GHz component over its last 0.5 ns (0.93 dBm there, and
-   8.05 and 9.79 dBm at slow and fast without the fault). In that run the
-   held step at the partner temperature also stopped with "timestep too
-   small" in the driver. A failed partner run no longer stops the bench:
-   its coefficients are then left out, and the row model_temperature, which
-   holds the figure temperature_fit at 1, fails. The fault was also tried with only one half's
-   coupling typed as 0.4: the two halves then see different loads, the
+   8.05 and 9.79 dBm at slow and fast without the fault). In that run a
+   held step at the other temperature also stopped with "timestep too
+   small" in the driver. A failed run at the other temperature no longer
+   stops the bench: its coefficients are then left out, and the row
+   model_temperature, which holds the figure temperature_fit at 1, fails.
+   The fault was also tried with only one half's coupling typed as 0.4: the two halves then see different loads, the
    held steps drifted by up to 1.28 dB over the horizon, and at slow_cold
    too few steps settled to fit. Typing the halves' mutual coupling as 0.4
    in place of 0.51 raised the OP1dB to 5.64 dBm at slow, which no limit
@@ -1267,6 +1268,47 @@ adaptive step outside the bracket, or the bench fails.
    sweep's 1.2 ns steps carry a trace of their start that a slope carried
    over 14.7 ns reads as 0.08 dB. The model's sweep is judged over three of
    its own slowest time constants, the bias filter's.
+8. **The bench overran CI's time.** With four adaptive steps, three and
+   then two held steps, a held step of 16 ns at the other temperature and
+   the three stepped runs in parallel, the clean-clone CI run at commit
+   3981a94 passed (coupling_typo caught at every corner) but counted
+   271.1 CPU-minutes of ngspice, against the 180 that CI may take. The model
+   bench took 1288 to 1672 s a corner and 830 to 1236 s under its fault,
+   with three ngspice runs sharing each of signoff's job slots. The bench
+   now runs one ngspice at a time, reads the limit's temperature
+   coefficient from the two probes in place of a held step at the other
+   temperature, and steps the adaptive chain three times (a held step at
+   +3 dB and adaptive steps at -1 and +5 dB were dropped). In scratch refits
+   of earlier runs, dropping the held step moved fast's OP1dB by 0.07 dB.
+
+12.3 Sweeps over band and temperature
+-------------------------------------
+
+``make sweep`` runs the model bench at slow (``signoff/records.toml``) and
+sweeps its card from 50 to 70 GHz at -40, 27 and 105 C, adaptive and held
+(``tools/model_sweep.py``, results in ``doc/model_sweeps.rst`` and
+``doc/plots/model_sweeps.png``). The run at commit d156f49 gave the
+following figures at 60 GHz, with no sweep failed.
+
+=================  ============  ==========  ===========
+Temperature        S21           OP1dB       OP1dB held
+=================  ============  ==========  ===========
+-40 C              21.50 dB      6.16 dBm    5.81 dBm
+27 C               19.59 dB      5.66 dBm    5.31 dBm
+105 C              17.36 dB      5.08 dBm    4.73 dBm
+=================  ============  ==========  ===========
+
+At -40 C the card's gain meets the slow_cold corner's S21 (21.48 dB), as
+its coefficient was fitted there, but its OP1dB lies 0.33 dB under the
+6.49 dBm that the slow_cold corner's own fit gave in a scratch run. In that
+revision of the bench the limit's coefficient came from one held step at
+-40 C with the knee of 105 C (-0.0075 dB/K), and the lift carries no
+coefficient. The bench now takes it from the two probes' saturated outputs
+(failure 8 of section 12.2), which at slow gives -0.0011 dB/K, so a card
+of the present bench would place the OP1dB at -40 C lower still. The sweep
+was not repeated with the present bench. The model limits its output after
+the band, so its OP1dB is the same across the band. The chain's own OP1dB
+away from 60 GHz was not simulated.
 
 13. Settled drive steps
 =======================
@@ -1306,10 +1348,9 @@ and the post refused the second step. With every step 25 ns long
 0.02 dB at fast, flat for about 1.5 ns and then on a tail of about 10 ns,
 longer than a single unit's. In a ladder of short steps these tails add.
 The model bench's 6 ns steps after an 8 ns first step carried 0.04 to
-0.07 dB at fast and were refused. With 10 ns steps after a first of 12 ns,
-and 14 ns for the partner's single step, every step passed at fast but
-carried up to 0.049 dB, so the second adaptive step is now 12 ns and the
-partner's 16 ns.
+0.07 dB at fast and were refused. With 10 ns steps after a first of 12 ns
+every step passed at fast but carried up to 0.046 dB, so the second
+adaptive step is now 12 ns too.
 
 The pout deck now holds eight steps (-30, -4, -1, 0, +1, +2, +4 and +6 dB
 against the drive for 5 dBm at S21), 4, 10, 8, 6, 6, 6, 8 and 8 ns long. The

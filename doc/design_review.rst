@@ -397,7 +397,7 @@ given.
      - high
      - Each step read over its last 3 ns, with both stages' bias nodes and
        the output judged on their slopes carried over three thermal time
-       constants (14.7 ns); steps of 4 to 14 ns; a long-step record at slow
+       constants (14.7 ns); steps of 4 to 12 ns; a long-step record at slow
        and slow_cold (design notes section 13).
      - ``tests/test_drive.py`` (a 4.9 ns tail refused 1 ns after its step);
        ``make long-steps``: CI_LONG_STEPS
