@@ -1280,6 +1280,42 @@ after another, one ngspice each.
    temperature, and steps the adaptive chain three times (a held step at
    +3 dB and adaptive steps at -1 and +5 dB were dropped). In scratch refits
    of earlier runs, dropping the held step moved fast's OP1dB by 0.07 dB.
+   A held step from +1.5 to +4.5 dB of 10 ns then carried 0.060 dB at fast
+   over the 3 ns window (0.034 dB over the last 2 ns, because the tail is
+   steeper further back), so both held steps are 12 ns and the top one is at
+   +4 dB. The clean-clone CI run at commit 148ed17 then counted 193.3
+   CPU-minutes (the model bench 46.6 and 55.2 under its fault, pout 36.5),
+   still over 180, and this stays open.
+
+12.4 Figures of the CI run
+--------------------------
+
+The clean-clone CI run at commit 148ed17 ran the bench at every corner. The
+following table gives its figures, with the pout bench's OP1dB beside them.
+Every step settled, and the coupling fault was caught at every corner.
+
+=============================  =======  =======  =========  =======
+Figure                         typical  slow     slow_cold  fast
+=============================  =======  =======  =========  =======
+OP1dB, model, dBm              7.32     5.09     6.40       9.79
+OP1dB, pout bench, dBm         7.36     5.27     6.50       8.75
+OP1dB, model held, dBm         6.68     4.74     6.01       8.07
+Lift (ab_lift), dB             0.64     0.36     0.39       1.73
+Gain error at 5 dBm, dB        0.083    0.036    0.009      0.134
+Band error, 50 to 70 GHz, dB   0.195    0.407    0.313      0.086
+gain_tc, dB/K                  -0.0307  -0.0284  -0.0284    -0.0310
+limit_tc, dB/K                 -0.0004  -0.0011  -0.0011    0.0007
+=============================  =======  =======  =========  =======
+
+The op1db row is met at slow by 0.09 dB, and the model reads 0.18 dB under
+the pout bench there. At fast the model's OP1dB lies 1.04 dB above the pout
+bench's: the lift is fitted on the one adaptive step outside the bracket
+(+4 dB), and the adaptive limit beyond it is extrapolated. In the previous
+revision, with steps at +3 and +5 dB, the gap at fast was 0.33 dB (scratch
+run). No row holds the model's OP1dB against the transistors', and this gap
+stays open. The temperature coefficients of typical and fast agree with
+those of slow and slow_cold within 0.003 dB/K for the gain and 0.002 dB/K
+for the limit.
 
 12.3 Sweeps over band and temperature
 -------------------------------------
@@ -1365,14 +1401,19 @@ cost. Its carried slopes are at most 0.016 dB and 0.22 mV at slow and
 long, five thermal time constants. The following table compares it with
 the pout bench.
 
-=============================  ============  ===========  ===========
-Figure                         Steps         slow         slow_cold
-=============================  ============  ===========  ===========
-Gain drop at 5 dBm, dB         25 ns         LONG_SLOW_DROP  LONG_COLD_DROP
-Gain drop at 5 dBm, dB         CI            CI_SLOW_DROP   CI_COLD_DROP
-OP1dB, dBm                     25 ns         LONG_SLOW_OP1   LONG_COLD_OP1
-OP1dB, dBm                     CI            CI_SLOW_OP1    CI_COLD_OP1
-=============================  ============  ===========  ===========
+=======================  ========  ==========  ==========
+Figure                   Steps     slow        slow_cold
+=======================  ========  ==========  ==========
+Gain drop at 5 dBm, dB   25 ns     0.871       0.384
+Gain drop at 5 dBm, dB   CI        0.880       0.391
+OP1dB, dBm               25 ns     5.29        6.53
+OP1dB, dBm               CI        5.27        6.50
+=======================  ========  ==========  ==========
+
+The long steps were run with the pout deck and step analysis of commit
+d156f49, and the CI figures are those of the clean-clone CI run at commit
+148ed17. They agree within 0.01 dB of gain drop and 0.03 dB of OP1dB, so
+CI's steps were kept.
 
 The earlier 1.5 ns steps read 0.90 and 0.40 dB of gain drop at slow and
 slow_cold (clean-clone CI run at 9213b8c), against 0.871 and 0.384 dB with

@@ -370,7 +370,7 @@ given.
        chain's, interpolated between the two adaptive steps that bracket
        5 dBm, which the fit leaves out (design notes section 12.1).
      - Model bench at every corner in CI (row model_gain); known-answer
-       test of the interpolation in ``tests/test_model.py``; CI_MODEL_GAIN
+       test of the interpolation in ``tests/test_model.py``; clean-clone CI run at 148ed17: 0.083, 0.036, 0.009 and 0.134 dB at typical, slow, slow_cold and fast, limit 0.7 dB
    * - F7
      - The model's band-pass was fitted off centre, and temperature was
        not read.
@@ -382,7 +382,7 @@ given.
      - Rows model_band and the temperature coefficients in CI;
        ``make sweep`` (doc/model_sweeps.rst); known-answer tests of the
        band fit and of both coefficients in ``tests/test_model.py``;
-       CI_MODEL_BAND
+       clean-clone CI run at 148ed17: worst band error 0.407 dB (slow); gain_tc -0.028 to -0.031 dB/K at the four corners
    * - F8
      - ab_lift read 0 dB at the fit's bound.
      - medium
@@ -391,7 +391,7 @@ given.
        limit and knee fitted on it, the lift alone on the adaptive chain,
        the lifted limit bounded.
      - Model bench in CI; known-answer test of the fits; stretch row
-       ab_lift printed: CI_AB_LIFT
+       ab_lift printed: 0.64, 0.36, 0.39 and 1.73 dB at typical, slow, slow_cold and fast (clean-clone CI run at 148ed17), against its 1.5 dB
    * - F9
      - 1.5 ns drive steps were read before the HBTs' self-heating settled.
      - high
@@ -400,7 +400,7 @@ given.
        constants (14.7 ns); steps of 4 to 12 ns; a long-step record at slow
        and slow_cold (design notes section 13).
      - ``tests/test_drive.py`` (a 4.9 ns tail refused 1 ns after its step);
-       ``make long-steps``: CI_LONG_STEPS
+       ``make long-steps``: gain drop at 5 dBm 0.871 and 0.384 dB at slow and slow_cold against CI's 0.880 and 0.391 dB (design notes section 13.3)
    * - F10
      - The iq_trim reason ruled out a larger replica by power, while a
        replica used only in calibration can be powered down.
@@ -414,7 +414,9 @@ given.
      - medium
      - CI's total is measured with nothing else running, and the model
        bench and its fault run in CI at every corner.
-     - CI_CPU
+     - Clean-clone CI run at 148ed17 with nothing else running: 193.3
+       CPU-minutes of ngspice in 3060 s, over the 180 allowed; open in
+       the pending list (design notes section 12.2, failure 8)
    * - F12
      - The layout script assigned every net to 0.4 um channel tracks by a
        left-edge router.

@@ -34,10 +34,10 @@ OpenROAD flow. Every item that is not met or not built is listed in
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-9213b8c on 2026-12-21 with an empty HOME and nothing else running on the
+148ed17 on 2026-12-22 with an empty HOME and nothing else running on the
 machine, unless a row names another run. It ended SIGNOFF OPEN (everything
-that failed is on the pending list) with exit status 0, after 9.5 minutes
-on 8 cores. The output core is simulated from its extraction, with the
+that failed is on the pending list) with exit status 0, after 51
+minutes on 8 cores. The output core is simulated from its extraction, with the
 resistance and inductance of its leads (lanes, ground and supply) in the
 level above, and the other blocks from their schematics with estimated wire
 loads. Each figure is the worst over the corners that its row names.
@@ -45,9 +45,9 @@ loads. Each figure is the worst over the corners that its row names.
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
 | S21 at 60 GHz | at least 10 dB | 17.37 dB | slow | met (24.19, 21.48 and 29.86 dB at typical, slow_cold and fast) |
-| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.90 dB | slow | met |
-| Same, other corners (project row) | within 1 dB | 0.40 dB | slow_cold | met (0.23 dB at typical, 0.06 dB at fast) |
-| OP1dB against S21, pout bench | reported | 5.21 dBm | slow | 6.48 dBm at slow_cold, 7.27 dBm at typical, 8.70 dBm at fast |
+| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.88 dB | slow | met |
+| Same, other corners (project row) | within 1 dB | 0.39 dB | slow_cold | met (0.21 dB at typical, 0.02 dB at fast) |
+| OP1dB against S21, pout bench | reported | 5.27 dBm | slow | 6.50 dBm at slow_cold, 7.36 dBm at typical, 8.75 dBm at fast |
 | Least mu, 1 to 150 GHz | above 1 | 1.132 | fast | met |
 | Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.6 dB | slow | met |
 | Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 11.82 % | fast, sample 20 | missed, out of reach by analysis and pending (11 of 120 above 8 %) |
@@ -62,8 +62,12 @@ loads. Each figure is the worst over the corners that its row names.
 | Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.87 mV | slow | met (47.8 mV at fast) |
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
-| OP1dB and model agreement, Verilog-A model | at least 5 dBm; within 0.7 dB | not run | | pending: the model bench runs outside CI until it is revised and refitted to the redrawn core |
-| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | not run | | pending as above |
+| OP1dB, Verilog-A model fitted at each corner | at least 5 dBm | 5.09 dBm | slow | met (6.40, 7.32 and 9.79 dBm at slow_cold, typical and fast) |
+| Model against transistors, gain at 5 dBm output | within 0.7 dB | 0.134 dB | fast | met (0.083, 0.036 and 0.009 dB at typical, slow and slow_cold) |
+| Model band against the chain's S21, 50 to 70 GHz (project row) | within 0.7 dB | 0.407 dB | slow | met |
+| Model drive steps refused as unsettled (project row) | 0 | 0 | every corner | met |
+| Model temperature coefficients fitted (project row) | 1 | 1 | every corner | met |
+| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | 0.36 dB | slow | missed, printed (0.39, 0.64 and 1.73 dB at slow_cold, typical and fast) |
 | Logic testbench failures (Icarus, 660 checks) | 0 | 0 | no corner | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | no corner | met |
 | Route violations of the logic, stock OpenROAD flow | 0 | 0 | no corner | met |
@@ -72,10 +76,11 @@ loads. Each figure is the worst over the corners that its row names.
 | Iq error before trim | reported | up to 28.3 % | | reported |
 | 3-dB bandwidth (stretch) | at least 10 GHz | 21.9 GHz | typical | met |
 
-Of the three planted faults in this configuration, decision_polarity
+Of the four planted faults in this configuration, decision_polarity
 (sar_cal keeping a bit when cmp is high) is caught by the logic testbench,
-and bypass_units_base (the driver's cascode-base bypass typed 100 times too
-small) is caught by the cascode-base row. The same patch planted against mu
+bypass_units_base (the driver's cascode-base bypass typed 100 times too
+small) is caught by the cascode-base row, and coupling_typo (T3's couplings
+typed as 0.4) is caught by the model's OP1dB. The same patch planted against mu
 is not caught, and stays listed. The iq_trim row ends in an error rather
 than unmet, because the sign-off reads each of the locked row's three
 out-of-reach attempts as the path of a record file, and the lock gives them
@@ -89,11 +94,13 @@ them (0.55, 0.45 and 0.71 % at typical, slow and fast). Its area is
 20,698 um², and its extraction carries 32 fF on each input, 20 fF on each
 output and 25 fF on each bias net.
 
-The run spent 54.5 CPU-minutes in ngspice, the faults' reruns included, and
-the drawn core's own configuration 0.4 more, with nothing else running on
-the machine. The calibration bench (120 samples for the iq_trim row and two
-nominal runs a corner) took 23.7 of them, the system benches 15.3, pout 8.1
-and the rest 7.4. The logic benches and the flow run no ngspice.
+The run spent 193.3 CPU-minutes in ngspice, the faults' reruns and the
+drawn core's own configuration (0.4) included, with nothing else running on
+the machine. That is over the 180 CPU-minutes that CI may take, and the
+pending list says so. The model bench took 46.6 of them and 55.2 more under
+its planted fault, pout 36.5, the calibration bench (120 samples for the
+iq_trim row and two nominal runs a corner) 26.8, the system benches 18.7 and
+the rest 9.5. The logic benches and the flow run no ngspice.
 
 The system benches run with ngspice's truncation-error tolerance at 2 in
 place of the 1 that co-simulation sets, and the calibration bench with gear
@@ -107,6 +114,8 @@ previous drawing of the core and have not been repeated on the redrawn one.
 | Run | Result |
 |---|---|
 | `make straps`, commit 3699141 | the quad's straps as R and L ladders on the core's schematic: S21 -0.05 dB at slow and -0.07 dB at fast, gain at 5 dBm output -0.11 dB at slow, OP1dB at slow -0.48 dB; at fast the top drive step did not settle, so pout gives no figure there (design notes, section 9.5) |
+| `make long-steps`, run on the working tree that became commit d156f49 (its pout deck and step analysis) | pout with every step 25 ns long: gain drop at 5 dBm 0.871 dB at slow and 0.384 dB at slow_cold, OP1dB 5.29 and 6.53 dBm; CI's pout agrees within 0.1 dB (design notes, section 13.3) |
+| `make sweep`, commit d156f49 | the model card fitted at slow, swept from 50 to 70 GHz at -40, 27 and 105 C: OP1dB at 60 GHz 6.16, 5.66 and 5.08 dBm, flat across the band; no sweep failed (`doc/model_sweeps.rst`; that revision of the bench took the limit's temperature coefficient from a held step, design notes section 12.3) |
 | `make half-ratio`, commit 3699141 | the quad's p/n current ratio at slow over 30 seeds: mean 1.016, sigma 0.059, worst 1.181 (seed 21); pout at slow on seed 21 (commit 0b703be) 0.41 dB gain drop, 6.39 dBm OP1dB |
 | `make overdrive`, commit 190bec1 (previous core) | 3 dB compression at 10.60 dBm out (fast) and 8.24 dBm (slow); output common-base peak Vce 3.01 V and 2.43 V there |
 | `make survival`, commit 190bec1 (previous core) | -2 dBm available at fast: collector-base peak 3.28 V against the kit's 5.1 V; quiescent current back 200 ns after; met |
