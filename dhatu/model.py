@@ -8,7 +8,9 @@ Run from the project's root as the model bench's command; it works in
 $SIGNOFF_DIR beside the corner's header.spice and cells.spice.  Every
 simulation must finish and every block result must be present and finite,
 or the bench fails with one line on stderr.  A drive step that has not
-settled is left out of the fits and counted in refused_steps.
+settled is left out of the fits and counted in refused_steps, and a failed
+probe at the other end of the temperature range leaves the temperature
+coefficients out, with temperature_fit at 0.
 """
 
 import math
