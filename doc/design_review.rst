@@ -426,7 +426,29 @@ given.
      - Reading ``layout/output_core.tcl``; DRC clean and LVS matched
        (signoff/output_core.toml); replica_unit caught
 
-5. Changes after the review
+5. Findings after the corners pass
+==================================
+
+The table gives the findings made after the corners pass, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The DAC notes said its outputs settle within 50 ns of en rising, and
+       no document said when rst_n may follow the supply ramp.
+     - low
+     - Claim withdrawn. The README holds rst_n low until the supplies and
+       iref have settled.
+     - None, documents only
+
+6. Changes after the review
 ===========================
 
 Two changes to the plan were made while the first cut was built, and each is

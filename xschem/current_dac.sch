@@ -137,7 +137,7 @@ slews the gate lines of the wide output devices within 50 ns of a code step.
 MPB: 2 units, 24 uA for the cascode bias.
 Enable low: MNG1 opens the MN3 drain, MPG lifts vbp to vcc and MNG3 grounds
 vbnc, so both outputs and irefcopy stop. The MN1 to MN3 gates stay charged
-by iref, so the outputs settle within 50 ns of en.
+by iref, but when en rises both outputs overshoot and do not settle within 50 ns.
 MNG1: W 100 um L 0.45 um, drops 0.2 to 0.3 V at 1.5 mA, which MN3 can spare.
 MPG and MNG3 carry no current once switched.} 1000 -620 0 0 0.2 0.2 {}
 T {Bit switches (gate switching)} -140 -320 0 0 0.4 0.4 {}

@@ -10,7 +10,9 @@ biased by its own emitter-follower adaptive-bias cell, whose output climbs
 with drive. At power-up a SystemVerilog successive-approximation loop sets a
 5-bit current DAC so that a scaled replica of the output stage carries its
 share of the bench reference current. The code is then frozen until the next
-reset.
+reset. `rst_n` must stay low until `vcc`, `vcc_drv`, `vcc_out`, `vddl` and
+`iref` have settled within their ranges, because a calibration started
+earlier can end on a wrong code. A new reset pulse repeats the calibration.
 
 ```
  rf_inp/n --[T1]-- driver_stage --[T2]-- output_core --[T3]-- rf_outp/n     100 ohm differential

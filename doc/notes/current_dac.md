@@ -8,7 +8,7 @@ Each output is built from separately drawn groups of its device. Stage 1 has 25 
 
 The bits switch the gates of their units, not the output path. Every bit owns one gate line, which its switch MSk connects to `vbp` when the bit is set and MUk pulls to `vcc` when it is clear. A series switch would take part of the 0.35 V of headroom left at slow_cold and would add a code-dependent drop, whereas with gate switching the output devices keep the whole headroom and no switch carries output current. The cost is a charge step on `vbp` each time a line moves. The 1.5 mA in MPR slews the wide gate lines back within the 200 ns code step of the testbench (section 4), inside the 250 ns that the calibration waits per bit.
 
-The code and enable are shifted from `vddl` to `vcc` by six copies of `current_dac_shifter`, a cross-coupled shifter with weak PMOS loads and a `vddl` inverter for the complement. A shifter draws no current once it has switched. With `en` low, MNG1 opens the drain of MN3, MPG lifts `vbp` to `vcc` and MNG3 grounds the cascode bias `vbnc`, so both outputs and `irefcopy` stop. The gates of MN1 to MN3 stay charged by `iref` meanwhile, so the outputs return within 50 ns of `en` rising.
+The code and enable are shifted from `vddl` to `vcc` by six copies of `current_dac_shifter`, a cross-coupled shifter with weak PMOS loads and a `vddl` inverter for the complement. A shifter draws no current once it has switched. With `en` low, MNG1 opens the drain of MN3, MPG lifts `vbp` to `vcc` and MNG3 grounds the cascode bias `vbnc`, so both outputs and `irefcopy` stop. The gates of MN1 to MN3 stay charged by `iref` meanwhile, but when `en` rises both outputs overshoot and do not settle within 50 ns.
 
 The cascode bias comes from MPB, two PMOS units (24 uA), into the stacked diodes MNBC and MNB. MN3 has no cascode, so the bias loop has no zero-current state and needs no start-up circuit.
 
