@@ -1,6 +1,6 @@
-dhatu-drive quiescent current after a cold trim, die warmed to 105 C
+dhatu-drive quiescent current with the trim code held across the temperature range
 * ---------------------------------------------------------------------------
-* drift.sp  trim at -40 C, hold the code, read Iq at 105 C
+* drift.sp  trim at one end of the range, read Iq at the other, both ways
 * ---------------------------------------------------------------------------
 
 .param vdd=2.3 vddl=1.08
@@ -22,27 +22,50 @@ rin_n  in_n  0 50
 rout_p out_p 0 50
 rout_n out_n 0 50
 
+* The corner's process and supply hold, and the die temperature is set
+* here: each search runs at one end of the range and its code is kept while
+* the die moves to the other end. The target is 192 times the reference
+* current.
+
+* trimmed cold
 .control
 set num_threads=1
-* The corner's process and supply hold, and the die temperature is swept
-* here: the code is found cold and kept while the die warms.
 option temp=-40
 .endc
 
 .include trim.inc
 
 .control
+let code_cold = trim_code
+print code_cold
 op
 let iq_cold_ma = -1000 * i(vout)
 print iq_cold_ma
-
-* the target is 192 times the reference current
 option temp=105
+op
+let iq_warmed_ma = -1000 * i(vout)
+let iq_warm_pct = 100 * abs(iq_warmed_ma / 19.2 - 1)
+print iq_warmed_ma iq_warm_pct
+.endc
+
+* trimmed hot
+.control
+option temp=105
+.endc
+
+.include trim.inc
+
+.control
+let code_hot = trim_code
+print code_hot
 op
 let iq_hot_ma = -1000 * i(vout)
 print iq_hot_ma
-let iq_drift_pct = 100 * abs(iq_hot_ma - 19.2) / 19.2
-print iq_drift_pct
+option temp=-40
+op
+let iq_cooled_ma = -1000 * i(vout)
+let iq_cool_pct = 100 * abs(iq_cooled_ma / 19.2 - 1)
+print iq_cooled_ma iq_cool_pct
 rusage time
 .endc
 
