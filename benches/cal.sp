@@ -24,11 +24,6 @@ ccode0 code0 0 10f
 
 .control
 set num_threads=1
-* ngspice cuts the truncation-error tolerance trtol from 7 to 1 when a deck
-* holds XSPICE devices, as the logic's co-simulation is. The calibration
-* carries no tone, and at 7, the default of the analog benches, it gives the
-* same code, currents and power in 18 % less time (design notes, section 7.7).
-set xtrtol=7
 * Gear integration: with the trapezoidal rule a DAC step stopped the run at
 * fast ('timestep too small' in the driver) once the core's leads carried
 * their inductance; gear gives the same code and currents.

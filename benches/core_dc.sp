@@ -58,13 +58,15 @@ let iqx = i(vopx) + i(vonx)
 let idac_ideal = -1
 let iq_ideal = -1
 let iq_core = -1
+let idac_core = -1
 meas dc idac_ideal when drop=0 cross=1
 meas dc iq_ideal find iq when drop=0 cross=1
 meas dc iq_core find iqx when dropx=0 cross=1
+meas dc idac_core when dropx=0 cross=1
 
 * figures
 let found = (dc1.idac_straps gt 0) * (dc1.iq_straps gt 0) * (dc1.ip_straps gt 0) * (dc1.in_straps gt 0)
-let found = found * (idac_ideal gt 0) * (iq_ideal gt 0) * (iq_core gt 0)
+let found = found * (idac_ideal gt 0) * (iq_ideal gt 0) * (iq_core gt 0) * (idac_core gt 0)
 if found gt 0
   let iq_straps_ma = 1000 * dc1.iq_straps
   let iq_ideal_ma = 1000 * iq_ideal
@@ -73,10 +75,13 @@ if found gt 0
   let trim_shift_pct = 100 * abs(dc1.iq_straps / iq_ideal - 1)
   let half_ratio = dc1.ip_straps / dc1.in_straps
   let copy_error_pct = 100 * abs(iq_ideal / iq_core - 1)
-  print copy_error_pct
+  let copy_dac_error_pct = 100 * abs(idac_ideal / idac_core - 1)
+  print copy_error_pct copy_dac_error_pct
   * The flat copy must match the core that the sign-off supplies, or its
-  * figures mean nothing.
-  if copy_error_pct lt 0.01
+  * figures mean nothing. The quad current at balance is the replica's, so
+  * only the DAC current there shows a stale bias cell.
+  let copy_worst = copy_error_pct + copy_dac_error_pct
+  if copy_worst lt 0.01
     print iq_straps_ma iq_ideal_ma idac_straps_ua idac_ideal_ua trim_shift_pct half_ratio
   else
     echo "core_dc: the flat core differs from the supplied one, no figures"

@@ -86,6 +86,10 @@ let drive_0db = sqrt(8 * 100 * 1e-3 * 10^(($&anchor_dbm - $s21) / 10))
 if $&probe
   let drive_probe = drive_0db * 10^(8 / 20)
   alter vprobe dc = $&drive_probe
+  * So far into compression the default reltol of 1e-3 reads the saturated
+  * output 0.5 dB low (slow) and can stop the run ('timestep too small' in
+  * the driver, typical at 105 C); 1e-4 reads within 0.03 dB of 5e-5.
+  option reltol=1e-4
   tran 0.1p 1.5n 0 $&tstep
   write model_probe.raw v(out_p) v(out_n)
 else

@@ -40,10 +40,11 @@ at 0.96 mA a unit (scratch operating point, typical), 20 % short of its
 1.2 mA target, and the replica drop was 60 mV short of the reference drop.
 The followers were raised to 4 units a side with 4 kohm pull-downs, and the
 nominal DAC current was set to 3.0 mA for both bias cells. An
-operating-point trim search then lands on codes 9 to 22 across the four
+operating-point trim search then landed on codes 9 to 22 across the four
 corners (sp bench), inside the 0 to 31 range. Under the kit's mismatch model
-the codes of the cal bench span 8 to 30 over its 120 samples (clean-clone CI
-run of 2026-12-20), so the top of the range is close at slow_cold.
+the codes of the cal bench spanned 8 to 30 over its 120 samples (clean-clone
+CI run of 2026-12-20), so the top of the range was close at slow_cold.
+Section 14 gives the reference stack that replaced this one.
 
 1.3 Follower sinks of two units
 -------------------------------
@@ -361,16 +362,19 @@ The follower's only load in the first cut was a 4 kohm pull-down, so the
 quad current followed VB / R and the base current. A scratch run trimmed at
 -40 C (slow process, 2.3 V), held the code and warmed the die: the quad
 current rose from 18.9 mA to 20.5 mA at 105 C, +8.0 % of the 19.2 mA target.
-Each follower now carries a sink unit on the lower reference diode (one unit,
-one eighth of the DAC current, about five times the base current), so the
-loop sets Iq = 8 x I_DAC x N_follower / N_upper-diode a side to first order.
+Each follower was given a sink unit on the lower reference diode (one unit,
+one eighth of the DAC current, about five times the base current), so that
+the loop set Iq = 8 x I_DAC x N_follower / N_upper-diode a side to first order.
 With 6, 7 and 8 follower units a side the drift from -40 to 105 C was +0.8,
 +2.4 and +3.8 % (scratch), the rest coming from the base current still in the
 follower. Eight units were kept, because they put the needed code near the
-middle of the range at slow_cold. The drift bench now holds the case as the row iq_drift:
-on the extracted core with the 8-unit replica it read 0.73 % (signoff sim
-at slow, trimmed at -40 C, read at 105 C). The followers' collectors sit behind
-1.5 kohm, which holds their resting Vce under 1.6 V at 2.7 V.
+middle of the range at slow_cold. The drift bench held the case as the row
+iq_drift, at the slow process alone: on the extracted core with the 8-unit
+replica it read 0.73 % (signoff sim at slow, trimmed at -40 C, read at
+105 C). That row missed the other processes and the other direction, where
+the held code left its window by up to 13.8 % (section 14). The followers'
+collectors sit behind 1.5 kohm, which holds their resting Vce under 1.6 V at
+2.7 V.
 
 6.4 Trim range against the HBT corner
 -------------------------------------
@@ -937,9 +941,11 @@ DC strap of the drawing as a resistor, its layer, width, length and squares
 beside it, at the typical sheet and cut resistance of the kit's Magic
 extraction deck (Metal2 to Metal5 0.088 ohm a square, Via1 to Via4 9 ohm a
 cut). It trims as the calibration does, sweeping the DAC current to the
-replica's balance, once with the straps and once with them scaled to 1e-4,
-and a copy of the extracted core must agree with the flat netlist within
-0.01 %. The flat netlist follows the drawing by hand. Its row holds the
+replica's balance, once with the straps and once with them scaled to 1e-4.
+A copy of the extracted core must agree with the flat netlist within 0.01 %,
+in the quad current and in the DAC current at balance, the second because
+the replica sets the first whatever the bias cell. The flat netlist follows
+the drawing by hand. Its row holds the
 trimmed quad current within 1 % of the value without straps.
 
 The first drawing missed the row by 1.4 to 2.5 % (typical, slow, fast), and
@@ -956,12 +962,14 @@ scaled down.
    straps take part of it straight down.
 3. The filter took its reference from the idac track, 13 mV above the
    upper diodes through the track and its vias, and the DAC current at
-   balance fell by 27 to 35 %, to code 0 at fast. The filter now takes it
-   from the upper diodes' bases, which carry no current.
+   balance fell by 27 to 35 %, to code 0 at fast. The filter was moved to
+   the upper diodes' bases, which then carried no current.
 4. Three upper diodes on the p side against two on the n side drove
    0.1 of the DAC current across the mid track and split the halves by 5 %.
-   The lower stack is now nine and seven units, the mid track 3 um of
-   Metal4 and Metal5, and the drops and lines wider.
+   The lower stack was split nine and seven units, the mid track widened to
+   3 um of Metal4 and Metal5, and the drops and lines widened.
+
+Section 14 describes the side blocks as they are now drawn.
 
 ``signoff sim`` of the core_dc bench on the extraction at commit 3699141
 gave the following.

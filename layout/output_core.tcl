@@ -9,9 +9,9 @@
 # ---------------------------------------------------------------------------
 set quad_units          8       ;# npn13G2 units per side, common emitter and common base each
 set replica_units       4       ;# replica common-emitter units per side, as many common base below
-set upper_stack         5       ;# diode-connected units idac to mid, 3 on the p side and 2 on the n side
-set lower_stack         16      ;# mid to gnd, 9 on the p side and 7 on the n side, so mid carries 1/27 of idac across
-set follower_units      10      ;# emitter followers per side
+set upper_stack         2       ;# idac to mid, one a side, at a quad unit's current
+set lower_stack         16      ;# mid to gnd, eight a side, at the followers' current
+set follower_units      2       ;# emitter followers per side
 set sink_units          2       ;# follower sink units per side
 
 # Each resistor is a count of identical units: parallel branches of units
@@ -29,6 +29,8 @@ set follower_load       {  1       5       1       1  }   ;# per side
 set rs                  {  2       1.665   1       8  }   ;# one unit under each replica common base
 set rr                  {  2       1.665   12      1  }
 set bias_filter         {  0.5     12      12      1  }   ;# rsil, folded
+set base_feed           {  2       5.595   1       1  }   ;# upper diodes' base, three ballast lengths
+set lower_feed          {  0.5     7.2     4       1  }   ;# rsil, folded, a fifth of the filter
 
 # capacitors               columns rows    side    device
 set bypass              {  3       2       10.5    rfcmim }   ;# per side, over its own half
@@ -71,8 +73,12 @@ set column_x            55.0    ;# inner edge of each ground column
 set side_x              67.0    ;# first column of the side blocks
 set y_reference         -30.8   ;# the filter's reference track, on Metal2
 set track_fb            -33.6   ;# Metal5 tracks between the side blocks
-set track_mid           -35.9   ;# Metal4 and Metal5, 3 um
+set track_ub            -34.6   ;# Metal4 and Metal5, 0.6 um
+set track_lb            -35.6   ;# Metal4 and Metal5, 0.6 um
+set track_mid           -36.8   ;# Metal4 and Metal5, 1 um
 set track_idac          -38.6   ;# Metal4 and Metal5, 1.4 um
+set ub_x                62.6    ;# ub line, between the ground column and the side block
+set y_ub_feed           -36.955 ;# the base resistor's lower head, p side
 set window_bottom       -40.0   ;# the tracks' gap in the ground columns
 set window_top          -32.5
 set ground_bar          {-46.0 -40.0}
@@ -92,10 +98,12 @@ proc cap_name {device side} {
 
 set requests [list npn_unit=npn13G2 npn_flipped=npn13G2:flip=1 ptap_unit=ptap1:w=1,l=1]
 foreach size [list $quad_ballast $replica_ballast $divider_top $divider_bottom $cascode_feed \
-                   $replica_feed $follower_load $rs $rr] {
+                   $replica_feed $follower_load $rs $rr $base_feed] {
     lappend requests "[size_name rppd $size]=rppd:w=[lindex $size 0],l=[lindex $size 1],b=0"
 }
-lappend requests "[size_name rsil $bias_filter]=rsil:w=[lindex $bias_filter 0],l=[lindex $bias_filter 1],b=0"
+foreach size [list $bias_filter $lower_feed] {
+    lappend requests "[size_name rsil $size]=rsil:w=[lindex $size 0],l=[lindex $size 1],b=0"
+}
 foreach cap [list $bypass $filter] {
     lassign $cap columns rows side device
     set extra [expr {$device eq "rfcmim" ? ",wfeed=5" : ""}]
@@ -225,12 +233,6 @@ proc emitter_to_plate {x y {top 1}} {
     if {$top} {
         rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
     }
-}
-
-# Diode connection: Metal1 from the base bar to the collector bar, clear
-# of the emitter's Metal1.
-proc diode_jumper {x y} {
-    rect metal1 [expr {$x + 0.62}] [expr {$y - 1.26}] [expr {$x + 0.9}] [expr {$y + 1.25}]
 }
 
 # An rppd unit standing upright with its body centred on x from y to
@@ -607,26 +609,26 @@ label_at vref metal3 [expr {$x_ref - 0.3}] [lindex $supply_bar 0] [expr {$x_ref 
 # Side blocks: followers, sinks and reference stacks
 # ---------------------------------------------------------------------------
 # Four columns of upright units beyond each ground column. Roles: F
-# follower (vcf, fb, vb), S sink (vb, mid, gnd), U upper stack diode
-# (idac, mid), L lower stack diode (mid, gnd). In every row neighbours on
-# one net join: the followers' and sinks' collectors and bases on Metal1
-# (under 0.2 mA), the diodes' collectors on Metal2 and every emitter on
-# Metal2. Each net then drops to its own Metal3 line at a fixed place: mid
-# between columns 0 and 1, vb and idac between 1 and 2, vcf and fb beyond
-# the outer column, gnd into the ground column.
+# follower (vcf, fb, vb), S sink (vb, lb, gnd), U upper reference diode
+# (idac, ub, mid), L lower reference diode (mid, lb, gnd). In every row
+# neighbours on one net join: collectors and bases on Metal1 (under
+# 0.2 mA) or on a Metal2 strap (mid and idac), every emitter on Metal2.
+# Each net then drops to its own Metal3 line at a fixed place: lb between
+# columns 0 and 1, vb and idac between 1 and 2, mid between 2 and 3, vcf
+# and fb beyond the outer column, ub inside the inner one, gnd into the
+# ground column. The p and n blocks are alike, so mid carries only the
+# difference between each side's diode and its eight lower units.
 set side_rows {
-    7.11   {F F F F}   {F F F F}
-    0.0    {F F F F}   {F F F F}
+    0.0    {L L L L}   {L L L L}
     -7.11  {S S F F}   {S S F F}
-    -14.22 {L U U U}   {L L U U}
-    -21.33 {L L L L}   {L L L L}
-    -28.44 {L L L L}   {L - - -}
+    -14.22 {L L L L}   {L L L L}
+    -21.33 {U - - -}   {U - - -}
 }
 array set role_nets {
     F {vcf fb vb}
-    S {vb mid gnd}
-    U {idac idac mid}
-    L {mid mid gnd}
+    S {vb lb gnd}
+    U {idac ub mid}
+    L {mid lb gnd}
 }
 
 proc side_x {s j} {
@@ -659,23 +661,21 @@ foreach s {-1 1} {
     set gap23 [expr {$s * ($side_x + 2.5 * $pitch)}]
     set x_vcf [expr {$s * 91.1}]
     set x_fb [expr {$s * 92.4}]
+    set x_ub [expr {$s * $ub_x}]
     set x_ground [expr {$s * 58.0}]
     array unset line_ends
     foreach {y p_roles n_roles} $side_rows {
         set roles [expr {$s < 0 ? $p_roles : $n_roles}]
         for {set j 0} {$j < 4} {incr j} {
-            set role [lindex $roles $j]
-            if {$role eq "-"} continue
-            set x [side_x $s $j]
-            unit $x $y 0
-            if {$role in {U L}} {
-                diode_jumper $x $y
+            if {[lindex $roles $j] ne "-"} {
+                unit [side_x $s $j] $y 0
             }
         }
 
-        # Collectors. The stack diodes take up to 0.4 mA each, so their
-        # collectors join on a Metal2 strap 0.6 um wide through four Via1
-        # cuts each; the jumper carries only the base current.
+        # Collectors. A lower diode takes 0.15 mA and the upper one
+        # 1.2 mA, so mid joins on a Metal2 strap 0.6 um wide and idac on
+        # one 1.0 um wide, widened upward clear of the emitter pad, each
+        # through four Via1 cuts a unit (1.6 mA).
         foreach run [runs $roles 0] {
             lassign $run net first last
             set a [expr {[side_x $s $first] - $s * 0.925}]
@@ -693,11 +693,12 @@ foreach s {-1 1} {
                     lappend line_ends(vb) $yc
                 }
                 default {
-                    set x_line [expr {$net eq "idac" ? $gap12 : $gap01}]
+                    set x_line [expr {$net eq "idac" ? $gap12 : $gap23}]
+                    set above [expr {$net eq "idac" ? 0.7 : 0.3}]
                     set a [expr {$s * min($s * $a, $s * ($x_line - $s * 0.8))}]
                     set b [expr {$s * max($s * $b, $s * ($x_line + $s * 0.8))}]
                     set ym [expr {$y + 1.32}]
-                    rect metal2 $a [expr {$ym - 0.3}] $b [expr {$ym + 0.3}]
+                    rect metal2 $a [expr {$ym - 0.3}] $b [expr {$ym + $above}]
                     for {set j $first} {$j <= $last} {incr j} {
                         collector_via [side_x $s $j] $y 0
                     }
@@ -709,40 +710,36 @@ foreach s {-1 1} {
             rect metal1 $a [expr {$yc - 0.12}] $b [expr {$yc + 0.12}]
         }
 
-        # Bases; the stack diodes' bases hang on their jumpers. The p side's
-        # upper diodes' bases carry no current, so the filter takes the
-        # reference there, on its own track, clear of the drops in idac.
+        # bases, each run on a Metal1 bar to its line
         foreach run [runs $roles 1] {
             lassign $run net first last
-            if {$s < 0 && $net eq "idac"} {
-                set yb [expr {$y - 1.14}]
-                rect metal1 [expr {[side_x $s $first] - $s * 0.975}] [expr {$yb - 0.12}] \
-                            [expr {[side_x $s $last] + $s * 0.975}] [expr {$yb + 0.12}]
-                m1_to_m3 $gap23 $yb
-                rect metal3 [expr {$gap23 - 0.3}] [expr {$y_reference - 0.3}] [expr {$gap23 + 0.3}] [expr {$yb + 0.15}]
-                rect via2 [expr {$gap23 - 0.2}] [expr {$y_reference - 0.1}] [expr {$gap23 + 0.2}] [expr {$y_reference + 0.1}]
-                rect metal2 [expr {$gap23 - 0.3}] [expr {$y_reference - 0.2}] -48.2 [expr {$y_reference + 0.2}]
-            }
-            if {[lindex $roles $first] in {U L}} continue
             set a [expr {[side_x $s $first] - $s * 0.975}]
             set b [expr {[side_x $s $last] + $s * 0.975}]
             set yb [expr {$y - 1.14}]
-            if {$net eq "fb"} {
-                set b [expr {$x_fb + $s * 0.4}]
-                set x_line $x_fb
-            } else {
-                set x_line $gap01
+            switch $net {
+                fb {
+                    set b [expr {$x_fb + $s * 0.4}]
+                    set x_line $x_fb
+                }
+                ub {
+                    set a [expr {$x_ub - $s * 0.4}]
+                    set x_line $x_ub
+                }
+                default {
+                    set x_line $gap01
+                }
             }
             rect metal1 $a [expr {$yb - 0.12}] $b [expr {$yb + 0.12}]
             m1_to_m3 $x_line $yb
             lappend line_ends($net) $yb
         }
 
-        # emitters, on Metal2 0.7 um wide: up to 1.2 mA from three upper diodes
+        # emitters, on Metal2: 0.7 um wide, and 1.2 um from the upper diode
         foreach run [runs $roles 2] {
             lassign $run net first last
             set a [expr {[side_x $s $first] - $s * 0.925}]
             set b [expr {[side_x $s $last] + $s * 0.925}]
+            set half 0.35
             switch $net {
                 vb {
                     set a [expr {min($s * $a, $s * ($gap12 - $s * 0.8)) * $s}]
@@ -750,43 +747,38 @@ foreach s {-1 1} {
                     lappend line_ends(vb) $y
                 }
                 mid {
-                    if {$first <= 1} {
-                        set a [expr {$gap01 - $s * 0.8}]
-                        drop $gap01 $y
-                        lappend line_ends(mid) $y
-                    } else {
-                        # upper diodes beyond two lower ones reach mid through
-                        # the next row's collector strap
-                        set ym [expr {$y - $row_pitch + 1.32}]
-                        drop $gap23 $y
-                        drop $gap23 $ym
-                        rect metal3 [expr {$gap23 - 0.5}] $ym [expr {$gap23 + 0.5}] $y
-                    }
+                    set b [expr {$gap23 + $s * 0.8}]
+                    set half 0.6
+                    drop $gap23 $y
+                    lappend line_ends(mid) $y
                 }
                 gnd {
-                    # lower diodes' emitters on 2.2 um, so that their ground
-                    # sits within 0.3 mV of the column
+                    # Lower diodes' emitters on 1.05 um, widened upward
+                    # clear of the base drop, so that their ground sits
+                    # within 0.5 mV of the sinks'.
                     set a [expr {$x_ground - $s * 2.0}]
                     if {[lindex $roles $first] eq "L"} {
-                        rect metal2 $a [expr {$y - 1.6}] $b [expr {$y + 0.6}]
-                        rect via2 [expr {$x_ground - 1.7}] [expr {$y - 1.5}] [expr {$x_ground + 1.7}] [expr {$y + 0.5}]
+                        rect metal2 $a [expr {$y - 0.45}] $b [expr {$y + 0.6}]
+                        rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.35}] [expr {$x_ground + 1.7}] [expr {$y + 0.5}]
                     } else {
                         rect via2 [expr {$x_ground - 1.7}] [expr {$y - 0.25}] [expr {$x_ground + 1.7}] [expr {$y + 0.25}]
                     }
                 }
             }
-            rect metal2 $a [expr {$y - 0.35}] $b [expr {$y + 0.35}]
+            rect metal2 $a [expr {$y - $half}] $b [expr {$y + $half}]
         }
     }
 
     # Metal3 lines
-    set line_x [list vcf $x_vcf fb $x_fb vb $gap12 mid $gap01 idac $gap12]
+    set line_x [list vcf $x_vcf fb $x_fb vb $gap12 mid $gap23 idac $gap12 lb $gap01 ub $x_ub]
     foreach {net x} $line_x {
         set ys $line_ends($net)
         switch $net {
             fb {lappend ys $track_fb}
             mid {lappend ys $track_mid}
             idac {lappend ys $track_idac}
+            lb {lappend ys $track_lb}
+            ub {lappend ys $track_ub [expr {$s < 0 ? $y_ub_feed : $track_ub}]}
             vb {lappend ys -9.1}
             vcf {lappend ys -4.78}
         }
@@ -794,7 +786,8 @@ foreach s {-1 1} {
         rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
                     [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     }
-    foreach {x y half} [list $x_fb $track_fb 0.4 $gap01 $track_mid 0.6 $gap12 $track_idac 0.6] {
+    foreach {x y half} [list $x_fb $track_fb 0.4 $gap23 $track_mid 0.5 $gap12 $track_idac 0.6 \
+                             $gap01 $track_lb 0.4 $x_ub $track_ub 0.4] {
         column [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] 3 5
     }
 
@@ -821,6 +814,43 @@ foreach s {-1 1} {
         rect metal2 [expr {$gap12 + 0.3}] [lindex $y_vb 0] 53.0 [lindex $y_vb 1]
     }
     rect via2 [expr {$gap12 - 0.3}] [expr {[lindex $y_vb 0] + 0.1}] [expr {$gap12 + 0.3}] [expr {[lindex $y_vb 1] - 0.1}]
+}
+
+# Upper diodes' base resistor, p side, below the blocks: its upper head is
+# the loop's reference, which the filter also takes on its own Metal2
+# track, and it meets idac there; its lower head feeds ub. Both carry base
+# currents only, so the drops along idac do not enter the loop.
+set x [expr {-($side_x + 2.0 * $pitch)}]
+set gap12 [expr {-($side_x + 1.5 * $pitch)}]
+set y [expr {$y_reference - 0.28 - [lindex $base_feed 1]}]
+lassign [resistor $x $y $base_feed] low high
+head_via $x $high 2
+head_via $x $low 2
+rect metal2 [expr {$x - 0.95}] [expr {$y_reference - 0.2}] -48.2 [expr {$y_reference + 0.2}]
+rect via2 [expr {$gap12 - 0.2}] [expr {$y_reference - 0.1}] [expr {$gap12 + 0.2}] [expr {$y_reference + 0.1}]
+rect metal2 [expr {$x - 0.95}] [expr {$y_ub_feed - 0.2}] [expr {-$ub_x + 0.3}] [expr {$y_ub_feed + 0.2}]
+rect metal2 [expr {$x - 0.95}] [expr {$y_ub_feed - 0.2}] [expr {$x + 0.95}] $low
+rect via2 [expr {-$ub_x - 0.2}] [expr {$y_ub_feed - 0.1}] [expr {-$ub_x + 0.2}] [expr {$y_ub_feed + 0.1}]
+
+# Lower diodes' base resistor, n side, below the blocks: rsil folded in
+# four segments under columns 1 and 2, between the lb and mid lines.
+lassign $lower_feed width length count
+set y_lower [expr {$y_reference - 1.0}]
+set xs {}
+for {set i 0} {$i < $count} {incr i} {
+    lappend xs [expr {$side_x + $pitch + 0.9 + 1.6 * $i}]
+}
+foreach x $xs i [lsearch -all $xs *] {
+    place [size_name rsil $lower_feed] [expr {$x - $width / 2.0}] $y_lower
+    if {$i < $count - 1} {
+        set y [expr {$i % 2 ? $y_lower - 0.2 : $y_lower + $length + 0.2}]
+        rect metal1 [expr {$x - 0.23}] [expr {$y - 0.13}] [expr {$x + 1.6 + 0.23}] [expr {$y + 0.13}]
+    }
+}
+foreach {x x_line} [list [lindex $xs 0] [expr {$side_x + 0.5 * $pitch}] [lindex $xs end] [expr {$side_x + 2.5 * $pitch}]] {
+    via 1 $x [expr {$y_lower - 0.2}]
+    rect metal2 [expr {min($x, $x_line) - 0.3}] [expr {$y_lower - 0.4}] [expr {max($x, $x_line) + 0.3}] [expr {$y_lower}]
+    rect via2 [expr {$x_line - 0.2}] [expr {$y_lower - 0.3}] [expr {$x_line + 0.2}] [expr {$y_lower - 0.1}]
 }
 
 # ---------------------------------------------------------------------------
@@ -902,17 +932,21 @@ top_via 41.29 [expr {$track_fb - 0.31}] 41.91 [expr {$track_fb + 0.31}]
 # ---------------------------------------------------------------------------
 # Tracks between the side blocks, bars and pins
 # ---------------------------------------------------------------------------
-# fb carries no current. idac carries up to 2 mA (code 31), 3/5 of it to
-# the p side, so its pin stands where the two sides' drops are equal. mid
-# carries the difference between the p side's three upper diodes and its
-# nine lower ones, 1/27 of idac, on a 2 ohm track, so the two sinks see
-# their bases within 0.2 mV.
+# fb, ub and lb carry base currents only. idac carries 2.4 mA at the
+# trimmed code, half of it to each side's upper diode; the loop takes its
+# reference at the base resistor's head, so the track's drop stays out of
+# it. mid carries only the mismatch between each side's upper diode and its
+# eight lower ones.
 rect metal5 -92.8 [expr {$track_fb - 0.3}] 92.8 [expr {$track_fb + 0.3}]
-foreach {y half} [list $track_mid 1.5 $track_idac 0.7] {
+set ends [list $track_ub 0.3 [expr {$ub_x + 0.4}] \
+               $track_lb 0.3 [expr {$side_x + 0.5 * $pitch + 0.4}] \
+               $track_mid 0.5 [expr {$side_x + 2.5 * $pitch + 0.5}] \
+               $track_idac 0.7 [expr {$side_x + 1.5 * $pitch + 0.6}]]
+foreach {y half end} $ends {
     foreach layer {metal4 metal5} {
-        rect $layer -92.8 [expr {$y - $half}] 92.8 [expr {$y + $half}]
+        rect $layer -$end [expr {$y - $half}] $end [expr {$y + $half}]
     }
-    rect via4 -92.7 [expr {$y - $half + 0.1}] 92.7 [expr {$y + $half - 0.1}]
+    rect via4 [expr {-$end + 0.1}] [expr {$y - $half + 0.1}] [expr {$end - 0.1}] [expr {$y + $half - 0.1}]
 }
 set x_idac -15.4
 column [expr {$x_idac - 0.8}] [expr {$track_idac - 0.6}] [expr {$x_idac + 0.8}] [expr {$track_idac + 0.6}] 3 5
