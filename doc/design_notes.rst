@@ -295,8 +295,10 @@ core (10.66 %, 11 of 120). The row is therefore marked out of reach in the
 locked limits and stays printed as unmet. Reaching it needs the quad split
 into more units at lower current density, a redesign of the RF output stage
 kept for a later pass, as is sensing the quad's own current. On the redrawn
-core the row reads 11.82 % with 11 of 120 samples above 8 % (sign-off run
-at commit 3699141), and without mismatch 1.44 % at worst.
+core the row read 11.82 % with 11 of 120 samples above 8 % (sign-off run
+at commit 3699141), and without mismatch 1.44 % at worst. With the present
+reference stack it reads 14.50 % with 15 of 120 above 8 %, and 2.52 %
+without mismatch (section 14.7).
 
 6. Second design pass
 =====================
@@ -677,7 +679,8 @@ unless named) showed three causes and their mends.
    co-simulation is, and ``set xtrtol`` overrides it. One calibration run
    took 27.8 s at 1 and 22.9 s at 7 (2187 against 1662 time points) with the
    same code (14), trimmed error (1.703 %) and power (126.61 mW), so the cal
-   bench runs at 7. The system bench's small tone is sensitive to it: its
+   bench ran at 7, until the redrawn reference stack stopped it at fast at 7
+   and it went back to 1 (section 14.6). The system bench's small tone is sensitive to it: its
    transducer gain at typical read 22.345 dB at 1 (CI run at ded5415),
    22.349 dB at 2 (384 s), 22.300 dB at 3 (332 s) and 21.911 dB at 7
    (260 s), against 603 s at 1 in CI and S21 22.277 dB. The system benches
@@ -890,7 +893,7 @@ The output core is drawn by one Magic Tcl script (``layout/output_core.tcl``)
 from the kit's PCells, and every net is an explicit strap whose width follows
 its current. The current and width of each strap that carries more than
 1 mA stand beside it in the script, within the kit's densities (SG13G2
-Process Specification, section 2.15). The drawing is 192 um by 106 um.
+Process Specification, section 2.15). The drawing is 192 um by 108 um.
 
 The quad's halves stand side by side, mirrored about the symmetry line, with
 the common-base row above the common-emitter row. Each emitter rises through
@@ -1293,7 +1296,8 @@ after another, one ngspice each.
    steeper further back), so both held steps are 12 ns and the top one is at
    +4 dB. The clean-clone CI run at commit 148ed17 then counted 193.3
    CPU-minutes (the model bench 46.6 and 55.2 under its fault, pout 36.5),
-   still over 180, and this stays open.
+   still over 180. The run at 19cf57f, with the present reference stack,
+   counted 162.1 (section 14.7).
 
 12.4 Figures of the CI run
 --------------------------
@@ -1429,3 +1433,286 @@ slow_cold (clean-clone CI run at 9213b8c), against 0.871 and 0.384 dB with
 record, working tree after commit 43173f7): the short steps read
 conservatively, by 0.03 and 0.02 dB. The same long run at fast read
 0.012 dB against 0.06 dB.
+
+14. Quiescent current with the code held over temperature
+=========================================================
+
+14.1 The failure
+----------------
+
+The trim sets the code once at power-up, and the die may then move across
+the whole temperature range with that code held. The drift row ran at the
+slow process alone, trimmed at -40 C and read at 105 C, where the quad
+current moved by 0.4 %. The drift bench, run both ways at the typical, slow
+and fast processes at 2.3 V on the extracted core (``signoff sim`` at
+commit 3a20791), gave the following.
+
+=======  ==========  ====  =======  ========
+Process  Trimmed at  Code  Read at  Iq error
+=======  ==========  ====  =======  ========
+fast     -40 C       10    105 C    +13.0 %
+fast     105 C       5     -40 C    -13.8 %
+typical  -40 C       14    105 C    +7.3 %
+typical  105 C       10    -40 C    -11.1 %
+slow     -40 C       19    105 C    +0.4 %
+slow     105 C       18    -40 C    -3.2 %
+=======  ==========  ====  =======  ========
+
+The DAC current and the replica held. The ratio of the quad current to the
+DAC current, which the adaptive-bias cell sets, did not. The drift bench
+now carries both directions at the three processes as the rows
+iq_drift_warm and iq_drift_cool.
+
+14.2 Cause
+----------
+
+Scratch operating points of the output core's schematic alone, with an
+ideal 2.4 mA into idac, the quad's collectors at 2.3 V and T2's secondary
+as 11.1 ohm between the quad's bases, gave the ratio from -40 to 105 C as
+8.01 to 9.06 at fast (+13.2 %), 7.14 to 7.84 at typical (+9.8 %) and 6.47
+to 6.70 at slow (+3.5 %). The following table gives the swing at fast with
+one term of the loop removed at a time, in scratch copies of the kit's
+model and of the netlist.
+
+============================================  ============
+Term removed                                  Swing, fast
+============================================  ============
+none                                          +13.2 %
+self-heating (selft 0 on every HBT)           +11.1 %
+emitter resistance, scaled by 1e-3            -19.2 %
+base resistance, scaled by 1e-3               +13.3 %
+collector resistance, scaled by 1e-3          +13.2 %
+rsil filter shorted                           +14.8 %
+ballasts shorted                              +14.3 %
+============================================  ============
+
+The emitter resistance dominates. The loop holds Vbe(upper) + Vbe(lower)
+equal to Vbe(follower) + Vbe(quad), but a quad unit ran at 1.2 mA against
+the upper diode's 0.48 mA, and a follower at 0.03 mA against the lower
+diode's 0.15 mA. A unit's emitter resistance (28.5 ohm at Nx 1) therefore
+dropped about 20 mV more in the quad than in the stack, and that drop,
+which falls with temperature while Vt rises, moved the ratio by about 30 %,
+partly offset by the terms below it. The largest of those is the quad's base
+current, which the followers carry on top of their sinks. An npn13G2 unit
+at 1.2 mA has a beta of 623, 330 and 209 at -40, 27 and 105 C at slow, and
+2049, 1093 and 695 at fast (scratch DC sweeps).
+
+14.3 Matched densities
+----------------------
+
+The stack now matches the output path pair by pair: the upper diodes run
+at a quad unit's current and the lower diodes at a follower's. Emitter
+resistance, knee current and self-heating then cancel between the upper
+diode and the quad, and between the lower diode and the follower, and the
+ratio is 16 / N_upper to first order. The following table gives the cell
+before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 22 36
+
+   * - Group
+     - Before
+     - After
+     - Current a unit, after
+   * - Upper reference diode
+     - 5
+     - 2, one a side
+     - I_DAC / 2, 1.2 mA at balance
+   * - Lower reference diode
+     - 16
+     - 16, eight a side
+     - I_DAC / 16
+   * - Follower, a side
+     - 10
+     - 2
+     - I_DAC / 16 and the quad's base current
+   * - Sink, a side
+     - 2
+     - 2
+     - I_DAC / 16
+   * - Upper diodes' base resistor
+     - none
+     - rppd, three ballast lengths
+     - base current only
+   * - Lower diodes' base resistor
+     - none
+     - rsil 28.8 um
+     - base current only
+
+The two base resistors stand for the drops of the output path that the
+diodes lacked. The lower one, a fifth of the filter's rsil, carries the
+base current of the 16 lower diodes and 4 sinks, five times the followers'
+base current that crosses the filter. On the upper one, one ballast length
+drops what a quad base's ballast drops, and two more stand for the quad's
+base current in the followers, which raises their Vbe by about 6 Vt over
+the sink current (about 520 ohm at 0.3 mA). The sink current stays at 1/8
+of the DAC current a side, so the followers keep the current that the bias
+climb needs.
+
+What is left is the quad's self-heating against the upper diode's, which
+the densities do not cancel: the quad unit's Vce (its midpoint) rises from
+0.90 to 1.00 V from -40 to 105 C while the diode's (its own Vbe) falls, so
+the quad unit runs 12.0 to 13.6 K above the die and the diode 12.6 to
+11.1 K (scratch, fast). This adds +1.8 % to +3.8 % of swing, slow to fast,
+and only a cascoded reference would remove it.
+
+14.4 Attempts
+-------------
+
+Each variant was run as scratch operating points of the core alone (swing
+of the ratio from -40 to 105 C), then in the project's benches on the
+schematic cores (``signoff sim --schematic`` of the drift bench, and sp and
+pout through ``signoff/straps_record.toml`` on the cores with the quad
+inlined). The old cell read a gain drop of 0.362 dB, an OP1dB of 7.31 dBm
+and a bias climb of 11.6 mV in pout at slow on the same footing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 39
+
+   * - Variant
+     - fast
+     - typical
+     - slow
+     - Benches
+   * - 1. Matched densities, no base resistors
+     - -0.9 %
+     - -5.6 %
+     - -12.1 %
+     -
+   * - 2. As 1, one ballast length and the fifth of the filter
+     - +1.4 %
+     - -1.5 %
+     - -5.3 %
+     -
+   * - 3. Four followers and four sinks a side, a third of the filter
+     - +3.0 %
+     - +0.6 %
+     - -2.6 %
+     - drift worst 4.9 %, pout at slow 0.441 dB, 6.98 dBm and climb 7.9 mV
+   * - 4. As 2, three ballast lengths
+     - +2.7 %
+     - +0.8 %
+     - -1.7 %
+     - drift worst 4.4 %, pout at slow 0.333 dB, 7.43 dBm and climb 11.6 mV
+
+Variant 3 doubled the follower current, which stiffened the bias node and
+cost 0.33 dB of OP1dB at slow, where the model's OP1dB had 0.1 dB of margin,
+so it was not kept. Variant 4 was kept. Its swing stays within 2.8 % at 2.5
+and 2.7 V as well, and its S21 at slow in sp is 19.33 dB against the old
+cell's 18.52 dB, because the fewer followers and sinks load the bias nodes
+less.
+
+14.5 Side blocks
+----------------
+
+The side blocks were redrawn in four rows a side: eight lower diodes in the
+top and third rows, the sinks and followers in the second, and the upper
+diode alone in the bottom row. lb, ub, mid and idac each have their own
+Metal3 line, and all but idac's run down to tracks of Metal4 and Metal5
+between the blocks. The upper diodes' base resistor stands below the p
+block. Its upper head is the loop's reference, which the filter takes on
+its own Metal2 strap and where the idac line joins, so the drop along the
+idac line stays out of the loop. The lower diodes' base resistor stands
+below the n block, folded in four segments between the lb and mid lines.
+With one upper diode and eight lower diodes a side, each side's diodes
+carry the same current and mid carries only their mismatch. The drawing
+keeps its outline (20,698 um²), and the extraction carries 17 fF on each
+bias net against 25 fF before.
+
+The flat netlist of the core_dc bench follows the new blocks, with both
+rsil resistors drawn segment by segment. Its copy check also compares the
+DAC current at balance now: with the old cell left in the flat netlist,
+the quad current at balance still matched the extraction within 0.0005 %,
+because the replica sets it, while the DAC current differed by 0.064 %.
+The core_dc bench on the extraction (``signoff sim`` on the working tree
+that became commit 19cf57f) gave a trim shift of 0.55, 0.45 and 0.70 % at
+typical, slow and fast, and a DAC current at balance of 2.313, 2.475 and
+2.167 mA with the straps against 2.341, 2.492 and 2.203 mA without.
+
+14.6 Solver settings that the new operating point exposed
+---------------------------------------------------------
+
+1. The calibration at fast stopped with 'timestep too small' at 2.128 us,
+   the comparator's last strobe, with trtol at 7, and so did three of the
+   30 samples at fast. With ngspice's own trtol of 1 for co-simulated decks
+   the same run trimmed to code 7 in 17.7 s, as it did with reltol 1e-4
+   (20.0 s) or a 1 ns step limit (20.7 s). The cal bench now keeps trtol 1.
+2. The model bench's probe, 8 dB into compression for 1.5 ns, stopped at
+   typical and 105 C ('timestep too small' in a driver unit) at the default
+   reltol of 1e-3. At slow the probe's saturated output (differential rms)
+   read 0.786 V at 1e-3, 0.795 V at 5e-4, 0.819 V at 2e-4, 0.827 V at 1e-4
+   and 0.830 V at 5e-5 (scratch runs of the bench's deck). Gear integration
+   also let the failing probe finish, but read 0.761 V at slow. The probe
+   now runs at 1e-4, within 0.03 dB of 5e-5. Its saturated output only
+   places the steps where it falls under 7 dBm, which it does at no corner,
+   and gives the limit's temperature coefficient as a ratio of two probes.
+
+14.7 Figures of the CI run
+--------------------------
+
+The clean-clone CI run at commit 19cf57f (40 minutes on 8 cores, nothing
+else running) gave the drift rows as follows, every figure on the
+extracted core at 2.3 V.
+
+=======  ==========  ====  =======  =======  ========
+Process  Trimmed at  Code  Read at  Iq, mA   Iq error
+=======  ==========  ====  =======  =======  ========
+fast     -40 C       10    105 C    19.64    +2.27 %
+fast     105 C       9     -40 C    18.36    -4.38 %
+typical  -40 C       10    105 C    19.08    -0.60 %
+typical  105 C       10    -40 C    18.87    -1.71 %
+slow     -40 C       10    105 C    18.47    -3.80 %
+slow     105 C       11    -40 C    19.40    +1.05 %
+=======  ==========  ====  =======  =======  ========
+
+Each worst case adds a trim that lands 1.5 to 2.5 % low, within one DAC
+step (3.7 % at code 10), to a swing of 1.3 to 2.9 % in the same direction. The following table compares the
+rows that the new stack moved with the clean-clone CI run at 148ed17.
+
+=============================================  ========  ========
+Figure, worst corner                           148ed17   19cf57f
+=============================================  ========  ========
+S21 at 60 GHz, slow, dB                        17.37     18.18
+Gain drop at 5 dBm output, slow, dB            0.88      0.82
+OP1dB, pout bench, slow, dBm                   5.27      5.42
+OP1dB, model, slow, dBm                        5.09      5.20
+Lift (ab_lift), slow, dB                       0.36      0.42
+Bias climb under a -12 dBm tone, slow, mV      2.87      4.06
+Least mu                                       1.132     1.132
+Quiescent power, typical, mW                   133.9     131.9
+3-dB bandwidth, typical, GHz                   21.9      19.2
+Iq error after trim, no mismatch, %            1.44      2.52
+Iq error after trim, 120 samples, %            11.82     14.50
+ngspice CPU time of the run, CPU-minutes       193.3     162.1
+=============================================  ========  ========
+
+The trim codes are now 9, 11, 10 and 7 at typical, slow, slow_cold and
+fast, where slow needed 18 before (section 1.3), because the ratio no
+longer moves with the HBT corner, and the 120 samples need 4 to 13. At
+code 6 a DAC step is 4.4 % of the current, against 2.8 % at code 19, so the
+trim lands further below the target, and the nominal row rose to 2.52 %
+at slow_cold.
+
+The iq_trim row draws the kit's mismatch for seeds 1 to 30, and a seed's
+draws fall on other devices whenever the netlist holds other devices. Its
+worst, sample 23, is a quad-against-replica draw of about -11 % and a trim
+that lands a step low at code 6 (scratch operating-point trim of that
+sample: Iq 16.42 mA, vsense 12 mV above vref, vbp and vbn 1.7 mV apart).
+Two further seed sets at typical (``signoff sim`` of the cal bench with
+``--seed 1`` and ``--seed 2``, the previous stack from commit 3a20791) gave
+the following.
+
+=================  ===============  ===============
+Seeds              Previous stack   Present stack
+=================  ===============  ===============
+10001 to 10030     11.99 %, 4 > 8   11.61 %, 1 > 8
+20001 to 20030     10.60 %, 4 > 8   10.25 %, 3 > 8
+=================  ===============  ===============
+
+The fewer units in the bias cells shortened every transient run: pout took
+27.6 CPU-minutes against 36.5, and the model bench 37.6 and 42.1 under its
+fault against 46.6 and 55.2, while the calibration rose from 26.8 to 31.8
+with trtol back at 1.
+

@@ -79,10 +79,11 @@ schematics where it has one.
        spreads by 14 % (sigma), beyond the 0.70 to 1.32 range in about one
        sample in six.
      - medium
-     - Each reference diode is 8 unit instances; the cal bench prints the
-       final code.
+     - Each reference diode is several unit instances (2 upper, 16 lower);
+       the cal bench prints the final code.
      - iq_untrimmed row (stretch, reported); final code in the cal bench
-       log, 9 to 22 at the four corners without mismatch
+       log, 7 to 11 at the four corners without mismatch and 4 to 13 over
+       the 120 samples (CI at 19cf57f)
    * - R7
      - Centre taps on T1's primary and T3's secondary put vcc and VB on the
        RF ports, which draw about 96 mA into a ground-referenced source.
@@ -273,9 +274,10 @@ design now does and the run that shows it.
        warms.
      - high
      - A sink unit on the lower reference diode in each follower emitter.
-     - Row iq_drift (drift bench, slow process and 2.3 V, trimmed at -40 C
-       and read at 105 C): 0.73 % on the extracted core; a scratch run of
-       the old pull-down gave +8.0 %
+     - Rows iq_drift_warm and iq_drift_cool (drift bench, typical, slow and
+       fast at 2.3 V, trimmed at either end and read at the other): 4.38 %
+       worst on the extracted core (CI at 19cf57f); a scratch run of the old
+       pull-down gave +8.0 %
    * - 3
      - sp, pout and the model run at a fixed code.
      - medium
@@ -408,15 +410,16 @@ given.
      - The lock marks the row out of reach with its three attempts; the
        reason and design notes section 5 state the analysis (the quad's 16
        units spread 2.5 %, 30 draws, 3 % trim step).
-     - iq_trim row, printed unmet: 11.82 % worst of 120 samples (fast)
+     - iq_trim row, printed unmet: 14.50 % worst of 120 samples (typical,
+       sample 23; clean-clone CI run at 19cf57f)
    * - F11
      - CPU totals were counted while other simulations shared the machine.
      - medium
      - CI's total is measured with nothing else running, and the model
        bench and its fault run in CI at every corner.
-     - Clean-clone CI run at 148ed17 with nothing else running: 193.3
-       CPU-minutes of ngspice in 3060 s, over the 180 allowed; open in
-       the pending list (design notes section 12.2, failure 8)
+     - Clean-clone CI run at 19cf57f with nothing else running: 162.1
+       CPU-minutes of ngspice in 2424 s, within the 180 allowed (193.3 at
+       148ed17, design notes section 12.2, failure 8)
    * - F12
      - The layout script assigned every net to 0.4 um channel tracks by a
        left-edge router.
@@ -447,6 +450,12 @@ The table gives the findings made after the corners pass, in the same form.
      - Claim withdrawn. The README holds rst_n low until the supplies and
        iref have settled.
      - None, documents only
+   * - P2
+     - Code held across -40 to 105 C: +13.0 % and -13.8 % at fast.
+     - high
+     - Reference diodes at the quad's and followers' densities, with base
+       resistors for the ballast and rsil drops.
+     - Rows iq_drift_warm and iq_drift_cool: 4.38 % worst (CI at 19cf57f)
 
 6. Changes after the review
 ===========================

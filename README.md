@@ -36,9 +36,9 @@ OpenROAD flow. Every item that is not met or not built is listed in
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-148ed17 on 2026-12-22 with an empty HOME and nothing else running on the
+19cf57f on 2026-12-22 with an empty HOME and nothing else running on the
 machine, unless a row names another run. It ended SIGNOFF OPEN (everything
-that failed is on the pending list) with exit status 0, after 51
+that failed is on the pending list) with exit status 0, after 40
 minutes on 8 cores. The output core is simulated from its extraction, with the
 resistance and inductance of its leads (lanes, ground and supply) in the
 level above, and the other blocks from their schematics with estimated wire
@@ -46,37 +46,48 @@ loads. Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Result | Corner of the worst | Status |
 |---|---|---|---|---|
-| S21 at 60 GHz | at least 10 dB | 17.37 dB | slow | met (24.19, 21.48 and 29.86 dB at typical, slow_cold and fast) |
-| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.88 dB | slow | met |
-| Same, other corners (project row) | within 1 dB | 0.39 dB | slow_cold | met (0.21 dB at typical, 0.02 dB at fast) |
-| OP1dB against S21, pout bench | reported | 5.27 dBm | slow | 6.50 dBm at slow_cold, 7.36 dBm at typical, 8.75 dBm at fast |
+| S21 at 60 GHz | at least 10 dB | 18.18 dB | slow | met (24.84, 22.14 and 30.20 dB at typical, slow_cold and fast) |
+| Gain at 5 dBm output against S21, 60 GHz | within 1 dB | 0.82 dB | slow | met |
+| Same, other corners (project row) | within 1 dB | 0.33 dB | slow_cold | met (0.17 dB at typical, 0.01 dB at fast) |
+| OP1dB against S21, pout bench | reported | 5.42 dBm | slow | 6.63 dBm at slow_cold, 7.47 dBm at typical, 8.80 dBm at fast |
 | Least mu, 1 to 150 GHz | above 1 | 1.132 | fast | met |
 | Cascode base swing over collector swing, 60 GHz (project row) | at most -20 dB | -36.6 dB | slow | met |
-| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 11.82 % | fast, sample 20 | missed, out of reach by analysis and pending (11 of 120 above 8 %) |
-| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 1.44 % | slow | met |
-| Iq at 105 C with the code trimmed at -40 C (project row) | at most 8 % | 0.38 % | slow | met |
+| Iq error after trim, 30 samples a corner at 2.3 V | at most 8 % | 14.50 % | typical, sample 23 | missed, out of reach by analysis and pending (15 of 120 above 8 %) |
+| Iq error after trim, no mismatch, 2.3 V (project row) | at most 8 % | 2.52 % | slow_cold | met |
+| Iq with the trim code held from one end of -40 to 105 C to the other, typical, slow and fast at 2.3 V (project rows) | at most 8 % | 4.38 % | fast, trimmed at 105 C and read at -40 C | met (3.80 % at slow, trimmed at -40 C and read at 105 C) |
 | Calibration cycles from reset release | at most 64 | 41 | every corner | met |
-| Quiescent power after calibration | at most 150 mW | 133.9 mW | typical | met |
+| Quiescent power after calibration | at most 150 mW | 131.9 mW | typical | met |
 | Even-mode ringing, second peak over first (project row) | at most 0.3 | 0.137 | slow | met |
-| System transducer gain after its own calibration | at least 10 dB | 16.90 dB | slow | met (24.09, 21.12 and 30.04 dB at typical, slow_cold and fast) |
-| Same, grounded ports (project row) | at least 10 dB | 24.09 dB | typical | met |
+| System transducer gain after its own calibration | at least 10 dB | 17.73 dB | slow | met (24.77, 21.79 and 30.40 dB at typical, slow_cold and fast) |
+| Same, grounded ports (project row) | at least 10 dB | 24.77 dB | typical | met |
 | Code changes while RF runs, two clock edges | 0 | 0 | every corner | met |
-| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 2.87 mV | slow | met (47.8 mV at fast) |
+| Bias climb at the followers under a -12 dBm tone | at least 0 mV | 4.06 mV | slow | met (62.3 mV at fast) |
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
-| OP1dB, Verilog-A model fitted at each corner | at least 5 dBm | 5.09 dBm | slow | met (6.40, 7.32 and 9.79 dBm at slow_cold, typical and fast) |
-| Model against transistors, gain at 5 dBm output | within 0.7 dB | 0.134 dB | fast | met (0.083, 0.036 and 0.009 dB at typical, slow and slow_cold) |
-| Model band against the chain's S21, 50 to 70 GHz (project row) | within 0.7 dB | 0.407 dB | slow | met |
+| OP1dB, Verilog-A model fitted at each corner | at least 5 dBm | 5.20 dBm | slow | met (6.48, 7.42 and 10.03 dBm at slow_cold, typical and fast) |
+| Model against transistors, gain at 5 dBm output | within 0.7 dB | 0.145 dB | fast | met (0.108, 0.050 and 0.055 dB at typical, slow and slow_cold) |
+| Model band against the chain's S21, 50 to 70 GHz (project row) | within 0.7 dB | 0.412 dB | slow | met |
 | Model drive steps refused as unsettled (project row) | 0 | 0 | every corner | met |
 | Model temperature coefficients fitted (project row) | 1 | 1 | every corner | met |
-| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | 0.36 dB | slow | missed, printed (0.39, 0.64 and 1.73 dB at slow_cold, typical and fast) |
+| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | 0.42 dB | slow | missed, printed (0.50, 0.76 and 2.03 dB at slow_cold, typical and fast) |
 | Logic testbench failures (Icarus, 660 checks) | 0 | 0 | no corner | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | no corner | met |
 | Route violations of the logic, stock OpenROAD flow | 0 | 0 | no corner | met |
 | Logic setup slack, 20 MHz, 5 % derate | at least 0 ns | 39.21 ns | slow | met |
 | Logic hold slack, 5 % derate | at least 0 ns | 0.11 ns | fast | met |
-| Iq error before trim | reported | up to 28.3 % | | reported |
-| 3-dB bandwidth (stretch) | at least 10 GHz | 21.9 GHz | typical | met |
+| Iq error before trim | reported | up to 48.7 % | | reported |
+| 3-dB bandwidth (stretch) | at least 10 GHz | 19.2 GHz | typical | met |
+
+The trim codes are 9, 11, 10 and 7 at typical, slow, slow_cold and fast,
+and 4 to 13 over the 120 mismatch samples at 2.3 V. The iq_trim row's
+samples are the kit's mismatch draws for seeds 1 to 30, which fall on other
+devices whenever the netlist holds other devices. With the present
+reference stack the worst of them is sample 23 (a quad-against-replica
+draw of about -11 % and a trim that lands a step low at code 6), against
+11.82 % (fast, sample 20) with the previous stack. On seeds 10001 to 10030
+at typical the previous stack read 11.99 % (4 of 30 above 8 %) and the
+present one 11.61 % (1 of 30), and on seeds 20001 to 20030 10.60 % (4 of
+30) and 10.25 % (3 of 30) (design notes, section 14.7).
 
 Of the four planted faults in this configuration, decision_polarity
 (sar_cal keeping a bit when cmp is high) is caught by the logic testbench,
@@ -92,26 +103,28 @@ The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
 PASS in the same run): KLayout DRC clean, LVS matched, the replica_unit
 fault caught by LVS, and the core_dc row, which holds the trimmed quad
 current with every drawn strap's resistance within 1 % of its value without
-them (0.55, 0.45 and 0.71 % at typical, slow and fast). Its area is
+them (0.55, 0.45 and 0.70 % at typical, slow and fast). Its area is
 20,698 um², and its extraction carries 32 fF on each input, 20 fF on each
-output and 25 fF on each bias net.
+output and 17 fF on each bias net.
 
-The run spent 193.3 CPU-minutes in ngspice, the faults' reruns and the
+The run spent 162.1 CPU-minutes in ngspice, the faults' reruns and the
 drawn core's own configuration (0.4) included, with nothing else running on
-the machine. That is over the 180 CPU-minutes that CI may take, and the
-pending list says so. The model bench took 46.6 of them and 55.2 more under
-its planted fault, pout 36.5, the calibration bench (120 samples for the
-iq_trim row and two nominal runs a corner) 26.8, the system benches 18.7 and
-the rest 9.5. The logic benches and the flow run no ngspice.
+the machine, within the 180 CPU-minutes that CI may take. The model bench
+took 37.6 of them and 42.1 more under its planted fault, the calibration
+bench (120 samples for the iq_trim row and two nominal runs a corner) 31.8,
+pout 27.6, the system benches 15.3 and the rest 7.7. The logic benches and
+the flow run no ngspice.
 
 The system benches run with ngspice's truncation-error tolerance at 2 in
-place of the 1 that co-simulation sets, and the calibration bench with gear
-integration (design notes, sections 7.7 and 9.7).
+place of the 1 that co-simulation sets, the calibration bench with gear
+integration, and the model bench's overdrive probe at a relative tolerance
+of 1e-4 (design notes, sections 7.7, 9.7 and 14.6).
 
 Runs recorded outside CI gave the figures in the following table. Each
 names its make target and commit, and the design notes give the rest. The
 overdrive, survival, crossings and keep-searching runs were made on the
-previous drawing of the core and have not been repeated on the redrawn one.
+previous drawing of the core, and none of the runs below was repeated with
+the present reference stack (design notes, section 14).
 
 | Run | Result |
 |---|---|
@@ -127,7 +140,8 @@ previous drawing of the core and have not been repeated on the redrawn one.
 The main curves of the CI run are below: S21 and mu at the four corners,
 the gain against output power at the slow corner, the Iq error of the 120
 mismatch samples before and after trim, and the drawn core. The first three
-were drawn from that run's files by `tools/plots.py`.
+were drawn from that run's files by `tools/plots.py`, and the fourth from
+the layout of commit 19cf57f by `layout/plot.py`.
 
 ![S21 and mu](doc/plots/sp_corners.png)
 ![Gain against output power](doc/plots/gain_slow.png)

@@ -4,7 +4,7 @@
 
 The current DAC sets the reference current of both adaptive-bias cells. The bench reference current enters `iref` and lands on MN1, a diode-connected sg13_hv NMOS. MN2 copies it 1:1 under the cascode MN2C and sinks it from `irefcopy`, the foot of the reference resistor. MN3, fifteen units of MN1, pulls 1.5 mA out of MPR, a diode of 125 PMOS units (W 16 um, L 2 um, 12 uA each), which sets the gate line `vbp` for every output device. The output devices keep the density of that unit: a stage-1 device is W 80 um (60 uA) and a stage-2 device W 40 um (30 uA).
 
-Each output is built from separately drawn groups of its device. Stage 1 has 25 devices of W 80 um for the fixed part, and 3, 6, 12, 24 and 48 devices of W 40 um (30 uA) for code bits 0 to 4. Stage 2 uses twice as many W 40 um devices for the fixed part and the same bit devices. Both outputs therefore give I = 60 uA x (25 + 1.5 x code), from 1.5 mA to 4.29 mA in steps of 90 uA. The span (0.53 to 1.51 of the code-15 current) covers the spread of the HBT corners, which moves the needed code by about 14 steps, with room left for mismatch.
+Each output is built from separately drawn groups of its device. Stage 1 has 25 devices of W 80 um for the fixed part, and 3, 6, 12, 24 and 48 devices of W 40 um (30 uA) for code bits 0 to 4. Stage 2 uses twice as many W 40 um devices for the fixed part and the same bit devices. Both outputs therefore give I = 60 uA x (25 + 1.5 x code), from 1.5 mA to 4.29 mA in steps of 90 uA. The span (0.53 to 1.51 of the code-15 current) covers the corners, which need codes 7 to 11, and the kit's mismatch, whose 120 calibration samples need codes 4 to 13 (design notes, section 14.7).
 
 The bits switch the gates of their units, not the output path. Every bit owns one gate line, which its switch MSk connects to `vbp` when the bit is set and MUk pulls to `vcc` when it is clear. A series switch would take part of the 0.35 V of headroom left at slow_cold and would add a code-dependent drop, whereas with gate switching the output devices keep the whole headroom and no switch carries output current. The cost is a charge step on `vbp` each time a line moves. The 1.5 mA in MPR slews the wide gate lines back within the 200 ns code step of the testbench (section 4), inside the 250 ns that the calibration waits per bit.
 
