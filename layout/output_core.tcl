@@ -78,7 +78,7 @@ set track_lb            -35.6   ;# Metal4 and Metal5, 0.6 um
 set track_mid           -36.8   ;# Metal4 and Metal5, 1 um
 set track_idac          -38.6   ;# Metal4 and Metal5, 1.4 um
 set ub_x                62.6    ;# ub line, between the ground column and the side block
-set y_ub_feed           -36.955 ;# the base resistor's lower head, p side
+set y_ub_feed           [expr {$y_reference - [lindex $base_feed 1] - 0.56}]   ;# the base resistor's lower head, p side
 set window_bottom       -40.0   ;# the tracks' gap in the ground columns
 set window_top          -32.5
 set ground_bar          {-46.0 -40.0}
@@ -241,6 +241,24 @@ proc resistor {x y size} {
     lassign $size width length
     place [size_name rppd $size] [expr {$x - $width / 2.0}] $y
     return [list [expr {$y - 0.28}] [expr {$y + $length + 0.28}]]
+}
+
+# rsil folded in upright segments from x0 in steps of step, joined end to
+# end on Metal1; returns the segments' x.
+proc folded_rsil {size x0 step y} {
+    lassign $size width length count
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + $step * $i}]
+        lappend xs $x
+        place [size_name rsil $size] [expr {$x - $width / 2.0}] $y
+        if {$i < $count - 1} {
+            set y_link [expr {$i % 2 ? $y - 0.2 : $y + $length + 0.2}]
+            rect metal1 [expr {min($x, $x + $step) - 0.23}] [expr {$y_link - 0.13}] \
+                        [expr {max($x, $x + $step) + 0.23}] [expr {$y_link + 0.13}]
+        }
+    }
+    return $xs
 }
 
 # Head to Metal2, with as many cuts as the head is wide.
@@ -829,24 +847,12 @@ head_via $x $low 2
 rect metal2 [expr {$x - 0.95}] [expr {$y_reference - 0.2}] -48.2 [expr {$y_reference + 0.2}]
 rect via2 [expr {$gap12 - 0.2}] [expr {$y_reference - 0.1}] [expr {$gap12 + 0.2}] [expr {$y_reference + 0.1}]
 rect metal2 [expr {$x - 0.95}] [expr {$y_ub_feed - 0.2}] [expr {-$ub_x + 0.3}] [expr {$y_ub_feed + 0.2}]
-rect metal2 [expr {$x - 0.95}] [expr {$y_ub_feed - 0.2}] [expr {$x + 0.95}] $low
 rect via2 [expr {-$ub_x - 0.2}] [expr {$y_ub_feed - 0.1}] [expr {-$ub_x + 0.2}] [expr {$y_ub_feed + 0.1}]
 
 # Lower diodes' base resistor, n side, below the blocks: rsil folded in
 # four segments under columns 1 and 2, between the lb and mid lines.
-lassign $lower_feed width length count
 set y_lower [expr {$y_reference - 1.0}]
-set xs {}
-for {set i 0} {$i < $count} {incr i} {
-    lappend xs [expr {$side_x + $pitch + 0.9 + 1.6 * $i}]
-}
-foreach x $xs i [lsearch -all $xs *] {
-    place [size_name rsil $lower_feed] [expr {$x - $width / 2.0}] $y_lower
-    if {$i < $count - 1} {
-        set y [expr {$i % 2 ? $y_lower - 0.2 : $y_lower + $length + 0.2}]
-        rect metal1 [expr {$x - 0.23}] [expr {$y - 0.13}] [expr {$x + 1.6 + 0.23}] [expr {$y + 0.13}]
-    }
-}
+set xs [folded_rsil $lower_feed [expr {$side_x + $pitch + 0.9}] 1.6 $y_lower]
 foreach {x x_line} [list [lindex $xs 0] [expr {$side_x + 0.5 * $pitch}] [lindex $xs end] [expr {$side_x + 2.5 * $pitch}]] {
     via 1 $x [expr {$y_lower - 0.2}]
     rect metal2 [expr {min($x, $x_line) - 0.3}] [expr {$y_lower - 0.4}] [expr {max($x, $x_line) + 0.3}] [expr {$y_lower}]
@@ -901,18 +907,8 @@ rect metal3 [expr {-$x_vcasc - 0.3}] [expr {$y_vcasc_top - 0.3}] [expr {$x_vcasc
 
 # filter: rsil folded in twelve segments, idac at its far end, fb at its
 # near end; the 0.5 pF cmim on the n side
-lassign $bias_filter width length count
 set y_filter -33.0
-set filter_x {}
-for {set i 0} {$i < $count} {incr i} {
-    set x [expr {-31.0 - 1.6 * $i}]
-    lappend filter_x $x
-    place [size_name rsil $bias_filter] [expr {$x - $width / 2.0}] $y_filter
-    if {$i < $count - 1} {
-        set y [expr {$i % 2 ? $y_filter - 0.2 : $y_filter + $length + 0.2}]
-        rect metal1 [expr {$x - 1.6 - 0.23}] [expr {$y - 0.13}] [expr {$x + 0.23}] [expr {$y + 0.13}]
-    }
-}
+set filter_x [folded_rsil $bias_filter -31.0 -1.6 $y_filter]
 set x [lindex $filter_x 0]
 via 1 $x [expr {$y_filter - 0.2}]
 rect metal2 [expr {$x - 0.4}] [expr {$track_fb - 0.4}] [expr {$x + 0.4}] [expr {$y_filter - 0.05}]
