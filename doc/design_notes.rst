@@ -1711,6 +1711,47 @@ Seeds              Previous stack   Present stack
 20001 to 20030     10.60 %, 4 > 8   10.25 %, 3 > 8
 =================  ===============  ===============
 
+The part of a sample's error that no trim can remove is the mean area draw
+of the quad's sixteen common-emitter units over that of the replica's
+eight. It was read for every sample of the three seed sets on both stacks
+(scratch: the cal bench's own netlist of each sample at typical, with
+ngspice printing the area parameter of every npn13G2 in the extracted
+core). The previous stack's seeds 1 to 30 come from a scratch cal run at
+commit 3a20791, whose iq_trim figure at typical was 11.24 %. The worst draw
+(with its sample) and the sigma over 30 seeds, in %, are given below.
+
+=================  ==================  =====  ==================  =====
+Seeds              Previous, worst     Sigma  Present, worst      Sigma
+=================  ==================  =====  ==================  =====
+1 to 30            -9.74 % (20)        4.48   -11.00 % (23)       4.63
+10001 to 10030     +15.17 % (10024)    4.96   +15.20 % (10023)    4.44
+20001 to 20030     +13.08 % (20030)    5.09   -7.53 % (20002)     4.31
+=================  ==================  =====  ==================  =====
+
+The spread is the 4.33 % that 10 % x sqrt(1/16 + 1/8) predicts, and the
+worst draw moves between 7.5 and 15.2 % from one deal to the next. Sample
+10023 draws +0.31 % on the previous stack and +15.20 % on the present one.
+In sample 23 the replica's units drew +8.1 % and the quad's -3.8 %, so that
+sample stays near 11 % after any trim.
+
+Two changes that act on the trim's step alone were run on the present
+stack (scratch, cal bench at typical on the three seed sets) and were not
+kept:
+
+1. A DAC of 60 uA x (25 + code), whose step is 2.2 to 3.2 % over the codes
+   now needed, read 12.05 %, 14.39 % and 9.08 %.
+2. The same DAC with seven Rr units in parallel in the reference line,
+   which lift the reference drop by half a step so that the search rounds
+   instead of truncating, read 12.26 %, 14.52 % and 7.41 %.
+
+A finer step lets a sample land nearer its own draw, which helps sample 23
+and harms sample 10023, so neither change lowers the worst case over the
+three deals. Lowering the draw itself needs a larger replica. Twelve units
+would cut the spread to 3.82 % for about 12 mW more at 2.5 V, which takes
+the typical quiescent power past the plan's 140 mW target and needs the
+core redrawn. A larger replica powered down after done would need a new
+power-down function. Neither was made.
+
 The fewer units in the bias cells shortened every transient run: pout took
 27.6 CPU-minutes against 36.5, and the model bench 37.6 and 42.1 under its
 fault against 46.6 and 55.2, while the calibration rose from 26.8 to 31.8
