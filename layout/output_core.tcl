@@ -674,9 +674,9 @@ proc runs {roles terminal} {
 }
 
 foreach s {-1 1} {
-    set gap01 [expr {$s * ($side_x + 0.5 * $pitch)}]
-    set gap12 [expr {$s * ($side_x + 1.5 * $pitch)}]
-    set gap23 [expr {$s * ($side_x + 2.5 * $pitch)}]
+    set gap01 [side_x $s 0.5]
+    set gap12 [side_x $s 1.5]
+    set gap23 [side_x $s 2.5]
     set x_vcf [expr {$s * 91.1}]
     set x_fb [expr {$s * 92.4}]
     set x_ub [expr {$s * $ub_x}]
@@ -838,8 +838,8 @@ foreach s {-1 1} {
 # the loop's reference, which the filter also takes on its own Metal2
 # track, and it meets idac there; its lower head feeds ub. Both carry base
 # currents only, so the drops along idac do not enter the loop.
-set x [expr {-($side_x + 2.0 * $pitch)}]
-set gap12 [expr {-($side_x + 1.5 * $pitch)}]
+set x [side_x -1 2]
+set gap12 [side_x -1 1.5]
 set y [expr {$y_reference - 0.28 - [lindex $base_feed 1]}]
 lassign [resistor $x $y $base_feed] low high
 head_via $x $high 2
@@ -852,8 +852,8 @@ rect via2 [expr {-$ub_x - 0.2}] [expr {$y_ub_feed - 0.1}] [expr {-$ub_x + 0.2}] 
 # Lower diodes' base resistor, n side, below the blocks: rsil folded in
 # four segments under columns 1 and 2, between the lb and mid lines.
 set y_lower [expr {$y_reference - 1.0}]
-set xs [folded_rsil $lower_feed [expr {$side_x + $pitch + 0.9}] 1.6 $y_lower]
-foreach {x x_line} [list [lindex $xs 0] [expr {$side_x + 0.5 * $pitch}] [lindex $xs end] [expr {$side_x + 2.5 * $pitch}]] {
+set xs [folded_rsil $lower_feed [expr {[side_x 1 1] + 0.9}] 1.6 $y_lower]
+foreach {x x_line} [list [lindex $xs 0] [side_x 1 0.5] [lindex $xs end] [side_x 1 2.5]] {
     via 1 $x [expr {$y_lower - 0.2}]
     rect metal2 [expr {min($x, $x_line) - 0.3}] [expr {$y_lower - 0.4}] [expr {max($x, $x_line) + 0.3}] [expr {$y_lower}]
     rect via2 [expr {$x_line - 0.2}] [expr {$y_lower - 0.3}] [expr {$x_line + 0.2}] [expr {$y_lower - 0.1}]
@@ -935,9 +935,9 @@ top_via 41.29 [expr {$track_fb - 0.31}] 41.91 [expr {$track_fb + 0.31}]
 # eight lower ones.
 rect metal5 -92.8 [expr {$track_fb - 0.3}] 92.8 [expr {$track_fb + 0.3}]
 set ends [list $track_ub 0.3 [expr {$ub_x + 0.4}] \
-               $track_lb 0.3 [expr {$side_x + 0.5 * $pitch + 0.4}] \
-               $track_mid 0.5 [expr {$side_x + 2.5 * $pitch + 0.5}] \
-               $track_idac 0.7 [expr {$side_x + 1.5 * $pitch + 0.6}]]
+               $track_lb 0.3 [expr {[side_x 1 0.5] + 0.4}] \
+               $track_mid 0.5 [expr {[side_x 1 2.5] + 0.5}] \
+               $track_idac 0.7 [expr {[side_x 1 1.5] + 0.6}]]
 foreach {y half end} $ends {
     foreach layer {metal4 metal5} {
         rect $layer -$end [expr {$y - $half}] $end [expr {$y + $half}]
