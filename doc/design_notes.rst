@@ -1089,6 +1089,28 @@ lead's inductance or the lanes' let it run, and so did a 2 ns step limit or
 gear integration, each with the same code and currents to 0.0001 %. The cal
 bench now integrates with gear.
 
+9.8 Space beside wide lines
+---------------------------
+
+The kit's rules M1.e and Mn.e ask 0.22 um of Metal1 and 0.24 um of Metal2
+to Metal5 beside a line wider than 0.3 or 0.39 um, over a parallel run of
+more than 1 um (M1.f and Mn.f: 0.6 um beside a line wider than 10 um). The
+kit's KLayout deck, which the sign-off runs, takes the metal's wide parts
+and checks their separation from the whole metal. On a two-line case run
+through the kit's ``run_drc.py`` (table metaln), that reports a 0.3 um line
+0.23 um from a 2 um line and passes two 1.85 um lines 0.23 um apart. So the
+sign-off does not show a short space between two wide lines.
+
+The quad's collector links are 1.8 um wide at their foot and sit beside
+each common-emitter unit's 1.85 um emitter pad, whose top is fixed by the
+PCell at 0.77 um. Their foot starts at 1.01 um, 0.24 um above it.
+``layout/wide_space.py`` measures all four rules on every metal from the
+space between any two edges where one of them bounds a wide part, with the
+values read from the kit's rule table, and ``make test`` runs it on the
+drawn core: none is short. The test patch ``tests/faults/link_space.patch``
+starts the links at 1.0 um, and in the test the check finds 16 M2.e spaces
+of 0.23 um at y = 0.885 um, one for each common-emitter unit.
+
 
 10. Crossed corners
 ===================

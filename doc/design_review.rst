@@ -456,6 +456,17 @@ The table gives the findings made after the corners pass, in the same form.
      - Reference diodes at the quad's and followers' densities, with base
        resistors for the ballast and rsil drops.
      - Rows iq_drift_warm and iq_drift_cool: 4.38 % worst (CI at 19cf57f)
+   * - P3
+     - A quad collector link 1.8 um wide, 0.23 um above its unit's 1.85 um
+       emitter pad, breaks the kit's M2.e (0.24 um beside a line wider than
+       0.39 um), and the kit's deck, which the sign-off runs, reports no
+       space between two wide lines.
+     - medium
+     - The links start 0.24 um above the pads. ``layout/wide_space.py``
+       measures M1.e, M1.f, Mn.e and Mn.f between any two lines (design
+       notes section 9.8).
+     - ``tests/test_layout.py``: none short on the drawn core; 16 M2.e
+       spaces in the copy with ``tests/faults/link_space.patch``
 
 6. Changes after the review
 ===========================

@@ -299,10 +299,12 @@ foreach s {-1 1} {
 
         # Common-emitter collector to the cascode's emitter, 1.2 mA on
         # 0.8 um. The link and the collector stack are kept narrow, because
-        # their capacitance loads the midpoint and the output.
+        # their capacitance loads the midpoint and the output. The link's
+        # 0.4 um foot starts 0.24 um above the emitter pad (top at 0.77),
+        # the Metal2 space beside a line wider than 0.39 um.
         collector_via $x $y_quad 0
-        rect metal2 [expr {$x - 0.9}] [expr {$y_quad + 1.0}] [expr {$x + 0.9}] [expr {$y_quad + 1.4}]
-        rect metal2 [expr {$x - 0.4}] [expr {$y_quad + 1.0}] [expr {$x + 0.4}] [expr {$y_cascode - 0.5}]
+        rect metal2 [expr {$x - 0.9}] [expr {$y_quad + 1.01}] [expr {$x + 0.9}] [expr {$y_quad + 1.41}]
+        rect metal2 [expr {$x - 0.4}] [expr {$y_quad + 1.01}] [expr {$x + 0.4}] [expr {$y_cascode - 0.5}]
 
         # cascode collector up to the TopMetal2 bus, 1.2 mA: four Via1 cuts,
         # eight on Via2 to Via4, one TopVia1 and one TopVia2

@@ -100,12 +100,20 @@ out-of-reach attempts as the path of a record file, and the lock gives them
 as sentences. The pending list says so.
 
 The drawn core passes its own sign-off (`signoff/output_core.toml`, SIGNOFF
-PASS in the same run): KLayout DRC clean, LVS matched, the replica_unit
-fault caught by LVS, and the core_dc row, which holds the trimmed quad
+PASS in the same run): the kit's KLayout DRC deck clean, LVS matched, the
+replica_unit fault caught by LVS, and the core_dc row, which holds the trimmed quad
 current with every drawn strap's resistance within 1 % of its value without
 them (0.55, 0.45 and 0.70 % at typical, slow and fast). Its area is
 20,698 um², and its extraction carries 32 fF on each input, 20 fF on each
 output and 17 fF on each bias net.
+
+The kit's deck reports no space between two Metal1 to Metal5 lines that
+are both wider than its rules M1.e and Mn.e name, so the sign-off does not
+show those spaces. `layout/wide_space.py` measures M1.e, M1.f, Mn.e and
+Mn.f on the drawn core in `make test`, and finds none short. A planted
+copy, whose quad collector links sit 0.23 um from the emitter pads, gives 16
+M2.e spaces (`tests/test_layout.py`). Known issues, kit rules that the
+drawing breaks and the sign-off does not show: none.
 
 The run spent 162.1 CPU-minutes in ngspice, the faults' reruns and the
 drawn core's own configuration (0.4) included, with nothing else running on
@@ -164,7 +172,7 @@ make check
 ```
 
 `make check` builds the netlists, the co-simulation library and the drawn
-core, runs the pytest cases, then `signoff run signoff/output_core.toml`
+core, runs the pytest cases (the core's wide-line spaces among them), then `signoff run signoff/output_core.toml`
 (DRC, LVS and extraction of the core, its own bench and the replica_unit
 fault) and `signoff run signoff/dhatu_drive.toml` (every row of the
 specification, with the core simulated from its extraction). Only a run
@@ -199,7 +207,7 @@ Recorded runs, outside CI:
 |---|---|
 | xschem/ | leaf schematics and the xschem set-up |
 | spice/ | the levels above the leaves, ending in the top cell `dhatu_drive` |
-| layout/ | `output_core.tcl` (Magic), the kit PCell writer and the plot script |
+| layout/ | `output_core.tcl` (Magic), the kit PCell writer, the wide-line space check and the plot script |
 | rtl/ | `sar_cal.sv`, its d_cosim wrapper and the make rules that build it |
 | model/ | `dhatu_drive.va`, the behavioural model (staggered resonator pair, output limit raised by the adaptive bias's envelope, temperature coefficients), fitted at each corner by the model bench (`dhatu/model.py`) |
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow, the script that runs it and times the result |
