@@ -30,12 +30,15 @@ set num_threads=1
 option method=gear
 save v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vcc) i(vdrv) i(vout) i(vddl) v(vddl) v(vcc)
-* A 5 ns step limit gives the same code, current and power as 1 ns at
-* typical and takes 38 s against 51 s; the clock edges set most time points.
+* A 2 ns step limit: with 5 ns, a DAC step at 1.528 us stops the nominal
+* run at fast and 2.3 V ('timestep too small' at the driver's Q1), and in
+* the other 127 runs 2 ns gives the codes of 5 ns and their errors within
+* 0.0001 %, for about 5 % more time (design notes, section 9.7). The clock
+* edges set most time points.
 * Done rises at 2.228 us at every corner, and the run ends 72 ns later: the
 * current after done is read from 20 to 50 ns after it, which gives the
 * currents and power that 20 to 100 ns gave (design notes, section 7.8).
-tran 0.1n 2.3u 0 5n
+tran 0.1n 2.3u 0 2n
 
 * cycles from reset release to done
 meas tran t_release when v(rst_n)=0.6 rise=1

@@ -43,8 +43,10 @@ BIASES = ("v(vb1)", "v(vb)")
 # refuses a step whose slope, carried over three of the HBTs' 4.9 ns
 # thermal time constants, leaves its band. At fast the gain creeps about
 # 0.02 dB a step with a 10 ns tail, and the tails of a ladder add up, so a
-# step is 10 to 12 ns. The first two bracket 5 dBm output at every corner.
-CHAIN_STEPS = ((-0.5, 12e-9), (1.5, 12e-9), (4.0, 10e-9))
+# step is 12 ns; the top step, deep in compression, wanders by about
+# 0.005 dB rms, so it is 16 ns. The first two bracket 5 dBm output at every
+# corner.
+CHAIN_STEPS = ((-0.5, 12e-9), (1.5, 12e-9), (4.0, 16e-9))
 
 # held chain, for limit and knee
 HELD_STEPS = ((1.5, 12e-9), (4.0, 12e-9))

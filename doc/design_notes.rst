@@ -1089,6 +1089,21 @@ lead's inductance or the lanes' let it run, and so did a 2 ns step limit or
 gear integration, each with the same code and currents to 0.0001 %. The cal
 bench now integrates with gear.
 
+With gear and the 5 ns step limit, the nominal run at fast and 2.3 V on the
+present extraction of the core stops at a DAC step at 1.528 us ('timestep
+too small' at the driver's Q1), while the extraction before it, whose
+only change is 0.01 um of Metal2 at each quad collector link (section 9.8),
+ran through. Scratch copies of the failing run gave, with a 2 ns or a 1 ns
+step limit under gear and with a 2 ns limit under the trapezoidal rule, code
+10, 0.7776 % and 121.643 mW, as the earlier extraction gave with 5 ns
+(``signoff sim`` of cal at fast and 2.3 V, commit c3eefdc). The bench takes
+a 2 ns limit under gear. Its 128 runs (``signoff sim`` of cal at every
+corner on the present extraction) give in each of the other 127 the code
+of the 5 ns run of the clean-clone CI run at 7ff4234, with the trimmed
+error within 0.0001 % and the power within 0.0001 mW: iq_trim 14.504 %
+(typical, sample 23, 15 of 120 above 8 %), pdc 131.87 mW and
+iq_trim_nominal 2.52 %, in 34.9 CPU-minutes against 33.1 for the 5 ns runs.
+
 9.8 Space beside wide lines
 ---------------------------
 
@@ -1420,7 +1435,20 @@ longer than a single unit's. In a ladder of short steps these tails add.
 The model bench's 6 ns steps after an 8 ns first step carried 0.04 to
 0.07 dB at fast and were refused. With 10 ns steps after a first of 12 ns
 every step passed at fast but carried up to 0.046 dB, so the second
-adaptive step is now 12 ns too.
+adaptive step is 12 ns too.
+
+The top adaptive step, deep in compression at fast, carries a wander of
+about 0.005 dB rms in its one-period amplitude (over its last 6 ns, after a
+quadratic fit), against 0.0002 dB on the step below, and the carried slope
+over the 3 ns window moves by about 0.02 dB with it. At 10 ns that step
+read 0.036 dB on one extraction of the core and 0.059 dB, refused, on the
+next, which differs by 0.01 um of Metal2 at the quad collector links
+(section 9.8; ``signoff sim`` of model at fast, commits c3eefdc and
+7ff4234). On the second, at 12, 14 and 16 ns it read 0.016, 0.038 and
+0.013 dB (scratch ``signoff sim`` at fast), so the wander, not the tail,
+sets the reading there. The step is 16 ns, where the tail's share is
+least; the bench's runs at fast took 715 s against 687 s with 10 ns, and
+the fitted OP1dB at fast rose from 10.03 to 10.12 dBm.
 
 The pout deck now holds eight steps (-30, -4, -1, 0, +1, +2, +4 and +6 dB
 against the drive for 5 dBm at S21), 4, 10, 8, 6, 6, 6, 8 and 8 ns long. The
