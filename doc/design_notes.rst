@@ -1111,10 +1111,13 @@ The kit's rules M1.e and Mn.e ask 0.22 um of Metal1 and 0.24 um of Metal2
 to Metal5 beside a line wider than 0.3 or 0.39 um, over a parallel run of
 more than 1 um (M1.f and Mn.f: 0.6 um beside a line wider than 10 um). The
 kit's KLayout deck, which the sign-off runs, takes the metal's wide parts
-and checks their separation from the whole metal. On a two-line case run
-through the kit's ``run_drc.py`` (table metaln), that reports a 0.3 um line
-0.23 um from a 2 um line and passes two 1.85 um lines 0.23 um apart. So the
-sign-off does not show a short space between two wide lines.
+and checks their separation from the whole metal. On cases of each metal
+run through the kit's ``run_drc.py`` (tables metal1 and metaln), that
+reports a 0.25 um line 0.21 um (Metal1) or 0.23 um (Metal2 to Metal5) from
+a wide line, and passes two wide lines as close, two 1.85 by 1.55 um and
+1.85 by 0.4 um Metal2 shapes 0.23 um apart, and two 12 um Metal3 lines
+0.5 um apart (M3.f). So the sign-off does not show a short space between
+two wide lines. ``layout/wide_space.py`` finds every one of these cases.
 
 The quad's collector links are 1.8 um wide at their foot and sit beside
 each common-emitter unit's 1.85 um emitter pad, whose top is fixed by the
@@ -1334,7 +1337,10 @@ after another, one ngspice each.
    +4 dB. The clean-clone CI run at commit 148ed17 then counted 193.3
    CPU-minutes (the model bench 46.6 and 55.2 under its fault, pout 36.5),
    still over 180. The run at 19cf57f, with the present reference stack,
-   counted 162.1 (section 14.7).
+   counted 162.1 (section 14.7). The run at f18b182 counted 200.4, over
+   180 again: the model bench 48.1 and 54.4 under its fault with its 16 ns
+   top step (section 13.2), the cal bench 38.7 with its 2 ns step limit
+   (section 9.7), and pout, whose decks are unchanged, 32.9 against 27.6.
 
 12.4 Figures of the CI run
 --------------------------

@@ -417,9 +417,9 @@ given.
      - medium
      - CI's total is measured with nothing else running, and the model
        bench and its fault run in CI at every corner.
-     - Clean-clone CI run at 19cf57f with nothing else running: 162.1
-       CPU-minutes of ngspice in 2424 s, within the 180 allowed (193.3 at
-       148ed17, design notes section 12.2, failure 8)
+     - Clean-clone CI run at f18b182 with nothing else running: 200.4
+       CPU-minutes of ngspice in 3029 s, over the 180 allowed (162.1 at
+       19cf57f and 193.3 at 148ed17, design notes section 12.2, failure 8)
    * - F12
      - The layout script assigned every net to 0.4 um channel tracks by a
        left-edge router.

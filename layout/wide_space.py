@@ -6,10 +6,10 @@
 Measures the kit's rules M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5: the
 least space beside a line wider than w, over a parallel run longer than r.
 The kit's KLayout deck takes a line's wide part and checks its separation
-from the whole metal, which reports a narrow line beside a wide one but no
-space between two lines that are both wide (two 1.85 um Metal2 lines 0.23
-um apart pass it). This check takes the space between any two edges of the
-metal where one of them bounds a wide part. Each rule's values come from the
+from the whole metal, which reports a narrow line beside a wide one but, in
+every case run through it, no space between two lines that are both wide
+(two wide Metal2 lines 0.23 um apart pass it). This check takes the space
+between any two edges of the metal where one of them bounds a wide part. Each rule's values come from the
 kit's own table. Prints one line a rule and exits 1 when any space is short.
 """
 

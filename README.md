@@ -36,9 +36,9 @@ OpenROAD flow. Every item that is not met or not built is listed in
 ## 1. Results
 
 The figures below come from a run of `.ci/run` in a clean clone of commit
-19cf57f on 2026-12-22 with an empty HOME and nothing else running on the
+f18b182 on 2026-12-24 with an empty HOME and nothing else running on the
 machine, unless a row names another run. It ended SIGNOFF OPEN (everything
-that failed is on the pending list) with exit status 0, after 40
+that failed is on the pending list) with exit status 0, after 50
 minutes on 8 cores. The output core is simulated from its extraction, with the
 resistance and inductance of its leads (lanes, ground and supply) in the
 level above, and the other blocks from their schematics with estimated wire
@@ -64,12 +64,12 @@ loads. Each figure is the worst over the corners that its row names.
 | Bias climb at the followers under a -12 dBm tone | at least 0 mV | 4.06 mV | slow | met (62.3 mV at fast) |
 | Largest resting Vce of any HBT, system bench | reported | 1.45 V | fast | within the kit's 1.6 V |
 | Comparator and DAC block rows (project rows) | | all met | every corner | met |
-| OP1dB, Verilog-A model fitted at each corner | at least 5 dBm | 5.20 dBm | slow | met (6.48, 7.42 and 10.03 dBm at slow_cold, typical and fast) |
-| Model against transistors, gain at 5 dBm output | within 0.7 dB | 0.145 dB | fast | met (0.108, 0.050 and 0.055 dB at typical, slow and slow_cold) |
+| OP1dB, Verilog-A model fitted at each corner | at least 5 dBm | 5.20 dBm | slow | met (6.50, 7.43 and 10.12 dBm at slow_cold, typical and fast) |
+| Model against transistors, gain at 5 dBm output | within 0.7 dB | 0.142 dB | fast | met (0.106, 0.050 and 0.052 dB at typical, slow and slow_cold) |
 | Model band against the chain's S21, 50 to 70 GHz (project row) | within 0.7 dB | 0.412 dB | slow | met |
 | Model drive steps refused as unsettled (project row) | 0 | 0 | every corner | met |
 | Model temperature coefficients fitted (project row) | 1 | 1 | every corner | met |
-| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | 0.42 dB | slow | missed, printed (0.50, 0.76 and 2.03 dB at slow_cold, typical and fast) |
+| OP1dB lift of the adaptive bias, model (stretch) | at least 1.5 dB | 0.42 dB | slow | missed, printed (0.51, 0.77 and 2.12 dB at slow_cold, typical and fast) |
 | Logic testbench failures (Icarus, 660 checks) | 0 | 0 | no corner | met |
 | Unknown logic outputs after reset (Icarus) | 0 | 0 | no corner | met |
 | Route violations of the logic, stock OpenROAD flow | 0 | 0 | no corner | met |
@@ -115,13 +115,17 @@ copy, whose quad collector links sit 0.23 um from the emitter pads, gives 16
 M2.e spaces (`tests/test_layout.py`). Known issues, kit rules that the
 drawing breaks and the sign-off does not show: none.
 
-The run spent 162.1 CPU-minutes in ngspice, the faults' reruns and the
-drawn core's own configuration (0.4) included, with nothing else running on
-the machine, within the 180 CPU-minutes that CI may take. The model bench
-took 37.6 of them and 42.1 more under its planted fault, the calibration
-bench (120 samples for the iq_trim row and two nominal runs a corner) 31.8,
-pout 27.6, the system benches 15.3 and the rest 7.7. The logic benches and
-the flow run no ngspice.
+The run spent 200.4 CPU-minutes in ngspice, the faults' reruns and the
+drawn core's own configuration (0.5) included, with nothing else running on
+the machine: over the 180 CPU-minutes that the project sets for CI. The
+model bench took 48.1 of them and 54.4 more under its planted fault, the
+calibration bench (120 samples for the iq_trim row and two nominal runs a
+corner) 38.7, pout 32.9, the system benches 16.9 and the rest 9.4. The pout
+decks are those of the run at 19cf57f, which counted 27.6 for them and
+162.1 in all. The model bench's longer top step and the calibration
+bench's 2 ns step limit added about 4 and 5 % to those benches (design
+notes, sections 9.7 and 13.2). The logic benches and the flow run no
+ngspice.
 
 The system benches run with ngspice's truncation-error tolerance at 2 in
 place of the 1 that co-simulation sets, the calibration bench with gear
