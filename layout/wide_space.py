@@ -9,8 +9,9 @@ The kit's KLayout deck takes a line's wide part and checks its separation
 from the whole metal, which reports a narrow line beside a wide one but, in
 every case run through it, no space between two lines that are both wide
 (two wide Metal2 lines 0.23 um apart pass it). This check takes the space
-between any two edges of the metal where one of them bounds a wide part. Each rule's values come from the
-kit's own table. Prints one line a rule and exits 1 when any space is short.
+between any two edges of the metal where one of them bounds a wide part.
+Each rule's values come from the kit's own table. Prints one line a rule
+and exits 1 when any space is short.
 """
 
 import json
@@ -27,7 +28,8 @@ METALS = [("M1", "Metal1", 8), ("M2", "Metal2", 10), ("M3", "Metal3", 30),
 
 def rules():
     """(rule name, layer name, GDS layer, space, width, run) from the kit's table."""
-    values = json.load(open(TABLE))["drc_rules"]
+    with open(TABLE) as table:
+        values = json.load(table)["drc_rules"]
     for short, name, layer in METALS:
         key = "M1" if short == "M1" else "Mn"
         for letter in "ef":
@@ -44,8 +46,9 @@ def short_spaces(layout, layer, space, width, run):
     metal = db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half)
-    pairs = (wide.edges() & metal.edges()).separation_check(
-        metal.edges(), round(space / dbu), False, db.Metrics.Euclidian, None,
+    edges = metal.edges()
+    pairs = (wide.edges() & edges).separation_check(
+        edges, round(space / dbu), False, db.Metrics.Euclidian, None,
         round(run / dbu) + 1, None)
     # two wide lines give each pair twice, once from either side
     unique = {}
